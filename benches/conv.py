@@ -1,0 +1,258 @@
+"""conv: conversion gain and S11 at the three band points (rows gain, s11, function_tt).
+
+A command bench: signoff runs it once a corner (and sample) from the project's root with SIGNOFF_HEADER
+(models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the listed blocks), SIGNOFF_DIR (its folder)
+and SIGNOFF_VDD set. Every simulation is an ngspice deck written here that includes both files and
+benches/fixture.spice, run one at a time in SIGNOFF_DIR, one thread each (.spiceinit).
+
+The specification's definitions (Definitions: band points, conversion voltage gain, tones, S11):
+ 1. Tuning curve, one run: each code b1 b0 = 0..3 at vtune = 0, vdd/4, vdd/2, 3 vdd/4 and vdd, 40 ns each
+    from the enabled operating point, the oscillator started by the tank's thermal-noise burst; f over 20
+    to 40 ns; a point under 0.4 V peak differential swing has no frequency.
+ 2. For each band point (RF 2376 with LO 2386, RF 2452 with LO 2442, RF 2508 with LO 2498 MHz) the code
+    whose range (vtune = 0 up to the curve's highest point: near vdd the varactor saturates and f may dip)
+    holds the LO target most centrally, and vtune from its curve (monotone cubic). A 200 ns run confirms
+    the settled LO (150 to 200 ns) within 2 MHz; else the next vtune comes from the curve shifted by what
+    the first run measured, then from the secant through the last two runs (at most 5 runs). The tank's
+    bias nodes (varactor gate, centre tap) settle with ~100 ns time constants after the oscillator starts,
+    which moves the LO by ~6 MHz at tt: hence the confirmation at 150 ns and the conversion window from
+    200 ns. A point with no code or no confirmed LO gives no figure for it, and so no gain_db or s11_db.
+ 3. Conversion run, 500 ns from the enabled operating point at that code and vtune, the RF tone 10 MHz from
+    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 200 to 500 ns: f_LO from the tank;
+    V_IF, the tone near 10 MHz of v(outp) - v(outn) (meas.tone.tone, found, never assumed); V_RF, the
+    phasor of v(port_p) - v(port_n) at the RF with the LO fitted and dropped; gain = 20 log10 |V_IF| /
+    |V_RF|; S11 from the waves of the port voltage and current (meas.s11, Z0 = 100 ohm differential).
+Prints each point's gain, s11, lo and if, then gain_db (least) and s11_db (largest), the worst of the
+three. Exits non-zero when an ngspice run fails or a raw file cannot be read.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas.errors import NoFigure, NoTone    # noqa: E402
+from meas.pick import worst                 # noqa: E402
+from meas.raw import read_raw, read_raw_all  # noqa: E402
+from meas.s11 import gamma, s11_db          # noqa: E402
+from meas.tone import phasor, tone          # noqa: E402
+from meas.tune import osc_freq              # noqa: E402
+
+POINTS = [("lo", 2376e6, 2386e6), ("mid", 2452e6, 2442e6), ("hi", 2508e6, 2498e6)]   # name, RF, LO
+RF_EMF = 0.447e-3          # V peak a side: -60 dBm available from the 100 ohm differential source
+LO_TOL = 2e6               # Hz
+T_TUNE = (20e-9, 40e-9)
+T_LO = (150e-9, 200e-9)
+T_CONV = (200e-9, 500e-9)
+MAX_RUNS = 5
+TIMEOUT = 1800             # s, one ngspice run
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"conv: {name} is not set (run through signoff)")
+    return v
+
+
+HEADER, NETLIST, DIR = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+VDD = float(env("SIGNOFF_VDD"))
+
+
+def deck(name, rf_amp, rf_f, code, vt, control):
+    b1, b0 = divmod(code, 2)
+    text = f"""* conv {name} (written by benches/conv.py)
+.include {HEADER}
+.include {NETLIST}
+.param rf_amp={rf_amp:.6g} rf_f={rf_f:.9g} tn_sig=0 tn_ts=1 tn_kick=1
+.include {ROOT}/benches/fixture.spice
+vvt vt_src 0 dc {vt:.6g}
+vb0 b0_src 0 dc {b0 * VDD:.6g}
+vb1 b1_src 0 dc {b1 * VDD:.6g}
+ven en_src 0 dc {VDD:.6g}
+.control
+set filetype=binary
+{control}
+.endc
+.end
+"""
+    path = os.path.join(DIR, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path
+
+
+def ngspice(path):
+    init = os.path.join(DIR, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as fh:
+            fh.write("set num_threads=1\nset ngbehavior=hsa\n")
+    log = path[:-3] + ".log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=fh, stderr=subprocess.STDOUT,
+                           timeout=TIMEOUT)
+    if r.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path} (exit {r.returncode}); see {log}")
+
+
+def tuning_curve():
+    """f (Hz, or nan for a point with no oscillation) at [code][vtune index], vtune 0, vdd/4 ... vdd."""
+    vts = [0.0, VDD / 4, VDD / 2, 3 * VDD / 4, VDD]
+    lines = ["save v(xdut.tp) v(xdut.tn)"]
+    for code in range(4):
+        b1, b0 = divmod(code, 2)
+        for vt in vts:
+            lines += [f"alter vb0 dc = {b0 * VDD:.6g}", f"alter vb1 dc = {b1 * VDD:.6g}",
+                      f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", "write curve.raw",
+                      "set appendwrite"]
+    ngspice(deck("curve", 0, 2.44e9, 0, 0, "\n".join(lines)))
+    plots = read_raw_all(os.path.join(DIR, "curve.raw"))
+    n = len(vts)
+    if len(plots) != 4 * n:
+        raise RuntimeError(f"curve.raw holds {len(plots)} plots, expected {4 * n}")
+    f = np.full((4, n), np.nan)
+    for k, p in enumerate(plots):
+        try:
+            f[k // n, k % n] = osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *T_TUNE)
+        except (NoFigure, NoTone) as exc:
+            print(f"note: tuning point code {k // n} vtune {vts[k % n]:.3g} V: {exc}", file=sys.stderr)
+    return np.array(vts), f
+
+
+def pick(vts, f, target):
+    """The code whose range holds an LO target most centrally, or None when no code holds it."""
+    best = None
+    for code in range(4):
+        if np.any(np.isnan(f[code])):
+            continue
+        lo, hi = f[code, 0], np.max(f[code])
+        if not lo <= target <= hi:
+            continue
+        margin = min(target - lo, hi - target)
+        if best is None or margin > best[0]:
+            best = (margin, code)
+    return None if best is None else best[1]
+
+
+def cubic(vts, fcode):
+    """Monotone piecewise-cubic (Fritsch-Carlson) interpolant of a code's curve points, on a 1 mV grid:
+    (grid, f on the grid)."""
+    v = np.asarray(vts, dtype=float)
+    f = np.asarray(fcode, dtype=float)
+    h = np.diff(v)
+    d = np.diff(f) / h
+    m = np.zeros_like(f)
+    m[0], m[-1] = d[0], d[-1]
+    for k in range(1, len(f) - 1):
+        m[k] = 0.0 if d[k - 1] * d[k] <= 0 else 2.0 / (1.0 / d[k - 1] + 1.0 / d[k])
+    grid = np.linspace(v[0], v[-1], int(round((v[-1] - v[0]) / 1e-3)) + 1)
+    k = np.clip(np.searchsorted(v, grid, side="right") - 1, 0, len(v) - 2)
+    x = (grid - v[k]) / h[k]
+    fg = (f[k] * (2 * x**3 - 3 * x**2 + 1) + h[k] * m[k] * (x**3 - 2 * x**2 + x)
+          + f[k + 1] * (-2 * x**3 + 3 * x**2) + h[k] * m[k + 1] * (x**3 - x**2))
+    return grid, fg
+
+
+def lo_at(code, vt, tag):
+    """The settled LO at (code, vtune): a 200 ns run from the enabled operating point, 150 to 200 ns."""
+    path = deck(f"lo_{tag}", 0, 2.44e9, code, vt,
+                f"save v(xdut.tp) v(xdut.tn)\ntran 5p {T_LO[1] * 1e9:g}n 0 5p\nwrite lo_{tag}.raw")
+    ngspice(path)
+    p = read_raw(os.path.join(DIR, f"lo_{tag}.raw"))
+    return osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *T_LO)
+
+
+def confirm(name, code, vts, fcode, target):
+    """Search vtune until the settled LO is within LO_TOL of the target; returns (vt, f) or None.
+    First guess from the code's curve. The curve's 40 ns points read a few MHz off the settled LO (the
+    tank's bias nodes settle over ~100 ns), so the second guess shifts the curve by what the first run
+    measured; from then on, the secant through the last two runs."""
+    top = int(np.argmax(fcode)) + 1          # the varactor saturates: f may flatten or dip near vdd
+    vts, fcode = np.asarray(vts)[:top], np.asarray(fcode)[:top]
+    if top < 2 or np.any(np.diff(fcode) <= 0):
+        return None                          # not monotonic in vtune up to its highest point: no search
+    grid, fg = cubic(vts, fcode)
+    runs = []
+    vt = float(grid[np.argmin(np.abs(fg - target))])
+    for i in range(MAX_RUNS):
+        f = lo_at(code, vt, f"{name}{i}")
+        runs.append((vt, f))
+        if abs(f - target) <= LO_TOL:
+            return vt, f
+        if len(runs) == 1:
+            offset = f - float(np.interp(vt, grid, fg))
+            nxt = float(grid[np.argmin(np.abs(fg + offset - target))])
+        else:
+            (v1, f1), (v2, f2) = runs[-2], runs[-1]
+            if f2 == f1 or v2 == v1:
+                return None
+            nxt = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+        nxt = float(np.clip(nxt, 0.0, VDD))
+        if any(abs(nxt - r[0]) < 2e-4 for r in runs):
+            return None
+        vt = nxt
+    return None
+
+
+def conversion(name, code, vt, f_lo, rf_side):
+    f_rf = f_lo + rf_side * 10e6
+    path = deck(f"conv_{name}", RF_EMF, f_rf, code, vt,
+                "save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(port_p) v(port_n) i(vip) i(vin)\n"
+                f"tran 5p {T_CONV[1] * 1e9:g}n 0 5p\nwrite conv_{name}.raw")
+    ngspice(path)
+    p = read_raw(os.path.join(DIR, f"conv_{name}.raw"))
+    t = p.scale
+    sel = (t >= T_CONV[0]) & (t <= T_CONV[1])
+    ts = t[sel]
+    lo = osc_freq(ts, (p["v(xdut.tp)"] - p["v(xdut.tn)"])[sel], ts[0], ts[-1])
+    f_if = abs(f_rf - lo)
+    v_if = tone(ts, (p["v(outp)"] - p["v(outn)"])[sel], f_if, 3e6)
+    v_rf = (p["v(port_p)"] - p["v(port_n)"])[sel]
+    i_rf = 0.5 * (p["i(vip)"] - p["i(vin)"])[sel]      # differential current into the package
+    a_rf = abs(phasor(ts, v_rf, f_rf, [lo]))
+    g = gamma(ts, v_rf, i_rf, f_rf, 100.0, [lo])
+    return {"gain": 20 * np.log10(v_if.amp / a_rf), "s11": s11_db(g), "lo": lo / 1e6,
+            "if": v_if.freq / 1e6}
+
+
+def main():
+    vts, f = tuning_curve()
+    for code in range(4):
+        print(f"curve code {code}: " + ", ".join(f"{x / 1e6:.1f}" for x in f[code]) + " MHz",
+              file=sys.stderr)
+    figs, gains, s11s = [], {}, {}
+    for name, f_rf, f_lo in POINTS:
+        got = pick(vts, f, f_lo)
+        if got is None:
+            print(f"note: band point {name}: no code holds the LO {f_lo / 1e6:.0f} MHz", file=sys.stderr)
+            gains[name] = s11s[name] = None
+            continue
+        code = got
+        c = confirm(name, code, vts, f[code], f_lo)
+        if c is None:
+            print(f"note: band point {name}: LO not confirmed within 2 MHz of {f_lo / 1e6:.0f} MHz",
+                  file=sys.stderr)
+            gains[name] = s11s[name] = None
+            continue
+        vt, f_meas = c
+        r = conversion(name, code, vt, f_meas, 1 if f_rf > f_lo else -1)
+        gains[name], s11s[name] = r["gain"], r["s11"]
+        figs += [(f"gain_{name}", r["gain"]), (f"s11_{name}", r["s11"]), (f"lo_{name}", r["lo"]),
+                 (f"if_{name}", r["if"]), (f"code_{name}", code), (f"vtune_{name}", vt)]
+    for k, v in figs:
+        print(f"{k} = {float(v):.9g}")
+    try:
+        g = worst(gains, "min")[1]
+        s = worst(s11s, "max")[1]
+    except NoFigure as exc:
+        print(f"note: no gain_db or s11_db: {exc}", file=sys.stderr)
+        return
+    print(f"gain_db = {g:.9g}")
+    print(f"s11_db = {s:.9g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+"""Post script of the power bench: p_mw and i_ma over whole LO periods.
+
+Reads power.raw in $SIGNOFF_DIR. The LO frequency comes from v(tp) - v(tn) over 50 to 100 ns (at least
+0.4 V peak differential, else no figure); the window is the largest whole number of LO periods ending at
+100 ns; i_ma is the time-mean of the current the bench supply delivers (-i(vsup)), p_mw = vdd x i_ma, with
+vdd from SIGNOFF_VDD (the corner's supply). The headroom figures of the design review (DR3, DR4) are
+means over the same window, voltages from the die's vss.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+
+from meas.cli import run_post          # noqa: E402
+from meas.raw import read_raw          # noqa: E402
+from meas.tune import osc_freq         # noqa: E402
+
+T0, T1 = 50e-9, 100e-9
+R_LS = 0.92          # ohm, the series resistance of each Ls in cells/nova_merge.spice
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    p = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "power.raw"))
+    t = p.scale
+    if t[-1] < T1 * (1 - 1e-9):
+        raise ValueError(f"power.raw ends at {t[-1]:.4g} s, before {T1:g} s")
+    f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1)
+    n = int(np.floor((T1 - T0) * f_lo))
+    ta = T1 - n / f_lo
+    tg = np.linspace(ta, T1, 20 * n * 40 + 1)
+    i = -np.interp(tg, t, p["i(vsup)"])
+    i_mean = float(np.trapezoid(i, tg) / (tg[-1] - tg[0]))
+    fig = {"i_ma": 1e3 * i_mean, "p_mw": 1e3 * vdd * i_mean, "f_lo_mhz": f_lo / 1e6, "periods": n}
+
+    def mean(name):
+        return float(np.trapezoid(np.interp(tg, t, p[name]), tg) / (tg[-1] - tg[0]))
+
+    vss = mean("v(vss)")
+    fig["i_core_ma"] = 1e3 * (mean("v(xdut.lsp)") + mean("v(xdut.lsn)") - 2 * vss) / R_LS
+    fig["drain_v"] = np.mean([mean(f"v(xdut.{d})") for d in ("da1", "da2", "db1", "db2")]) - vss
+    fig["gate_v"] = mean("v(xdut.gp)") - vss
+    fig["tail_v"] = 0.5 * (mean("v(xdut.xcore.ta)") + mean("v(xdut.xcore.tb)")) - vss
+    fig["vct_v"] = mean("v(xdut.vct)") - vss
+    sel = (t >= ta) & (t <= T1)
+    fig["drain_min_v"] = min(float(np.min(p[f"v(xdut.{d})"][sel] - p["v(vss)"][sel]))
+                             for d in ("da1", "da2", "db1", "db2"))
+    # switch gate above its drain: MA1 tn/da1, MA2 tp/da2, MB1 tp/db1, MB2 tn/db2
+    pairs = (("tn", "da1"), ("tp", "da2"), ("tp", "db1"), ("tn", "db2"))
+    fig["gate_over_drain_v"] = max(float(np.max(p[f"v(xdut.{g})"][sel] - p[f"v(xdut.{d})"][sel]))
+                                   for g, d in pairs)
+    v = (p["v(xdut.tp)"] - p["v(xdut.tn)"])[sel]
+    fig["swing_v"] = 0.5 * float(np.max(v) - np.min(v))
+    return fig
+
+
+if __name__ == "__main__":
+    run_post(main)

@@ -1,0 +1,39 @@
+* nova_combiner: the drain loads and the RC low-pass IF combiner of nova-merge.
+* RL from each switch drain to vdd sets the IF gain (v_if = (2/pi) gm_port v_rf RL a drain); R joins one drain
+* of each cell to an IF node, on opposite tank nodes (da1 on tp with db1 on tn to ifp; da2 on tn with db2 on
+* tp to ifn): the LO parts I s + I (1-s) cancel there while the IF parts add. R also keeps tp and tn from being
+* shorted at the LO: the tank sees 2R between them through each IF node.
+* C on each IF node with the two R in parallel and RL: corner 1 / (2 pi (R + RL)/2 C) ~55 MHz (>= 50 MHz
+* budget, IF loss < 0.2 dB at 10 MHz), ~31 dB of extra LO rejection at 2.44 GHz for what the cells leave.
+*
+* res_high_po (325 ohm/sq body, heads 345.8 ohm um / (w + 0.156)):
+*   RL = 1.1 kohm: w = 2.85 um, l = 8.4 um (115 ohm heads + 985 ohm body); 0.55 mA average, 0.6 V drop at
+*       tt: I RL <= 0.65 V keeps the drain above the switch gate swing (architecture, switch headroom).
+*   R = 5 kohm: w = 1.41 um, l = 20.5 um (wide for matching: R mismatch sets the LO that reaches the IF
+*       node before the low-pass).
+* C = (20 um)^2 MIM, 0.8 pF a node, bottom plate to vss (its parasitic then shorts to ground).
+*
+* Ports: da1 da2 db1 db2 switch drains; ifp ifn IF nodes; vdd vss
+
+.subckt nova_combiner da1 da2 db1 db2 ifp ifn vdd vss
+
+XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=8.4
+XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=8.4
+XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=8.4
+XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=8.4
+
+XRa1 da1 ifp vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRb1 db1 ifp vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRa2 da2 ifn vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRb2 db2 ifn vss sky130_fd_pr__res_high_po_1p41 l=20.5
+
+XCifp ifp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCifn ifn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---- Wire loads until drawn
+* wire-load estimate: IF node wire
+Cwip ifp vss 20f
+* wire-load estimate: IF node wire
+Cwin ifn vss 20f
+
+.ends nova_combiner

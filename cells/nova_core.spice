@@ -1,0 +1,20 @@
+* nova_core: the drawn core of nova-merge: the transconductor (nova_gm), the switching quad (nova_quad) and
+* the tank tuning (nova_tune), with the wire loads of the tank nodes until it is drawn.
+* The three sub-blocks are included here; nova_core is the one listed leaf that will be drawn.
+*
+* Ports: inp inn gp gn sp sn  transconductor;  tp tn  tank;  da1 da2 db1 db2  switch drains;
+*        vtune b0 b1  tuning;  vdd vss
+
+.include nova_gm.spice
+.include nova_quad.spice
+.include nova_tune.spice
+
+.subckt nova_core inp inn gp gn sp sn tp tn da1 da2 db1 db2 vtune b0 b1 vdd vss
+Xgm inp inn gp gn sp sn ta tb vss nova_gm
+Xquad ta tb tp tn da1 da2 db1 db2 vss nova_quad
+Xtune tp tn vtune b0 b1 vdd vss nova_tune
+* wire-load estimate: tank node wiring to the inductor ports, the switch gates, Ccpl, varactors and bank
+Cwtp tp vss 40f
+* wire-load estimate: tank node wiring to the inductor ports, the switch gates, Ccpl, varactors and bank
+Cwtn tn vss 40f
+.ends nova_core

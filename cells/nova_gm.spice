@@ -1,0 +1,54 @@
+* nova_gm: the differential RF transconductor of nova-merge, which is also the tail of both cells.
+* Cell A's tail MA_cs is driven from rfp (through Lg and Cdc), cell B's tail MB_cs from rfn.
+* Inductive degeneration: Ls (lumped, in the top cell) from sp / sn to vss gives Re(Zin) = wT Ls + R(Lg);
+* Lg + package resonate with the gate capacitance at 2.44 GHz.
+*
+* Sizes from the gm/ID tables of tools/gmid (nfet_01v8, L = 0.15 um, tt 27 C, Vds 0.3 V):
+*   gm/ID = 15 at 1.1 mA: 5.5 uA/um -> W = 200 um, gm ~16.5 mS, Cgg ~0.27 pF, fT ~9.7 GHz.
+*   Port-side transconductance when matched: (fT / f) / 50 ohm = ~80 mS a side (the gain budget).
+*   The input capacitance is the device's own Cgs (the fet corners barely move it); there is no MIM Cex.
+* Junctions: ad = int((nf+1)/2) wf 0.29, as = int((nf+2)/2) wf 0.29, pd = 2 int((nf+1)/2) (wf + 0.29),
+* ps = 2 int((nf+2)/2) (wf + 0.29), wf = W / nf (tools/junctions.py); the drain takes the inner stripes.
+*
+* Ports: inp inn  RF from Lg (die side of the input inductors)
+*        gp gn    transconductor gates (DC bias from nova_bias through its gate resistors)
+*        sp sn    sources, to the degeneration inductors Ls
+*        ta tb    tail nodes: transconductor drains = switch-pair sources of cell A and cell B
+*        vss
+
+.subckt nova_gm inp inn gp gn sp sn ta tb vss
+
+* Cdc: DC block, >= 20 x the gate capacitance (0.27 pF): 4 x (28 um)^2 MIM = 6.3 pF, 23 x; its
+* reactance at 2.44 GHz (10 ohm) is part of the series input loop. Top plate (first) on the gate.
+XCdcp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcp4 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcn1 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcn2 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* Tails: 40 fingers of 5 um, one instance a side so that A and B draw mismatch independently.
+XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* ---- Wire loads until drawn
+* wire-load estimate: Cdc bottom plates on inp/inn, 1% of 6.3 pF + 5 fF fringe, and the wire
+Cwip inp vss 88f
+* wire-load estimate: Cdc bottom plates on inp/inn, 1% of 6.3 pF + 5 fF fringe, and the wire
+Cwin inn vss 88f
+* wire-load estimate: gate wires
+Cwgp gp vss 20f
+* wire-load estimate: gate wires
+Cwgn gn vss 20f
+* wire-load estimate: source wires to the Ls pads
+Cwsp sp vss 20f
+* wire-load estimate: source wires to the Ls pads
+Cwsn sn vss 20f
+* wire-load estimate: tail wires to the switch sources
+Cwta ta vss 20f
+* wire-load estimate: tail wires to the switch sources
+Cwtb tb vss 20f
+
+.ends nova_gm

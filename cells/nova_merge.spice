@@ -1,0 +1,70 @@
+* nova_merge: the top cell of the 2.4 GHz receiver front end: one double-balanced LNA-mixer-VCO.
+* The listed blocks (nova_core, nova_combiner, nova_bias, nova_ifbuf) with the lumped inductors (Q = 10 at
+* 2.44 GHz, outside the drawn core) and the on-chip supply decoupling. The listed blocks are not included
+* here: a deck includes them (sign-off supplies its own copies of listed cells).
+*
+* Lumped inductors: series L and R = 2 pi 2.44 GHz L / 10.
+*   Lg 9.7 nH a side (R 14.9 ohm): with the 1 nH package, the pad and Ls it tunes the transconductor's
+*      input (~0.43 pF with Cgd, overlaps and wires) to ~2.45 GHz. Lg 12 nH left +j35 ohm a side at the
+*      band centre (a conversion run at tt; Design failures: input match); Re(Zin) = wT Ls + R(Lg) ~ 40 ohm a side.
+*   Ls 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz.
+*   2L 7 nH differential, centre-tapped at vct: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the
+*      differential inductance is 7 nH and Rp = Q w 2L = 1.07 kohm (the top of the 5 to 7 nH budget, for
+*      swing at ss_cold).
+* Tank noise: the series R of each tank half carries its thermal noise in transient as a seeded source in
+* series (ngspice's resistors are silent in transient). The subcircuit parameters choose it:
+*   tn_sig, tn_ts  trrandom Gaussian samples of sigma tn_sig every tn_ts (the start-up bench: on for the
+*                  whole run); tn_sig = 0 and tn_ts = 1 turn it off (no extra time steps). The half's own
+*                  density (S = 4kTR = 8.90e-20 V^2/Hz from .noise) is tn_sig = 6.671e-05 at tn_ts = 10p
+*                  (sqrt(S / (2 tn_ts)), printed by tools/noise.py);
+*   tn_kick        scale of a 2 ns burst of the same density at the start (other benches): the seeded
+*                  PWL subcircuits nova_kick_p / nova_kick_n of nova_kick.spice, which tools/noise.py
+*                  generates with the sigma sized from .noise. tn_kick = 1 is the inductor's own thermal
+*                  density; 0 turns it off.
+*
+* Ports: rfp rfn  RF input pads;  outp outn  IF outputs;  vtune b0 b1 en  static controls;  vdd vss
+
+* the generated kick bursts (not a listed block; included here, like nova_core's sub-blocks)
+.include nova_kick.spice
+
+.subckt nova_merge rfp rfn outp outn vtune b0 b1 en vdd vss tn_sig=0 tn_ts=1 tn_kick=0
+
+Xcore inp inn gp gn sp sn tp tn da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
+Xcomb da1 da2 db1 db2 ifp ifn vdd vss nova_combiner
+Xbias en gp gn vct vbp vdd vss nova_bias
+Xbuf ifp ifn outp outn vbp vdd vss nova_ifbuf
+
+* ---- Lumped input inductors
+Lgp rfp lgp 9.7n
+Rgp lgp inp 14.9
+Lgn rfn lgn 9.7n
+Rgn lgn inn 14.9
+Lsp sp lsp 0.6n
+Rsp lsp vss 0.92
+Lsn sn lsn 0.6n
+Rsn lsn vss 0.92
+
+* ---- Tank inductor 2L, centre tap vct
+Ltp tp ltp 3.5n
+Rtp ltp ntp 5.37
+Vntp ntp ktp dc 0 trrandom(2 {tn_ts} 0 {tn_sig} 0)
+Xktp ktp vct nova_kick_p scale={tn_kick}
+Ltn tn ltn 3.5n
+Rtn ltn ntn 5.37
+Vntn ntn ktn dc 0 trrandom(2 {tn_ts} 0 {tn_sig} 0)
+Xktn ktn vct nova_kick_n scale={tn_kick}
+
+* ---- On-chip supply decoupling: 9 x (30 um)^2 MIM, 16 pF, top plate on vdd (bottom plate on vss, where its
+* parasitic adds to the decoupling). A thin-oxide nfet of the same capacitance stopped the transient at its
+* first step with the 1 nH package (Design failures: thin-oxide decoupling); the MIM is linear and leak-free.
+XCdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends nova_merge
