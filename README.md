@@ -47,16 +47,22 @@ row's points; '-' where the bench gave no figure, with the reason on the pending
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| tune_cover (MHz) | >= 0 | 50.6 | - | 24.8 | 45.9 | pending: ss_cold swing under 0.4 V |
-| gain (dB) | >= 22 | 24.74 | - | SSHOT_GAIN | 25.75 | pending: ss_cold |
+| tune_cover (MHz) | >= 0 | 50.6 | - | 24.8 | 45.9 | open: ss_cold swings under 0.4 V |
+| gain (dB, worst band point) | >= 22 | 24.74 | - | 23.48 | 25.75 | open: ss_cold |
 | function_tt (dB) | >= 22 | 24.74 | | | | met |
-| s11 (dB) | <= -8 | -11.59 | - | SSHOT_S11 | -12.52 | pending: ss_cold |
-| lo_ft (mV, mean + 3 sigma of 10) | <= 2 | LOFT_TT | - | LOFT_SSHOT | LOFT_FF | pending: ss_cold |
-| startup_slow (us) | <= 2 | | - | | | pending: ss_cold swing under 0.4 V |
-| startup (us) | <= 2 | 0.945 | - | 1.187 | 0.725 | pending: ss_cold |
+| s11 (dB, worst band point) | <= -8 | -11.59 | - | -12.11 | -12.52 | open: ss_cold |
+| lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | 0.006 | - (5 of 10) | 0.005 | 0.011 | open: ss_cold |
+| startup_slow (us) | <= 2 | | - | | | open: ss_cold swings under 0.4 V |
+| startup (us) | <= 2 | 0.945 | - | 1.187 | 0.725 | open: ss_cold |
 | power_tt (mW) | <= 6 | 4.65 | | | | met |
-| model_agree (dB) | <= 1.5 | - | - | - | - | pending: the model is not built |
-| nf_dsb, pn_1m (stretch) | | - | - | - | - | not built (model) |
+| model_agree (dB) | <= 1.5 | - | - | - | - | open: the model is not built |
+| nf_dsb, pn_1m (stretch) | <= 9 dB, <= -105 dBc/Hz | - | - | - | - | not built (model) |
+
+The sign-off's verdict on this run is SIGNOFF OPEN: function_tt and power_tt are met, and every other row
+stands on signoff/pending with its figures and the reason it is open. '-' marks a corner where the bench
+gave no figure: at ss_cold the LO swings 0.36 to 0.40 V peak differential at the low end of vtune, under the
+definitions' 0.4 V floor, so no tuning point, LO or final swing is taken there. lo_ft here is the mean plus
+three times the sample standard deviation of the ten printed samples.
 
 ## Use
 
