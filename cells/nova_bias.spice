@@ -95,17 +95,18 @@ XMNb vbp x vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=1 nf=2 ad=1.334 as=2.668 pd=9
 XMPb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ---- Wire loads until drawn
-* wire-load estimate: vgt wire and XCvgt bottom plate (1% of 1.25 pF + 5 fF fringe)
-Cwvgt vgt vss 38f
-* wire-load estimate: vct wire to the tank centre tap and the XCvct bottom plates (1% of 5.2 pF + 10 fF)
-Cwvct vct vss 82f
+* wire-load estimate: vgt wire 20 fF and XCvgt's top-plate fringe 5 fF (its bottom plate, ~13 fF, is on vss)
+Cwvgt vgt vss 25f
+* wire-load estimate: vct wire to the tank centre tap 30 fF and the XCvct top-plate fringe 10 fF (their
+* bottom plates, ~52 fF, are on vss)
+Cwvct vct vss 40f
 * wire-load estimate: gate-bias wires to the transconductor
 Cwgp gp vss 20f
 * wire-load estimate: gate-bias wires to the transconductor
 Cwgn gn vss 20f
 * wire-load estimate: vbp wire to the buffer
 Cwvbp vbp vss 20f
-* wire-load estimate: pg wire and the XCpg bottom plate
+* wire-load estimate: pg wire (XCpg's bottom plate is on vdd, where its ~2 fF add to the supply)
 Cwpg pg vss 10f
 
 .ends nova_bias

@@ -14,7 +14,9 @@ while the true 90 % point is at 6.9 us. A bench that starts from the enabled ope
 creep.
 
 Shown by: the pytest cases ``test_creeping_swing_3us`` and ``test_creeping_swing_10us`` (tests/test_settle.py),
-which reproduce the numbers above.
+which reproduce the numbers above on the measurement code, and ``test_creep_gives_no_figure``
+(tests/test_startup_post.py), which feeds the start-up bench's post script that swing in the enable run and
+the true final swing in the enabled run: it gives no figure.
 
 Fixed: the start-up bench runs a second transient from the enabled operating point at the same corner, band
 code and vtune, takes the final swing from it, and times t90 in the enable run against that swing; a run
