@@ -50,7 +50,7 @@ row's points; '-' where the bench gave no figure, with the reason on the pending
 | tune_cover (MHz) | >= 0 | 50.6 | - | 24.8 | 45.9 | open: ss_cold swings under 0.4 V |
 | gain (dB, worst band point) | >= 22 | 24.74 | - | 23.48 | 25.75 | open: ss_cold |
 | function_tt (dB) | >= 22 | 24.74 | | | | met |
-| s11 (dB, worst band point) | <= -8 | -11.59 | - | -12.11 | -12.52 | open: ss_cold |
+| s11 (dB, worst band point) | <= -8 | -11.58 | - | -12.11 | -12.52 | open: ss_cold |
 | lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | 0.006 | - (5 of 10) | 0.005 | 0.011 | open: ss_cold |
 | startup_slow (us) | <= 2 | | - | | | open: ss_cold swings under 0.4 V |
 | startup (us) | <= 2 | 0.945 | - | 1.187 | 0.725 | open: ss_cold |
@@ -71,8 +71,8 @@ Two commands do all the work on a machine with the tools below:
     make tt      # the whole circuit at typical: every bench once (signoff sim), figures printed
     make test    # what CI runs: the pytest cases, the whole sign-off, then the pending list
 
-`bash .ci/run` installs what the project uses (`requirements.txt`, and make and patch from Debian if
-missing) and runs `make test`. Other targets: `make review` (the headroom figures of the design review at
+`bash .ci/run` installs what the project uses (`requirements.txt`, and make from Debian if missing)
+and runs `make test`. Other targets: `make review` (the headroom figures of the design review at
 ss_hot and ss_cold), `make corners` (tune and conv at every corner), `make gmid`, `make kick`.
 
 Tools the project needs and does not install: `signoff` (the sign-off command), ngspice 45, python3 with
