@@ -90,3 +90,12 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Cause: the constant-gm reference's current falls 29% at ss_cold (core 1.52 mA against 1.94 mA at tt), and
   the tank is loaded by the varactor in accumulation at vtune = 0.
 - Fix: not made yet; open on the pending list (corners are the next step of the work).
+
+## Benches that failed while they were written
+- conv found no nova_combiner: as a command bench it listed only nova_core in `cell`, and the sign-off's
+  netlist then held only that block; it lists all four listed blocks now.
+- The start-up post script refused its first run at tt: "run 1 lasts 3 us after enable, under 3 us". The
+  run stopped at 3.02 us with enable at 20.5 ns; it runs to 3.04 us now.
+- The power bench gave no figures at ss_cold for the review: its post script asked for the 0.4 V swing
+  floor of the tune and start-up definitions (the swing there is 0.396 V). It asks for 0.2 V now, a
+  running oscillator; the power row is judged at tt only, where the swing is 0.50 V.
