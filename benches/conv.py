@@ -18,12 +18,17 @@ The specification's definitions (Definitions: band points, conversion voltage ga
     which moves the LO by ~6 MHz at tt: hence the confirmation at 150 ns and the conversion window from
     200 ns. A point with no code or no confirmed LO gives no figure for it, and so no gain_db or s11_db.
  3. Conversion run, 500 ns from the enabled operating point at that code and vtune, the RF tone 10 MHz from
-    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 200 to 500 ns: f_LO from the tank;
-    V_IF, the tone near 10 MHz of v(outp) - v(outn) (meas.tone.tone, found, never assumed); V_RF, the
-    phasor of v(port_p) - v(port_n) at the RF with the LO fitted and dropped; gain = 20 log10 |V_IF| /
-    |V_RF|; S11 from the waves of the port voltage and current (meas.s11, Z0 = 100 ohm differential).
-Prints each point's gain, s11, lo and if, then gain_db (least) and s11_db (largest), the worst of the
-three. Exits non-zero when an ngspice run fails or a raw file cannot be read.
+    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 200 to 500 ns (meas.conv.conv_point):
+    f_LO from the tank, and over each half of the window (the LO drift, second half minus first); V_IF,
+    the tone of v(outp) - v(outn) found between 4 and 16 MHz (meas.tone.tone, found, never assumed);
+    V_RF, the phasor of v(port_p) - v(port_n) at the RF with the LO fitted and dropped; gain = 20 log10
+    |V_IF| / |V_RF|; S11 from the waves of the port voltage and current (meas.s11, Z0 = 100 ohm
+    differential). The point gives no figure when the LO moves by more than 0.5 MHz between the window's
+    halves (not settled), when the output holds no IF tone, or when the IF tone lies outside 10 +/- 0.5
+    MHz or is not |RF - LO|: never a figure at another IF.
+Prints each point's gain, s11, lo, if and drift (MHz), then gain_db (least) and s11_db (largest), the worst
+of the three; a point with no figure is a note on stderr with its LO, drift and IF, and leaves gain_db and
+s11_db unprinted (exit 0). Exits non-zero when an ngspice run fails or a raw file cannot be read.
 """
 import os
 import subprocess
@@ -34,11 +39,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from meas.conv import conv_point            # noqa: E402
 from meas.errors import NoFigure, NoTone    # noqa: E402
 from meas.pick import worst                 # noqa: E402
 from meas.raw import read_raw, read_raw_all  # noqa: E402
-from meas.s11 import gamma, s11_db          # noqa: E402
-from meas.tone import phasor, tone          # noqa: E402
 from meas.tune import osc_freq              # noqa: E402
 
 POINTS = [("lo", 2376e6, 2386e6), ("mid", 2452e6, 2442e6), ("hi", 2508e6, 2498e6)]   # name, RF, LO
@@ -58,8 +62,14 @@ def env(name):
     return v
 
 
-HEADER, NETLIST, DIR = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
-VDD = float(env("SIGNOFF_VDD"))
+HEADER = NETLIST = DIR = None    # set by setup() from the sign-off's environment
+VDD = None
+
+
+def setup():
+    global HEADER, NETLIST, DIR, VDD
+    HEADER, NETLIST, DIR = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    VDD = float(env("SIGNOFF_VDD"))
 
 
 def deck(name, rf_amp, rf_f, code, vt, control):
@@ -178,7 +188,12 @@ def confirm(name, code, vts, fcode, target):
     runs = []
     vt = float(grid[np.argmin(np.abs(fg - target))])
     for i in range(MAX_RUNS):
-        f = lo_at(code, vt, f"{name}{i}")
+        try:
+            f = lo_at(code, vt, f"{name}{i}")
+        except NoFigure as exc:
+            print(f"note: band point {name}: confirmation run {i} at vtune {vt:.4g} V: {exc}",
+                  file=sys.stderr)
+            return None
         runs.append((vt, f))
         if abs(f - target) <= LO_TOL:
             return vt, f
@@ -198,27 +213,34 @@ def confirm(name, code, vts, fcode, target):
 
 
 def conversion(name, code, vt, f_lo, rf_side):
+    """The conversion run of one band point, its RF tone 10 MHz from the LO f_lo just confirmed; its
+    figures (evaluate), or None for a point with no figure."""
     f_rf = f_lo + rf_side * 10e6
     path = deck(f"conv_{name}", RF_EMF, f_rf, code, vt,
                 "save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(port_p) v(port_n) i(vip) i(vin)\n"
                 f"tran 5p {T_CONV[1] * 1e9:g}n 0 5p\nwrite conv_{name}.raw")
     ngspice(path)
-    p = read_raw(os.path.join(DIR, f"conv_{name}.raw"))
-    t = p.scale
-    sel = (t >= T_CONV[0]) & (t <= T_CONV[1])
-    ts = t[sel]
-    lo = osc_freq(ts, (p["v(xdut.tp)"] - p["v(xdut.tn)"])[sel], ts[0], ts[-1])
-    f_if = abs(f_rf - lo)
-    v_if = tone(ts, (p["v(outp)"] - p["v(outn)"])[sel], f_if, 3e6)
-    v_rf = (p["v(port_p)"] - p["v(port_n)"])[sel]
-    i_rf = 0.5 * (p["i(vip)"] - p["i(vin)"])[sel]      # differential current into the package
-    a_rf = abs(phasor(ts, v_rf, f_rf, [lo]))
-    g = gamma(ts, v_rf, i_rf, f_rf, 100.0, [lo])
-    return {"gain": 20 * np.log10(v_if.amp / a_rf), "s11": s11_db(g), "lo": lo / 1e6,
-            "if": v_if.freq / 1e6}
+    return evaluate(name, os.path.join(DIR, f"conv_{name}.raw"), f_rf)
+
+
+def evaluate(name, raw, f_rf, out=None):
+    """The point's figures from its conversion raw file (meas.conv.conv_point over T_CONV), or None with
+    a note on `out` (stderr) when the point gives no figure. A raw file that cannot be read, or a record
+    that lacks a probe or the window, raises: the bench then exits non-zero."""
+    out = sys.stderr if out is None else out
+    p = read_raw(raw)
+    try:
+        r = conv_point(p, f_rf, *T_CONV)
+    except NoFigure as exc:                 # NoTone too
+        print(f"note: band point {name}: no figure: {exc}", file=out)
+        return None
+    print(f"point {name}: LO {r['lo_mhz']:.3f} MHz (halves {r['lo1_mhz']:.3f}, {r['lo2_mhz']:.3f}: drift "
+          f"{r['drift_mhz']:+.3f} MHz), IF {r['if_mhz']:.3f} MHz", file=out)
+    return r
 
 
 def main():
+    setup()
     vts, f = tuning_curve()
     for code in range(4):
         print(f"curve code {code}: " + ", ".join(f"{x / 1e6:.1f}" for x in f[code]) + " MHz",
@@ -239,9 +261,13 @@ def main():
             continue
         vt, f_meas = c
         r = conversion(name, code, vt, f_meas, 1 if f_rf > f_lo else -1)
-        gains[name], s11s[name] = r["gain"], r["s11"]
-        figs += [(f"gain_{name}", r["gain"]), (f"s11_{name}", r["s11"]), (f"lo_{name}", r["lo"]),
-                 (f"if_{name}", r["if"]), (f"code_{name}", code), (f"vtune_{name}", vt)]
+        if r is None:
+            gains[name] = s11s[name] = None
+            continue
+        gains[name], s11s[name] = r["gain_db"], r["s11_db"]
+        figs += [(f"gain_{name}", r["gain_db"]), (f"s11_{name}", r["s11_db"]), (f"lo_{name}", r["lo_mhz"]),
+                 (f"if_{name}", r["if_mhz"]), (f"drift_{name}", r["drift_mhz"]), (f"code_{name}", code),
+                 (f"vtune_{name}", vt)]
     for k, v in figs:
         print(f"{k} = {float(v):.9g}")
     try:

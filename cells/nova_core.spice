@@ -13,8 +13,4 @@
 Xgm inp inn gp gn sp sn ta tb vss nova_gm
 Xquad ta tb tp tn da1 da2 db1 db2 vss nova_quad
 Xtune tp tn vtune b0 b1 vdd vss nova_tune
-* wire-load estimate: tank node wiring to the inductor ports, the switch gates, Ccpl, varactors and bank
-Cwtp tp vss 40f
-* wire-load estimate: tank node wiring to the inductor ports, the switch gates, Ccpl, varactors and bank
-Cwtn tn vss 40f
 .ends nova_core

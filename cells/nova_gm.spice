@@ -30,25 +30,8 @@ XCdcn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * Tails: 40 fingers of 5 um, one instance a side so that A and B draw mismatch independently.
-XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=40 mult=40 ad=0.725 as=0.7612 pd=5.29 ps=5.554
+XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=40 mult=40 ad=0.725 as=0.7612 pd=5.29 ps=5.554
 
-* ---- Wire loads until drawn
-* wire-load estimate: Cdc bottom plates on inp/inn, 1% of 6.3 pF + 5 fF fringe, and the wire
-Cwip inp vss 88f
-* wire-load estimate: Cdc bottom plates on inp/inn, 1% of 6.3 pF + 5 fF fringe, and the wire
-Cwin inn vss 88f
-* wire-load estimate: gate wires
-Cwgp gp vss 20f
-* wire-load estimate: gate wires
-Cwgn gn vss 20f
-* wire-load estimate: source wires to the Ls pads
-Cwsp sp vss 20f
-* wire-load estimate: source wires to the Ls pads
-Cwsn sn vss 20f
-* wire-load estimate: tail wires to the switch sources
-Cwta ta vss 20f
-* wire-load estimate: tail wires to the switch sources
-Cwtb tb vss 20f
 
 .ends nova_gm

@@ -44,14 +44,14 @@ XRgn gn vss vss sky130_fd_pr__res_high_po_0p35 l=300
 * adds LO attenuation and costs 0.2% of gain at 10 MHz); W = 80 um (3.1 uA/um), 8 fingers of 10 um;
 * Cgs ~137 fF is bootstrapped, Cgd ~5.5 fF stays on the gate.
 * Drain (to vss) on the 4 inner stripes: its junction to the n-well loads the output.
-XMsfp vss gp outp outp sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XMsfn vss gn outn outn sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMsfp vss gp outp outp sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 m=8 mult=8 ad=1.45 as=1.812 pd=10.29 ps=12.86
+XMsfn vss gn outn outn sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 m=8 mult=8 ad=1.45 as=1.812 pd=10.29 ps=12.86
 
 * ---- Current sources: 10 fingers of the bias reference (12 um / 1 um), gm/ID ~7.8, 0.25 mA each.
 * |Vds| = vdd - |Vgs(follower)|: ~0.7 V at tt, ~0.38 V at 1.62 V -40 C (Vdsat ~0.2 V).
 * Drain (the output) on the 5 inner stripes.
-XMcsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
-XMcsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
+XMcsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 m=10 mult=10 ad=1.74 as=2.088 pd=12.29 ps=14.75
+XMcsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 m=10 mult=10 ad=1.74 as=2.088 pd=12.29 ps=14.75
 
 * ---- Wire loads until drawn (ideal C, each under its own marker line)
 * wire-load estimate: ifp, ifn wires

@@ -34,11 +34,29 @@ Xcomb da1 da2 db1 db2 ifp ifn vdd vss nova_combiner
 Xbias en gp gn vct vbp vdd vss nova_bias
 Xbuf ifp ifn outp outn vbp vdd vss nova_ifbuf
 
+* ---- Wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
+* core to the input inductors Lg (and the pads' approach)
+Cwinp inp vss 20f
+Cwinn inn vss 20f
+* core to the degeneration inductors Ls
+Cwsp sp vss 20f
+Cwsn sn vss 20f
+* core to the tank inductor's ports
+Cwtp tp vss 40f
+Cwtn tn vss 40f
+* core's switch drains to the combiner's RL and R
+Cwda1 da1 vss 20f
+Cwda2 da2 vss 20f
+Cwdb1 db1 vss 20f
+Cwdb2 db2 vss 20f
+* vtune from its pin
+Cwvt vtune vss 20f
+
 * ---- Lumped input inductors
-Lgp rfp lgp 9.7n
-Rgp lgp inp 14.9
-Lgn rfn lgn 9.7n
-Rgn lgn inn 14.9
+Lgp rfp lgp 12.4n
+Rgp lgp inp 19.0
+Lgn rfn lgn 12.4n
+Rgn lgn inn 19.0
 Lsp sp lsp 0.6n
 Rsp lsp vss 0.92
 Lsn sn lsn 0.6n

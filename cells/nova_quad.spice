@@ -20,10 +20,10 @@
 
 .subckt nova_quad ta tb tp tn da1 da2 db1 db2 vss
 
-XMA1 da1 tn ta vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XMA2 da2 tp ta vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XMB1 db1 tp tb vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XMB2 db2 tn tb vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XMA1 da1 tn ta vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=20 mult=20 ad=0.725 as=0.7975 pd=5.29 ps=5.819
+XMA2 da2 tp ta vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=20 mult=20 ad=0.725 as=0.7975 pd=5.29 ps=5.819
+XMB1 db1 tp tb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=20 mult=20 ad=0.725 as=0.7975 pd=5.29 ps=5.819
+XMB2 db2 tn tb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=20 mult=20 ad=0.725 as=0.7975 pd=5.29 ps=5.819
 
 * Ccpl: (22 um)^2 MIM = 0.97 pF each, top plate (first) on the tank, bottom plate on the drain, where the
 * plate's parasitic loads a node that is already at the tank's LO voltage but not the IF path's gain.
@@ -32,14 +32,5 @@ XCa2 tn da2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCb1 tn db1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCb2 tp db2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* ---- Wire loads until drawn
-* wire-load estimate: drain wire 20 fF + Ccpl bottom plate (1% of 0.97 pF + 5 fF)
-Cwda1 da1 vss 35f
-* wire-load estimate: drain wire 20 fF + Ccpl bottom plate (1% of 0.97 pF + 5 fF)
-Cwda2 da2 vss 35f
-* wire-load estimate: drain wire 20 fF + Ccpl bottom plate (1% of 0.97 pF + 5 fF)
-Cwdb1 db1 vss 35f
-* wire-load estimate: drain wire 20 fF + Ccpl bottom plate (1% of 0.97 pF + 5 fF)
-Cwdb2 db2 vss 35f
 
 .ends nova_quad

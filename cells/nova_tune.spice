@@ -21,33 +21,46 @@
 .subckt nova_tune tp tn vtune b0 b1 vdd vss
 
 * ---- Varactors. pfet_01v8 L = 0.5 um (channel resistance small against the MIM in series at 2.44 GHz),
-* W = 120 um (12 x 10 um): ~0.49 pF in accumulation, ~0.14 pF at the edge of inversion.
-XMvp vtune vgp vtune vtune sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XMvn vtune vgn vtune vtune sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+* W = 140 um (14 x 10 um): ~0.57 pF in accumulation, ~0.16 pF at the edge of inversion (each code spans the
+* tuning budget, band + code step + 2 x 20 MHz, at every corner).
+XMvp vtune vgp vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=14 mult=14 ad=1.45 as=1.657 pd=10.29 ps=11.76
+XMvn vtune vgn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=14 mult=14 ad=1.45 as=1.657 pd=10.29 ps=11.76
 * Cc: (30 um)^2 MIM, 1.8 pF, 3.7 x the varactor's largest C (the MIM's +/-14% corner moves the series
 * branch by <= 3%). Top plate on the tank, bottom plate on the varactor gate.
 XCcp tp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcn tn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Rb: 50 kohm (res_high_po 0.35 um, l = 53 um): 50 x the tank's ~1 kohm, so it costs ~2% of the Q.
-XRbp vgp vvb vss sky130_fd_pr__res_high_po_0p35 l=53
-XRbn vgn vvb vss sky130_fd_pr__res_high_po_0p35 l=53
-* vvb = vdd 144k / (56k + 144k) = 0.72 vdd: 9 uA. res_high_po 0.35 um.
-XRvt vdd vvb vss sky130_fd_pr__res_high_po_0p35 l=59
-XRvb vvb vss vss sky130_fd_pr__res_high_po_0p35 l=154
+* Rb: ~24.6 kohm (res_high_po 0.35 um, l = 24 um): 25 x the tank's ~1 kohm (~4% of the Q); Rb (Cc + Cvar) ~55 ns,
+* so the gate settles from the swing's rectified shift before the conversion window (design review C4)
+XRbp vgp vvb vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRbn vgn vvb vss sky130_fd_pr__res_high_po_0p35 l=11.5
+* vvb = vdd 18k / (7k + 18k) = 0.72 vdd: 72 uA, res_high_po 0.35 um (l = 6.3 and 17.35 um). Its source
+* resistance (~5 kohm) is small against the two Rb in parallel, so the varactor gates' common mode, which
+* the swing's rectification moves, settles in ~(5k + 12.3k) x 4.2 pF ~70 ns (design review C4; with a
+* 56k / 144k divider it took ~220 ns and the LO still moved 0.8 MHz inside the conversion window)
+XRvt vdd vvb vss sky130_fd_pr__res_high_po_0p35 l=6.3
+XRvb vvb vbt vss sky130_fd_pr__res_high_po_0p35 l=17.35
+* divider enable: MNen closes the divider only while the tank is biased, so that en low draws no current
+* (architecture, bias: en low = no current). Its gate ven is the tank's common mode, vct (0 with en low,
+* ~1 V running), picked off tp and tn by two 100 kohm (res_high_po 0.35 um, l = 100 um; 200 kohm across
+* the tank, 0.5% of its Q; the LO cancels at ven). 2 x 5 um / 0.5 um: Ron ~0.4 kohm at Vgs ~1 V, 2% of Rvb.
+XRenp tp ven vss sky130_fd_pr__res_high_po_0p35 l=100
+XRenn tn ven vss sky130_fd_pr__res_high_po_0p35 l=100
+XMen vbt ven vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * vvb decoupling: nfet gate capacitance, 20 um x 2 um, ~0.35 pF (inverted at 1.3 V).
-XMvvb vss vvb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMvvb vss vvb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
 
-* ---- Fixed tank capacitance: accumulation pfet_01v8, W = 60 um (6 x 10 um), L = 0.5 um: ~0.25 pF a node,
-* sized to put code 0 at ~2.42 GHz (vtune = 0) at tt.
-XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* ---- Fixed tank capacitance: accumulation pfet_01v8, W = 40 um (4 x 10 um), L = 0.5 um: ~0.17 pF a node,
+* sized with the drawn tank's own capacitance: 5 fingers a side put the extracted core's codes 30 MHz low at
+* ss_hot (core_cover); 4 centre them.
+XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
+XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
 
 * ---- Band bank. Unit: (7.2 um)^2 MIM, 0.104 pF; a unit switched on adds ~0.09 pF to a node (~3.5% in f).
 * bit 0: one unit a side
 XC0p tp x0p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XC0n tn x0n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 * switch: W = 20 um (Ron ~25 ohm, 12 ohm a side: Q of the switched unit ~50 at 2.44 GHz)
-XMs0 x0p g0 x0n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMs0 x0p g0 x0n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=0.725 as=1.087 pd=5.29 ps=7.935
 XMd0p x0p g0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd0n x0n g0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMu0p x0p g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,7 +68,7 @@ XMu0n x0n g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * bit 1: two units a side (one MIM of twice the area)
 XC1p tp x1p sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 XC1n tn x1n sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-XMs1 x1p g1 x1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMs1 x1p g1 x1n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=8 mult=8 ad=0.725 as=0.9062 pd=5.29 ps=6.612
 XMd1p x1p g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd1n x1n g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMu1p x1p g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,20 +84,5 @@ XMi1ap c1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMi1bn g1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1bp g1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- Wire loads until drawn
-* wire-load estimate: varactor gate wire 10 fF + Cc bottom plate (1% of 1.8 pF + 5 fF)
-Cwvgp vgp vss 33f
-* wire-load estimate: varactor gate wire 10 fF + Cc bottom plate (1% of 1.8 pF + 5 fF)
-Cwvgn vgn vss 33f
-* wire-load estimate: switch node wire 20 fF + bank MIM bottom plate (1% + 5 fF)
-Cwx0p x0p vss 26f
-* wire-load estimate: switch node wire 20 fF + bank MIM bottom plate (1% + 5 fF)
-Cwx0n x0n vss 26f
-* wire-load estimate: switch node wire 20 fF + bank MIM bottom plate (1% + 5 fF)
-Cwx1p x1p vss 28f
-* wire-load estimate: switch node wire 20 fF + bank MIM bottom plate (1% + 5 fF)
-Cwx1n x1n vss 28f
-* wire-load estimate: vtune wire
-Cwvt vtune vss 20f
 
 .ends nova_tune

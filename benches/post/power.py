@@ -1,11 +1,11 @@
 """Post script of the power bench: p_mw and i_ma over whole LO periods.
 
-Reads power.raw in $SIGNOFF_DIR. The LO frequency comes from v(tp) - v(tn) over 50 to 100 ns (at least
-0.2 V peak differential, a running oscillator, else no figure); the window is the largest whole number
-of LO periods ending at
-100 ns; i_ma is the time-mean of the current the bench supply delivers (-i(vsup)), p_mw = vdd x i_ma, with
-vdd from SIGNOFF_VDD (the corner's supply). The headroom figures of the design review (DR3, DR4) are
-means over the same window, voltages from the die's vss.
+Reads power.raw in $SIGNOFF_DIR. The LO frequency comes from v(tp) - v(tn) over 50 to 100 ns, which must
+swing at least 0.4 V peak differential (the definitions' floor, meas.tune.osc_freq's default), else the
+bench gives no figure; the window is the largest whole number of LO periods ending at 100 ns; i_ma is the
+time-mean of the current the bench supply delivers (-i(vsup)), p_mw = vdd x i_ma, with vdd from
+SIGNOFF_VDD (the corner's supply). The headroom figures of the design review (DR3, DR4) are means over the
+same window, voltages from the die's vss.
 """
 import os
 import sys
@@ -20,8 +20,6 @@ from meas.tune import osc_freq         # noqa: E402
 
 T0, T1 = 50e-9, 100e-9
 R_LS = 0.92          # ohm, the series resistance of each Ls in cells/nova_merge.spice
-RUNNING = 0.2        # V peak differential: the oscillator runs (the 0.4 V floor of the tune and start-up
-                     # definitions is a swing requirement; here the figures are power and headroom)
 
 
 def main():
@@ -30,7 +28,7 @@ def main():
     t = p.scale
     if t[-1] < T1 * (1 - 1e-9):
         raise ValueError(f"power.raw ends at {t[-1]:.4g} s, before {T1:g} s")
-    f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1, min_swing=RUNNING)
+    f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1)
     n = int(np.floor((T1 - T0) * f_lo))
     ta = T1 - n / f_lo
     tg = np.linspace(ta, T1, 20 * n * 40 + 1)

@@ -1,0 +1,55 @@
+"""Post script of the biasloop bench: the bias reference's loop gain, crossover and phase margin.
+
+Reads biasop.raw (operating point: a) and biasloop.raw (AC: v(bo), v(bi) with 1 V injected in series
+between them) in $SIGNOFF_DIR. T(f) = -v(bo) / v(bi). Prints t_dc_db (|T| at the lowest
+frequency), f_c_mhz (the first frequency where |T| falls through 1, interpolated in log f) and pm_deg =
+180 + the phase of T there (phase unwrapped from the lowest frequency, where T must be positive: a loop
+that is positive feedback at DC is an error). No figure when the reference is off (a < 0.3 V) or |T|
+never crosses 1.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+
+from meas.cli import run_post               # noqa: E402
+from meas.raw import read_raw               # noqa: E402
+
+A_MIN = 0.3     # V: below it the reference has not started (a = Vgs(M1), ~0.55 to 0.66 V running)
+
+
+def loop_margin(f, t):
+    """(t_dc_db, f_c, pm_deg) of a loop gain t(f), f ascending."""
+    if not np.real(t[0]) > 0:
+        raise ValueError(f"T at {f[0]:.3g} Hz is {t[0]:.4g}: not negative feedback at DC")
+    mag = np.abs(t)
+    ph = np.unwrap(np.angle(t))
+    below = np.nonzero(mag < 1)[0]
+    if mag[0] <= 1 or below.size == 0:
+        raise ValueError(f"|T| does not fall through 1 between {f[0]:.3g} and {f[-1]:.3g} Hz "
+                         f"(|T| from {mag[0]:.4g} to {mag[-1]:.4g})")
+    k = below[0]
+    x0, x1 = np.log10(f[k - 1]), np.log10(f[k])
+    y0, y1 = np.log10(mag[k - 1]), np.log10(mag[k])
+    x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+    p = ph[k - 1] + (ph[k] - ph[k - 1]) * (x - x0) / (x1 - x0)
+    return 20 * np.log10(mag[0]), 10 ** x, 180 + np.degrees(p)
+
+
+def main():
+    d = os.environ["SIGNOFF_DIR"]
+    op = read_raw(os.path.join(d, "biasop.raw"))
+    a = float(np.real(op["v(xb.a)"][0]))
+    if a < A_MIN:
+        raise ValueError(f"the reference is off at the operating point: a = {a:.4g} V")
+    ac = read_raw(os.path.join(d, "biasloop.raw"))
+    f = np.real(ac.scale)
+    t = -ac["v(bo)"] / ac["v(bi)"]
+    t_dc, f_c, pm = loop_margin(f, t)
+    return {"a_v": a, "t_dc_db": t_dc, "f_c_mhz": f_c / 1e6, "pm_deg": pm}
+
+
+if __name__ == "__main__":
+    run_post(main)

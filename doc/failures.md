@@ -99,3 +99,64 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - The power bench gave no figures at ss_cold for the review: its post script asked for the 0.4 V swing
   floor of the tune and start-up definitions (the swing there is 0.396 V). It asks for 0.2 V now, a
   running oscillator; the power row is judged at tt only, where the swing is 0.50 V.
+
+## Multi-finger devices simulated in another model bin (design review C7)
+- Seen: the core written as w=200 nf=40 read 1.94 mA and 0.50 V swing at tt; split into its 5 um fingers,
+  2.01 mA and 0.64 V, and 0.48 V instead of 0.40 V at ss_cold (power bench, schematic).
+- Cause: ngspice picks a kit MOSFET's bin from the instance width (under the sign-off's `ngbehavior=hsa`,
+  from w / nf), so the 200 um device and its drawn 5 um fingers take different bins. The kit's width bin
+  edges sit at 0.42, 0.55, 1, 3, 5 and 7 um, so a 5 um finger lies on an edge; Vth is not monotonic in
+  width across bins, and at the corners the Vth shift also scales with the instance width, so even the nf
+  form still differs from the fingers by 3 to 5%. The gm/ID tables, swept at one 10 um finger, read a
+  third bin (a 5.5 um replica finger ran ~19% denser than the 5 um fingers it copies).
+- Fix: every multi-finger kit MOSFET is written at its finger width, w = finger, nf = 1, m = mult =
+  fingers, with the fingers' junctions averaged (tools/junctions.py); the gm/ID tables are remade at the
+  finger widths used (tools/gmid, `make gmid`); tests/test_fingers.py runs a device split into single
+  fingers against its m form; the replica fingers are 5 um like the core's.
+
+## Threshold-referenced bias latched at ss_cold
+- Seen: power bench at ss_cold, no oscillation: the reference sat with a = 0.371 V, c = 0.378 V and the
+  start-up node s at the rail; the replica then drove the tails to ~2.6 mA each.
+- Cause: the start-up pull-down MNs (1 / 0.5 um) sank far more than the loop's unit current from the
+  mirror gate c; M2, whose drain is c, went into triode, so a could not rise to the Vth of the start-up
+  sense device MNsd and the start-up never let go.
+- Fix: MNs is 0.42 / 8 um (a few uA, less than the unit current): c stays at the diode's own level, a
+  rises to Vgs(M1) and MNsd releases the start-up at every corner (operating point and start-up bench).
+
+## The core current runs above the replica's operating point
+- Seen: operating point 1.72 mA core at tt, 1.40 mA ss_hot, 2.20 mA ff_cold; running (power bench) 2.02,
+  1.52 and 3.33 mA: +17%, +9% and +51%. At ff_cold the swing reaches 1.0 V and a switch gate rises 0.73 V
+  above its drain at the peak.
+- Cause: the switches' common source follows the LO's peaks, so the tail's mean Vds rises with the swing
+  (0.23 V at the operating point, 0.37 V running at tt) and the 0.15 um tail's current rises with it; the
+  larger the swing the larger the rise, a positive feedback that is strongest at ff_cold.
+- Fix so far: the replica feeds 2 Iu (was 2.5 Iu), which puts tt at ~2.0 to 2.2 mA. The ff_cold switch
+  headroom stays open (pending, with its figure): a servo on the drains' mean (I RL) rather than a replica
+  of the operating point is the candidate fix.
+
+## The LO moved inside the conversion window (design review C4)
+- Seen: conv at tt, LO moving 0.8 MHz between the window's halves at the low and middle band points, IF
+  8.4 and 11.9 MHz (56k / 144k varactor bias divider); the same run with a 7k / 18k divider moved 0.1 MHz.
+- Cause: the varactor gates' common mode, shifted by the swing's rectification, settles through the two
+  Rb into the divider: with its 40 kohm source resistance, (40k + 12.3k) x 4.2 pF ~220 ns.
+- Fix: a 7k / 18k divider (~5 kohm), Rb 24.6 kohm (was 50 kohm), and vct's source resistance halved (8 Iu
+  through Rct / 2). The divider's 72 uA would flow with en low, so MNen closes it only while the tank is
+  biased (its gate is the tank's common mode, picked off tp and tn by 100 kohm each); the margin bench's
+  check that en low draws no current holds.
+
+## Input match moved when the core's wire estimates left it
+- Seen: conv at tt, S11 -5.9 dB and gain 22.0 dB at the low band point (was -12.7 dB and 25.8 dB).
+- Cause: the wire-load estimates left the drawn core (LVS refuses ideal elements), among them the Cdc
+  bottom plates' 63 fF on inp and inn; the input resonance rose ~9%.
+- Fix: Lg 12.4 nH (was 9.7 nH) with the inter-block wire estimate (20 fF) kept in nova_merge, from an AC
+  sweep of the port impedance at the balanced operating point (scratch run) against the old setting. The
+  extraction returns the plates' capacitance; the match is set again on it.
+
+## A 0 V probe source in the bias loop stopped the transient
+- Seen: with a 0 V source (for the loop-gain bench's injection) between M1's drain and M2's gate inside
+  nova_bias, the start-up bench stopped at 30 ps at tt and ff_cold with "Timestep too small ... trouble with
+  node pvss" (a 3 ns scratch copy of the bench); without it, it ran.
+- Cause: not found; the source sits between two nodes that the en-low state holds only through a pull-down
+  and a gate.
+- Fix: no source in the product. nova_bias_open is the whole block with the loop's two ends as ports, and
+  nova_bias joins them; benches/biasloop.spice instantiates nova_bias_open and injects in series there.
