@@ -13,7 +13,10 @@ Runs named below:
   between blocks as estimates in nova_merge, no layout extracted) and ``signoff run signoff/core.toml``
   (the drawn core: DRC, LVS, extraction, core_cover on the extraction), both inside ``bash .ci/run`` on a
   clean clone on this machine. Their figures are in the README's results table.
-- **Scratch**: ``signoff sim`` of one bench at one corner on the working tree, named with the bench.
+- **Scratch**: ``signoff sim`` of one bench at one corner on the working tree, named with the bench. The
+  power-bench figures (current, swing, vct, tail, gate over drain) come from scratch runs made before the
+  last changes of the gate resistors, varactor Rb and fixed tank capacitance; the sign-off's own power run
+  at tt afterwards read the same core current (2.22 mA) and 0.44 V gate over drain.
 - **Crossings**: ``make crossings`` (results/crossings_*.txt), run once on the design as it stood before the
   last change of the fixed tank capacitance (5 fingers a side, now 4); not rerun since.
 
@@ -45,7 +48,7 @@ method or document fault.
      - at ss_hot the drains sit below the switch gates
      - high
      - see C3 and F-d
-     - power bench (scratch, every corner): gate over drain 0.43 V at tt, 0.38 V at ss_hot, 0.61 V at
+     - power bench (scratch, every corner): gate over drain 0.43 V at tt (0.44 V in the sign-off), 0.38 V at ss_hot, 0.61 V at
        ss_cold, 0.89 V at ff_cold. The budget Vth - 0.1 V (the switch's own Vth with its body effect,
        ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss) holds at tt, ss_hot and ss_cold and is missed at
        ff_cold: open (signoff/pending: dr3_switch_headroom)
