@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+from rawfile import raw_bytes
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post" / "power.py"
 F_LO = 2.44e9
@@ -18,17 +20,6 @@ VDD = 1.8
 I_DC = 2.6e-3          # A: the mean supply current; p = 1.8 x 2.6 mA = 4.68 mW
 I_CORE = 2.0e-3        # A: through the two Ls resistors (0.92 ohm each), 1 mA a side
 R_LS = 0.92
-
-
-def _plot(t, cols):
-    names = ["time"] + list(cols)
-    head = ["Title: written by tests/test_power_post.py", "Date: none",
-            "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-            f"No. Points: {len(t)}", "Variables:"]
-    head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
-    head += ["Binary:"]
-    data = np.column_stack([t] + [cols[n] for n in cols]).astype("<f8")
-    return ("\n".join(head) + "\n").encode() + data.tobytes()
 
 
 def _record(ngtime, swing):
@@ -52,7 +43,7 @@ def _record(ngtime, swing):
 
 def _run(ngtime, tmp_path, swing):
     t, cols = _record(ngtime, swing)
-    (tmp_path / "power.raw").write_bytes(_plot(t, cols))
+    (tmp_path / "power.raw").write_bytes(raw_bytes(t, cols))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=120)
@@ -84,7 +75,7 @@ def test_swing_0p3_gives_no_figure(ngtime, tmp_path):
 
 def test_truncated_record_fails(ngtime, tmp_path):
     t, cols = _record(ngtime, 0.5)
-    (tmp_path / "power.raw").write_bytes(_plot(t, cols)[:-4000])
+    (tmp_path / "power.raw").write_bytes(raw_bytes(t, cols)[:-4000])
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     r = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True,
                        timeout=120)

@@ -9,22 +9,13 @@ import sys
 
 import numpy as np
 
+from rawfile import raw_bytes
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post" / "startup.py"
 F_LO = 2.44e9
 VDD = 1.8
 T_EN = 20e-9
-
-
-def _plot(t, cols):
-    names = ["time"] + list(cols)
-    head = ["Title: written by tests/test_startup_post.py", "Date: none",
-            "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-            f"No. Points: {len(t)}", "Variables:"]
-    head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
-    head += ["Binary:"]
-    data = np.column_stack([t] + [cols[n] for n in cols]).astype("<f8")
-    return ("\n".join(head) + "\n").encode() + data.tobytes()
 
 
 def _osc(t, amp):
@@ -40,7 +31,7 @@ def _run(tmp_path, amp1, amp2, t1=3.03e-6, t2=200e-9):
     tb = np.arange(0.0, t2, 1 / (F_LO * 24))
     c2 = _osc(tb, amp2(tb))
     c2["v(en)"] = np.full_like(tb, VDD)
-    (tmp_path / "startup.raw").write_bytes(_plot(ta, c1) + _plot(tb, c2))
+    (tmp_path / "startup.raw").write_bytes(raw_bytes(ta, c1) + raw_bytes(tb, c2))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=120)
