@@ -11,14 +11,16 @@ The specification's definitions (Definitions: band points, conversion voltage ga
     to 40 ns; a point under 0.4 V peak differential swing has no frequency.
  2. For each band point (RF 2376 with LO 2386, RF 2452 with LO 2442, RF 2508 with LO 2498 MHz) the code
     whose range (vtune = 0 up to the curve's highest point: near vdd the varactor saturates and f may dip)
-    holds the LO target most centrally, and vtune from its curve (monotone cubic). A 200 ns run confirms
-    the settled LO (150 to 200 ns) within 2 MHz; else the next vtune comes from the curve shifted by what
-    the first run measured, then from the secant through the last two runs (at most 5 runs). The tank's
-    bias nodes (varactor gate, centre tap) settle with ~100 ns time constants after the oscillator starts,
-    which moves the LO by ~6 MHz at tt: hence the confirmation at 150 ns and the conversion window from
-    200 ns. A point with no code or no confirmed LO gives no figure for it, and so no gain_db or s11_db.
- 3. Conversion run, 500 ns from the enabled operating point at that code and vtune, the RF tone 10 MHz from
-    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 200 to 500 ns (meas.conv.conv_point):
+    holds the LO target most centrally, and vtune from its curve (monotone cubic). A 300 ns run confirms
+    the settled LO (250 to 300 ns) within 2 MHz; else the next vtune comes from the curve shifted by what
+    the first run measured, then from the secant through the last two runs (at most 5 runs). After the
+    oscillator starts, the swing's rectification moves the varactor gates' common mode, which settles
+    through Rb and the vvb divider with a ~50 ns time constant; the LO dips by up to 8 MHz at ~75 ns and is
+    within 0.3 MHz of its final value by 250 ns at ff_cold (Design failures: the LO still settling at the
+    confirmation): hence the confirmation at 250 ns and the conversion window from 250 ns. A point with
+    no code or no confirmed LO gives no figure for it, and so no gain_db or s11_db.
+ 3. Conversion run, 550 ns from the enabled operating point at that code and vtune, the RF tone 10 MHz from
+    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 250 to 550 ns (meas.conv.conv_point):
     f_LO from the tank, and over each half of the window (the LO drift, second half minus first); V_IF,
     the tone of v(outp) - v(outn) found between 4 and 16 MHz (meas.tone.tone, found, never assumed);
     V_RF, the phasor of v(port_p) - v(port_n) at the RF with the LO fitted and dropped; gain = 20 log10
@@ -49,8 +51,8 @@ POINTS = [("lo", 2376e6, 2386e6), ("mid", 2452e6, 2442e6), ("hi", 2508e6, 2498e6
 RF_EMF = 0.447e-3          # V peak a side: -60 dBm available from the 100 ohm differential source
 LO_TOL = 2e6               # Hz
 T_TUNE = (20e-9, 40e-9)
-T_LO = (150e-9, 200e-9)
-T_CONV = (200e-9, 500e-9)
+T_LO = (250e-9, 300e-9)
+T_CONV = (250e-9, 550e-9)
 MAX_RUNS = 5
 TIMEOUT = 1800             # s, one ngspice run
 
@@ -167,7 +169,7 @@ def cubic(vts, fcode):
 
 
 def lo_at(code, vt, tag):
-    """The settled LO at (code, vtune): a 200 ns run from the enabled operating point, 150 to 200 ns."""
+    """The settled LO at (code, vtune): a run from the enabled operating point, measured over T_LO."""
     path = deck(f"lo_{tag}", 0, 2.44e9, code, vt,
                 f"save v(xdut.tp) v(xdut.tn)\ntran 5p {T_LO[1] * 1e9:g}n 0 5p\nwrite lo_{tag}.raw")
     ngspice(path)

@@ -27,6 +27,10 @@ lpvss 0 pvss 1n
 rdpvss 0 pvss 100
 rpvss pvss vss 0.1
 cpvdd vdd vss 0.2p
+* the die's substrate over the package's grounded paddle, 1 pF: without it the die's common mode (vdd and
+* vss moving together on the two package wires) had no capacitance to the bench ground, and the start-up
+* run stopped at its third noise step (Design failures: the die floating on its package)
+cdie vss 0 1p
 
 * ---- RF: two 50 ohm sources in antiphase, the ammeters at the port plane, then the package
 vrfp srcp 0 dc 0 sin(0 {rf_amp} {rf_f})

@@ -11,15 +11,16 @@
 * stability bench can break it there (benches/biasloop.spice). Cb on b sets the dominant pole.
 *
 * Replica (tail under switch, one 5 um finger of each against the cell's 40-finger tail): MPrep pushes
-* 2.5 Iu into MRs, a switch finger with its gate at vct, whose source drives MRt, a tail finger. MRt's gate
+* 2 Iu into MRs, a switch finger with its gate at vct, whose source drives MRt, a tail finger. MRt's gate
 * is tied to MRs's drain (a wide-swing composite diode), so MRt conducts at the tail's true Vds,
-* vct - Vgs(switch), and vgt makes each tail carry 40 x 2.5 Iu ~1.0 mA.
+* vct - Vgs(switch), and vgt makes each tail carry 40 x 2 Iu ~0.85 mA at the operating point (the running
+* core draws more: Design failures, the core current runs above the replica's operating point).
 * vct = Vgs(MCs) + Ic Rct: MCs is a diode switch replica at the switch's current density, so vct follows the
-* switch Vgs; Ic Rct = 4 Iu Rct = 4 (Rct / Rr) Vgs(M1) ~0.22 V is a scaled device voltage, not a current
-* times a poly resistor: it falls at hot with Vgs(M1) (review C3). The tail then sits ~0.22 V above vss.
+* switch Vgs; Ic Rct = 8 Iu Rct = 8 (Rct / Rr) Vgs(M1) ~0.16 V is a scaled device voltage, not a current
+* times a poly resistor: it falls at hot with Vgs(M1) (review C3).
 * vbp: MNb (2.5 x M1, gate on a) sinks 25 uA from one diode pfet_01v8, 12 um / 1 um (the buffer's contract).
 *
-* Ports: en  enable (CMOS level);  gp gn  transconductor gates (through 24 kohm each);  vct  tank centre tap;
+* Ports: en  enable (CMOS level);  gp gn  transconductor gates (through 18 kohm each);  vct  tank centre tap;
 *        vbp  buffer current-source gate;  vdd vss
 
 * ---- nova_bias_ref: the reference loop, with start-up and disable. Ports: bo (M1's drain) and bi (M2's
@@ -60,24 +61,25 @@ XMNi enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 * ---- Reference: its loop's two ends bo and bi are ports of nova_bias_open, joined in nova_bias
 Xref en enb bo bi a c vdd vss nova_bias_ref
 
-* ---- Replica of one cell: MPrep 2.5 Iu (5 fingers), MRs a switch finger, MRt a tail finger (5 um, 0.15 um)
+* ---- Replica of one cell: MPrep 2 Iu (4 fingers), MRs a switch finger, MRt a tail finger (5 um, 0.15 um)
 XMPrep vgt c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=4 mult=4 ad=0.725 as=1.087 pd=5.29 ps=7.935
 XMRs vgt vct rt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMRt rt vgt vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vgt decoupling, 25 x 25 um MIM (1.25 pF), top plate on vgt: the composite diode's pole, and the RF
 * that leaks back through the gate resistors
 XCvgt vgt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Gate resistors: res_high_po 0.35 um, l = 7 um: ~7.7 kohm each (a shunt of ~3% of the matched input's
-* gate-node impedance). tau with the 6.3 pF DC block ~50 ns: the gate's DC shift, which the tail's swing
-* pumps in through Cgd once the LO runs, settles before the conversion window (with 24.6 kohm, tau ~155 ns,
-* the core current and the LO still crept 2% and 4.5 MHz over 100 to 500 ns at ff_cold; design review C4)
-XRgp vgt gp vss sky130_fd_pr__res_high_po_0p35 l=3.3
-XRgn vgt gn vss sky130_fd_pr__res_high_po_0p35 l=3.3
+* Gate resistors: res_high_po 0.35 um, l = 17.3 um, ~18 kohm each: a light shunt on the matched input's gate
+* node (4 kohm cost ~0.8 dB of gain on the extracted core). tau with the 2.1 pF DC block ~38 ns: the gate's
+* DC shift, which the tail's swing pumps in through Cgd once the LO runs, settles before conv confirms the
+* LO at 250 ns (design review C4; 12.2 kohm with the 6.3 pF block, tau ~77 ns, left the LO moving 1 MHz
+* inside the conversion window at ff_cold)
+XRgp vgt gp vss sky130_fd_pr__res_high_po_0p35 l=17.3
+XRgn vgt gn vss sky130_fd_pr__res_high_po_0p35 l=17.3
 
 * ---- vct = Vgs(MCs) + 8 Iu Rct. MPct: 8 Iu (16 fingers); MCs: 4 switch fingers at 4 uA/um (the switch runs
-* at ~5 uA/um at balance); Rct: res_high_po 0.35 um, l = 2.05 um: ~2.76 kohm, 8 Iu Rct ~0.22 V. The 80 uA
-* keeps vct's source resistance (Rct + 1 / gm(MCs), ~3.5 kohm) short against Cvct: tau ~40 ns, settled
-* before the conversion window (design review C4)
+* at ~5 uA/um at balance); Rct: res_high_po 0.35 um, l = 1.2 um: ~1.9 kohm, 8 Iu Rct ~0.16 V. The 85 uA
+* keeps vct's source resistance (Rct + 1 / gm(MCs), ~2.5 kohm) short against Cvct and the tank: vct had
+* settled ~125 ns after the oscillator started in a 300 ns trace at ff_cold (design review C4)
 XMPct vct c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=16 mult=16 ad=0.725 as=0.8156 pd=5.29 ps=5.951
 XMCs vct vct cr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=0.725 as=1.087 pd=5.29 ps=7.935
 XRct cr vss vss sky130_fd_pr__res_high_po_0p35 l=1.2

@@ -18,16 +18,18 @@
 
 .subckt nova_gm inp inn gp gn sp sn ta tb vss
 
-* Cdc: DC block, >= 20 x the gate capacitance (0.27 pF): 4 x (28 um)^2 MIM = 6.3 pF, 23 x; its
-* reactance at 2.44 GHz (10 ohm) is part of the series input loop. Top plate (first) on the gate.
-XCdcp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcp4 gp inp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcn1 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcn2 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Cdc: DC block, 4 x (16 um)^2 MIM = 2.1 pF a side, ~5 x the gate node's ~0.4 pF (device, wires); its
+* reactance at 2.44 GHz (31 ohm) is part of the series input loop, which Lg resonates. Small enough that the
+* gate resistors can be ~18 kohm (a light shunt on the gate node) with the gate's DC settling in ~38 ns;
+* 6.3 pF needed 4 kohm there (0.8 dB less gain on the extracted core at ff_cold). Top plate (first) on the gate.
+XCdcp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcp4 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcn1 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcn2 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Tails: 40 fingers of 5 um, one instance a side so that A and B draw mismatch independently.
 XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=40 mult=40 ad=0.725 as=0.7612 pd=5.29 ps=5.554

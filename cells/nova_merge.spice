@@ -4,9 +4,11 @@
 * here: a deck includes them (sign-off supplies its own copies of listed cells).
 *
 * Lumped inductors: series L and R = 2 pi 2.44 GHz L / 10.
-*   Lg 9.7 nH a side (R 14.9 ohm): with the 1 nH package, the pad and Ls it tunes the transconductor's
-*      input (~0.43 pF with Cgd, overlaps and wires) to ~2.45 GHz. Lg 12 nH left +j35 ohm a side at the
-*      band centre (a conversion run at tt; Design failures: input match); Re(Zin) = wT Ls + R(Lg) ~ 40 ohm a side.
+*   Lg 10.0 nH a side (R 15.3 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes
+*      the transconductor's gate node on the extracted core (device, its wires, the DC blocks' bottom
+*      plates) to the band; set from short transients of the extracted core with Lg stepped and then from
+*      conv at ss_hot and ff_cold (Design failures: the input match on the extracted core).
+*      Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side.
 *   Ls 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz.
 *   2L 7 nH differential, centre-tapped at vct: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the
 *      differential inductance is 7 nH and Rp = Q w 2L = 1.07 kohm (the top of the 5 to 7 nH budget, for
@@ -53,10 +55,16 @@ Cwdb2 db2 vss 20f
 Cwvt vtune vss 20f
 
 * ---- Lumped input inductors
-Lgp rfp lgp 12.4n
-Rgp lgp inp 19.0
-Lgn rfn lgn 12.4n
-Rgn lgn inn 19.0
+Lgp rfp lgp 10.0n
+Rgp lgp rgp 15.3
+Lgn rfn lgn 10.0n
+Rgn lgn rgn 15.3
+
+* ---- Transconductor gate resistance, an estimate: the kit's models and a C-only extraction carry none.
+* A 5 um finger of 0.15 um poly (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its
+* share of the gate bars' licons (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; 40 fingers a side
+Rggp rgp inp 4.8
+Rggn rgn inn 4.8
 Lsp sp lsp 0.6n
 Rsp lsp vss 0.92
 Lsn sn lsn 0.6n

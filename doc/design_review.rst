@@ -9,16 +9,16 @@ reason for none, and the run or test that covers it with its result.
 
 Runs named below:
 
-- **Sign-off**: ``signoff run signoff/nova.toml`` (schematic: the listed blocks as netlists, the wires
-  between blocks as estimates in nova_merge, no layout extracted) and ``signoff run signoff/core.toml``
-  (the drawn core: DRC, LVS, extraction, core_cover on the extraction), both inside ``bash .ci/run`` on a
-  clean clone on this machine. Their figures are in the README's results table.
-- **Scratch**: ``signoff sim`` of one bench at one corner on the working tree, named with the bench. The
-  power-bench figures (current, swing, vct, tail, gate over drain) come from scratch runs made before the
-  last changes of the gate resistors, varactor Rb and fixed tank capacitance; the sign-off's own power run
-  at tt afterwards read the same core current (2.22 mA) and 0.44 V gate over drain.
-- **Crossings**: ``make crossings`` (results/crossings_*.txt), run once on the design as it stood before the
-  last change of the fixed tank capacitance (5 fingers a side, now 4); not rerun since.
+- **Sign-off**: ``signoff run signoff/nova.toml`` (every row on the extracted core: Magic's extraction with
+  its fingers merged by layout/merge.py; the other blocks as netlists, the wires between blocks as
+  estimates in nova_merge) and ``signoff run signoff/core.toml`` (the drawn core: DRC, LVS, extraction,
+  core_cover and F3), on the working tree of the commit on this machine; ``bash .ci/run`` on a clean clone
+  repeats both. Their figures are in the README's results table.
+- **Scratch**: ``signoff sim`` of one bench at one corner on the working tree, named with the bench; the
+  power-bench figures (current, swing, vct, tail, gate over drain) come from power runs on the extracted
+  core at the four corners (code 2, vtune vdd / 2) after the last change. "Scratch reruns" are the
+  sign-off's own conversion decks rerun with one element changed, to compare variants.
+- **Crossings**: ``make crossings`` (results/crossings_*.txt), on the extracted core as committed.
 
 Severity: *high* stops a row or the sign-off, *medium* eats a margin the specification needs, *low* a
 method or document fault.
@@ -42,23 +42,25 @@ method or document fault.
    * - DR2
      - the input match rests on MIM, which moves +/-14%
      - high
-     - no MIM in the match: the input is the transconductor's own gate, Cdc 23 x it
-     - conv at every corner (sign-off): s11 in the README's table
+     - no MIM in the match: the input is the transconductor's own gate; Cdc (2.1 pF, ~5 x the gate node)
+       is in series, resonated by Lg, and moves the input resonance by ~1.4% for its +/-14%
+     - conv at every corner (sign-off, extracted core): s11 -10.5 to -15.4 dB, met
    * - DR3
      - at ss_hot the drains sit below the switch gates
      - high
      - see C3 and F-d
-     - power bench (scratch, every corner): gate over drain 0.43 V at tt (0.44 V in the sign-off), 0.38 V at ss_hot, 0.61 V at
-       ss_cold, 0.89 V at ff_cold. The budget Vth - 0.1 V (the switch's own Vth with its body effect,
-       ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss) holds at tt, ss_hot and ss_cold and is missed at
-       ff_cold: open (signoff/pending: dr3_switch_headroom)
+     - power bench (scratch, extracted core, every corner): gate over drain 0.37 V at tt, 0.32 V at
+       ss_hot, 0.55 V at ss_cold, 0.83 V at ff_cold. The budget Vth - 0.1 V (the switch's own Vth with
+       its body effect, ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss) holds at tt, ss_hot and ss_cold and is
+       missed at ff_cold: open (signoff/pending: dr3_switch_headroom)
    * - DR4
      - the replica diode does not copy the tail; the swing falls short at cold
      - high
      - stacked replica (a tail finger under a switch finger at vct) fed from a threshold-referenced
        reference (C1)
-     - power bench (scratch): swing 0.72 V at tt, 0.65 V at ss_cold, 0.57 V at ss_hot, 1.12 V at
-       ff_cold; the start-up bench's final swing at code 3, vtune 0 in the sign-off (README)
+     - power bench (scratch, extracted core): swing 0.66 V at tt, 0.60 V at ss_cold, 0.52 V at ss_hot,
+       1.06 V at ff_cold; the least swing of the tune and start-up benches in the sign-off (README): see
+       F-c
    * - DR5
      - a window-and-peak FFT misreads tones between bins
      - medium
@@ -77,9 +79,11 @@ method or document fault.
    * - DR8
      - the sign-off time had no budget
      - medium
-     - the long runs stay outside CI (crossings, review, corners); C4 closed with shorter time constants,
-       not longer runs
-     - the wall time and CPU-minutes of the sign-off in ``bash .ci/run``, in the README
+     - the long runs stay outside CI (crossings, review, corners); the extraction is simulated in the
+       schematic's finger form (F-b); C4 needed the conversion window later after three attempts at
+       shorter time constants (+20% on conv)
+     - the wall time and CPU-minutes of the sign-off in the README and in ``bash .ci/run``'s log: 81.5
+       plus 2.3 CPU-minutes on this machine, within the 150 of the plan
    * - case 1
      - a creeping swing taken as final (start-up)
      - high
@@ -96,17 +100,20 @@ method or document fault.
      - high
      - threshold-referenced reference, Iu = Vgs(M1) / Rr: follows 1/R of the same poly as RL and rises
        toward cold with Vgs; its loop's phase margin is a row (bias_pm)
-     - power bench (scratch): core current 2.22 mA at tt, 1.97 mA at ss_cold, 1.66 mA at ss_hot,
-       3.78 mA at ff_cold (the last above the replica's intent: Design failures, the core current runs
-       above the replica's operating point); biasloop at every corner (sign-off): bias_pm in the README;
+     - power bench (scratch, extracted core): core current 2.20 mA at tt, 1.96 mA at ss_cold, 1.66 mA
+       at ss_hot, 3.83 mA at ff_cold (the last above the replica's intent: Design failures, the core
+       current runs above the replica's operating point); biasloop at every corner (sign-off): bias_pm in
+       the README;
        start-up from zero current: the start-up bench enables the block from en low at every corner
    * - C2
      - the gain margin is too thin for extraction
      - medium
-     - not closed: the gain is 23 to 25 dB on the schematic at the corners; 24 dB at every corner and
-       crossing is not reached (ss_hot ~23.2 dB; the fast, hot, 1.62 V crossing 20.6 dB at its low band
-       point)
-     - conv at every corner (sign-off) and crossings: open (signoff/pending: c2_gain_margin)
+     - not closed: on the extracted core the gain is 23.2 dB at tt and 24.4 dB at ss_cold but 21.6 dB
+       at ss_hot and 21.8 dB at ff_cold, under the specification's 22 dB; three attempts on the
+       extraction (the match set again, smaller DC blocks with larger gate resistors, Lg stepped and RL
+       tried) are in doc/failures.md; the next step is the core current's spread over the corners
+     - conv at every corner (sign-off) and crossings: open (signoff/pending: nova:spec:gain,
+       c2_gain_margin)
    * - C3
      - DR3 is still open
      - high
@@ -118,11 +125,13 @@ method or document fault.
      - the IF is not at 10 MHz
      - high
      - shorter bias time constants: varactor Rb 12.2 kohm (was 50), the varactor bias divider 7k / 18k
-       (was 56k / 144k, switched off with en low through MNen), vct's source resistance halved, the
-       transconductor's gate resistors 4.0 kohm (was 24.6); conv gives no figure for an IF outside
-       10 +/- 0.5 MHz or an LO that moves more than 0.5 MHz inside its window
+       (was 56k / 144k, switched off with en low through MNen), vct's source resistance halved, the gate's
+       DC settling ~40 ns (18 kohm with a 2.1 pF DC block); then, as the review allows, the window later:
+       the varactor gates' common mode still settles with ~45 ns (the LO dips 8 MHz at 75 ns at ff_cold),
+       so conv confirms the LO over 250 to 300 ns and converts over 250 to 550 ns. conv gives no figure
+       for an IF outside 10 +/- 0.5 MHz or an LO that moves more than 0.5 MHz inside its window
      - pytest tests/test_conv.py (an IF of 8.4 MHz gives no figure; no tone gives no figure); conv at
-       every corner (sign-off): the points with no figure are listed on signoff/pending
+       every corner (sign-off, extracted core): every band point gives a figure, IF 9.84 to 10.17 MHz
    * - C5
      - a bench's gate was eased
      - low
@@ -143,29 +152,37 @@ method or document fault.
    * - F-a
      - F1 as first planned would crash conv instead of failing a row
      - high
-     - conv gives no figure for a point with no IF tone (no crash); F1 itself not built yet
-     - pytest tests/test_conv.py (no tone gives no figure): pass; F1 open (signoff/pending)
+     - conv gives no figure for a point with no IF tone (no crash); F1 a patch under tests/faults/ that
+       nova.toml's [[fault]] applies to a copy
+     - pytest tests/test_conv.py (no tone gives no figure): pass; the sign-off's fault check: F1 fails
+       function_tt, caught
    * - F-b
      - extraction may break CI's 120 minutes on 2 cores
      - high
-     - the whole sign-off stays on the schematic for nova.toml; only core.toml runs on the extraction
-     - scratch: the power bench at tt ran 9.0 s on the schematic and 47.7 s on Magic's extraction (one
-       device a finger, 288 devices), the tune bench 30.9 s against 163 s: ~5.3 x. The merged-finger
-       netlist (signoff's extracted key) is not built: open (signoff/pending: nova_core_layout)
+     - both configurations sign off on the project's own extracted netlist (signoff's extracted key):
+       Magic's extraction with each device's fingers merged into the schematic's finger form and every
+       capacitor kept (layout/merge.py, built by ``make extracted``; pytest tests/test_merge.py)
+     - scratch: the power bench at tt ran 9.1 s on the schematic, 66 s on Magic's netlist and 16.6 s on
+       the merged one, with the same figures (5.1347 mW, 2206.1 MHz); the whole sign-off 81.5 + 2.3
+       CPU-minutes (README)
    * - F-c
      - a +/-15% current budget passes a swing under the floor
      - high
      - the swing is the acceptance: >= 0.45 V at every corner, lowest code and vtune
      - start-up bench (sign-off: final swing at code 3, vtune 0) and tune bench (least swing of every
-       point), README
+       point), README: 0.449 V and 0.442 V at ss_hot on the extracted core, under the 0.45 V: open
+       (signoff/pending: lo_swing_045); the other corners hold
    * - F-d
      - at ss_hot no vct meets both the switch and the tail budgets
      - high
      - the current follows 1/R (I RL held) and falls toward hot; vct from a device voltage
-     - power bench at ss_hot (scratch): tail 0.28 V (mean), gate over drain 0.38 V, swing 0.57 V
+     - power bench at ss_hot (scratch, extracted core): tail 0.27 V (mean), gate over drain 0.32 V,
+       swing 0.52 V
    * - F-e
      - the wire loads outside the core vanish with the core's own
      - high
      - the wires between blocks are estimated in nova_merge; the core's own wire loads left its cells
        (LVS refuses ideal elements) and come from the extraction
-     - core.toml's tune bench on the extraction (core_cover) at every corner, README
+     - core.toml's tune bench on the extraction (core_cover) at every corner, README; the input match
+       set again on the extraction (Lg 10.0 nH, with the transconductor's gate resistance estimated in
+       nova_merge)

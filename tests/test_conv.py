@@ -13,11 +13,13 @@ import pathlib
 import numpy as np
 import pytest
 
+from rawfile import raw_bytes
+
 from meas import NoFigure, NoTone, RawError
 from meas.conv import conv_point
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-T0, T1 = 200e-9, 500e-9
+T0, T1 = 250e-9, 550e-9      # the conv bench's window (benches/conv.py T_CONV)
 EMF = 0.447e-3             # V peak a side
 Z_LOAD = 150.0             # ohm differential: Gamma = (150 - 100) / (150 + 100) = 0.2
 GAIN_DB = 25.0
@@ -142,13 +144,7 @@ def test_short_record_fails(ngtime):
 # ---- conv's own reporting path: benches/conv.py evaluate() on a written raw file
 
 def _raw(path, rec):
-    names = list(rec)
-    head = ["Title: written by tests/test_conv.py", "Date: none", "Plotname: Transient Analysis",
-            "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rec['time'])}", "Variables:"]
-    head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
-    head += ["Binary:"]
-    data = np.column_stack([rec[n] for n in names]).astype("<f8")
-    path.write_bytes(("\n".join(head) + "\n").encode() + data.tobytes())
+    path.write_bytes(raw_bytes(rec["time"], {n: v for n, v in rec.items() if n != "time"}))
 
 
 def test_reporting_no_if_tone_is_a_note(ngtime, tmp_path):

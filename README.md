@@ -9,8 +9,9 @@ them, and a pfet source-follower buffer drives the differential IF into 2 pF. Th
 ngspice netlists on the kit's devices, sized from gm/ID tables; the inductors and the package are lumped
 models with Q = 10.
 
-The corners are being closed on the schematic and the core (nova_gm, nova_quad, nova_tune) is drawn: a
-gdstk script builds its GDS, which passes DRC and LVS, and its extraction runs the tune bench. Every open
+The core (nova_gm, nova_quad, nova_tune) is drawn: a gdstk script builds its GDS, which passes DRC and
+LVS, and every row of the sign-off runs on its extraction, with the other blocks as schematics. The gain
+misses 22 dB at ss_hot and ff_cold on the extraction, and the Python model is not built yet; every open
 item stands on signoff/pending with its figure and reason.
 
 ## Block diagram
@@ -23,7 +24,7 @@ item stands on signoff/pending with its figure and reason.
                                                        pfet varactors (vtune), 2-bit MIM band bank (b1 b0)
  nova_bias (en): threshold-referenced reference, Iu = Vgs / R of the drain loads' poly, with start-up
                  -> stacked replica of one cell (tail under switch) -> gate bias of MA_cs/MB_cs through
-                 4 kohm each; vct = Vgs(switch replica) + a scaled Vgs; vbp for the buffer
+                 18 kohm each; vct = Vgs(switch replica) + a scaled Vgs; vbp for the buffer
 ```
 
 Cell A's transconductor is driven from rfp, cell B's from rfn. ifp joins da1 and db1 (one drain of each cell,
@@ -43,44 +44,63 @@ the RF parts add as g v (2s - 1).
 
 ## Results
 
-From the whole sign-off on this machine (8 cores, other runs beside it): `signoff run signoff/nova.toml`
-(schematic: the listed blocks as netlists, the wires between blocks as estimates in nova_merge; 15 min 5 s
-wall, 73.5 CPU-minutes, verdict SIGNOFF FAIL until the pending list below matched it) and `signoff run
-signoff/core.toml` (the drawn core's extraction for core_cover; 6 min 7 s wall, 15.2 CPU-minutes, SIGNOFF
-PASS). The CI run of the commit reports its own time at its end. Each figure is the worst over the row's
-points; '-' where the bench gave no figure, with the reason on the pending list.
+From the whole sign-off on this machine (8 cores), run on the working tree of the commit:
+`signoff run signoff/nova.toml` (every row on the extracted core, the other blocks as netlists, the wires
+between blocks as estimates in nova_merge; 19 min 27 s wall, 81.5 CPU-minutes with the fault F1, verdict
+SIGNOFF OPEN once the pending list below matched it) and `signoff run signoff/core.toml` (the drawn core:
+DRC, LVS, extraction, core_cover and the fault F3; 57 s wall, 2.3 CPU-minutes, SIGNOFF PASS). The CI run
+of the commit reports its own time at its end; a 2-core machine needs ~45 minutes for the two. The
+extracted core is Magic's extraction with each device's fingers merged into the schematic's finger form
+(layout/merge.py): the same figures as Magic's own netlist (power bench at tt: 5.1347 mW both) at a
+quarter of the run time. Each figure is the worst over the row's points.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| tune_cover (MHz) | >= 0 | schematic | 83.4 | 46.9 | 54.4 | 23.8 | met |
-| core_cover (MHz) | >= 0 | extracted core | 67.2 | 59.7 | 13.7 | 42.7 | met |
-| gain (dB, worst band point) | >= 22 | schematic | - | - | 22.19 | - | open: points with no figure (IF outside 10 +/- 0.5 MHz) |
-| function_tt (dB) | >= 22 | schematic | - | | | | open: as gain (23.72 and 23.24 dB at the low and high points) |
-| s11 (dB, worst band point) | <= -8 | schematic | - | - | -13.88 | - | open: as gain |
-| lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | schematic | 0.0051 | 0.0041 | 0.0025 | 0.0112 | met |
-| startup_slow (us) | <= 2 | schematic | | 0.90 | | | met |
-| startup (us) | <= 2 | schematic | 0.70 | 0.90 | 1.02 | 0.46 | met |
-| power_tt (mW) | <= 6 | schematic | 5.22 | | | | met |
-| bias_pm (deg, project row) | >= 60 | schematic | 88.5 | 96.0 | 91.6 | 86.4 | met |
-| start_margin (project row) | >= 2.5 | schematic | | | 3.10 | | met |
+| tune_cover (MHz) | >= 0 | extracted core | 66.0 | 58.0 | 13.6 | 43.6 | met |
+| core_cover (MHz, core.toml) | >= 0 | extracted core | 66.0 | 58.0 | 13.6 | 43.6 | met |
+| gain (dB, worst band point) | >= 22 | extracted core | 23.18 | 24.37 | 21.59 | 21.82 | open at ss_hot and ff_cold |
+| function_tt (dB) | >= 22 | extracted core | 23.18 | | | | met |
+| s11 (dB, worst band point) | <= -8 | extracted core | -11.86 | -13.37 | -10.54 | -15.40 | met |
+| lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | extracted core | 0.0070 | 0.0057 | 0.0034 | 0.0150 | met |
+| startup_slow (us) | <= 2 | extracted core | | 0.59 | | | met |
+| startup (us) | <= 2 | extracted core | 0.43 | 0.59 | 0.65 | 0.27 | met |
+| power_tt (mW) | <= 6 | extracted core | 5.19 | | | | met |
+| bias_pm (deg, project row) | >= 60 | schematic (nova_bias) | 88.5 | 96.0 | 91.6 | 86.4 | met |
+| start_margin (project row) | >= 2.5 | extracted core | | | 2.69 | | met |
 | model_agree (dB) | <= 1.5 | - | - | - | - | - | open: the model is not built |
 | nf_dsb, pn_1m (stretch) | <= 9 dB, <= -105 dBc/Hz | - | - | - | - | - | not built (model) |
 
-The drawn core: zero DRC errors in Magic and the kit's KLayout deck, LVS match (54 devices, 17 ports),
-77,128 um2. The start-up bench's final swing at code 3, vtune 0 (the lowest code and vtune): 0.66 V at tt,
-0.60 V at ss_cold, 0.50 V at ss_hot, 1.07 V at ff_cold (schematic).
+Band points of the gain row (dB, low / mid / high, extracted core, the same run): tt 23.18 / 23.36 /
+23.27, ss_cold 24.68 / 24.72 / 24.37, ss_hot 21.59 / 21.98 / 22.14, ff_cold 23.30 / 22.93 / 21.82.
+
+The drawn core: zero DRC errors in Magic and the kit's KLayout deck, LVS match, 62,976 um2 (core.toml).
+Faults: F1 (a combiner slip, Rb1 on db2) fails function_tt, F3 (a switch gate drawn on the wrong tank
+node) fails core.toml's lvs; both caught. The LO's least swing over every code and vtune (tune bench):
+0.61 V at tt, 0.55 V at ss_cold, 0.449 V at ss_hot, 1.00 V at ff_cold; after start-up at code 3, vtune 0
+(start-up bench): 0.59, 0.54, 0.44 and 0.96 V (extracted core).
+
+Crossings (`make crossings`, results/crossings_*.txt, extracted core, run once on the design as
+committed): tune_cover is met at all six (least 12.6 MHz at ff_hot_rchigh, whose least swing is 0.44 V);
+gain is met at ss_cold_hv (25.31 dB) and ss_cold_rclow (23.00 dB) and missed at ss_hot_rclow (21.19 dB),
+ff_hot_lv (19.72 dB) and ff_hot_rchigh (20.07 dB at the low point; the mid point gives no figure, its IF at
+9.39 MHz); at ff_cold_rchigh conv gives no figure at any point: the LO still moves 0.9 to 1.9 MHz inside
+the window (the poly resistors of the tank and gate bias at their high corner there, so their settling is slower). The supply power (a row at tt only)
+reads 3.57 to 6.45 mW, the highest at ff_cold_rchigh. These stand on signoff/pending.
 
 ## Use
 
 Two commands do all the work on a machine with the tools below:
 
     make tt      # the whole circuit at typical: every bench once (signoff sim), figures printed
-    make test    # what CI runs: the pytest cases, the whole sign-off, then the pending list
+    make test    # what CI runs: the pytest cases, the layout and its extraction, the whole sign-off,
+                 # then the pending list
 
 `bash .ci/run` installs what the project uses (`requirements.txt`, and make from Debian if missing)
-and runs `make test`: pytest, `make layout` (build/gds/nova_core.gds, never committed), `signoff run` on
-each configuration in signoff/ (nova.toml: the whole circuit on the schematic; core.toml: the drawn core's
-DRC, LVS, extraction and core_cover), then the pending list. Other targets: `make review` (the headroom
+and runs `make test`: pytest, `make extracted` (build/gds/nova_core.gds from layout/core.py, never
+committed; Magic's extraction through `signoff extract layout/extract.toml`, merged by layout/merge.py into
+build/merged/nova_core.spice), `signoff run` on each configuration in signoff/ (nova.toml: the whole
+circuit on the extracted core, with the fault F1; core.toml: the drawn core's DRC, LVS, extraction,
+core_cover and the fault F3), then the pending list. Other targets: `make review` (the headroom
 figures at ss_hot and ss_cold), `make corners` (tune and conv at every corner), `make crossings` (power,
 tune and conv at the crossings of benches/crossings.toml, outside CI, results/crossings_*.txt), `make
 devices` (the layout's device cells alone), `make layout-png` (doc/layout.png, KLayout's Python in
@@ -95,7 +115,7 @@ off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ![nova_core](doc/layout.png)
 
-nova_core, 261.6 x 294.8 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
+nova_core, 213.6 x 294.8 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
 middle, tp's devices on the left and tn's mirrored on the right; the transconductors interdigitated
 ABBAABBA with end dummies, the four switches in one common-centroid row, the four Ccpl as a 2 x 2
 common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met4 line.
@@ -105,12 +125,15 @@ common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met
 - `cells/`: one block a file (nova_gm, nova_quad, nova_tune in nova_core; nova_combiner, nova_bias,
   nova_ifbuf; the top nova_merge with the lumped inductors, the wires between blocks and decoupling;
   nova_kick, generated by `tools/noise.py`, the tank's thermal-noise burst).
-- `layout/`: core.py (the drawn core and its device functions), devices.toml, plot.py.
+- `layout/`: core.py (the drawn core and its device functions), merge.py (Magic's extraction in the
+  schematic's finger form), extract.toml (the configuration `signoff extract` reads for it), devices.toml,
+  plot.py.
 - `benches/`: the fixture and the benches tune, conv (a command), loft, startup, power, margin (start-up
   margin) and biasloop (the bias loop's phase margin), with their post scripts in `benches/post/`;
   crossings.toml (the crossings' corners).
 - `meas/`: measurement code (raw files, tones, S11, settling, conversion points, margin, worst-of pick);
-  `tests/`: its pytest cases.
+  `tests/`: its pytest cases; `tests/faults/`: the planted faults F1 and F3 (patches, each a deliberate
+  test bug that signoff's fault check applies to a copy).
 - `tools/gmid/`: gm/ID tables of nfet_01v8 and pfet_01v8 at the finger widths used, with their generator;
   `tools/sizing.py` reads them; `tools/junctions.py` writes a finger-form device's parameters.
 - `signoff/`: the configurations (nova.toml, core.toml), the locked limits' copies and the pending list.

@@ -156,7 +156,86 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Seen: with a 0 V source (for the loop-gain bench's injection) between M1's drain and M2's gate inside
   nova_bias, the start-up bench stopped at 30 ps at tt and ff_cold with "Timestep too small ... trouble with
   node pvss" (a 3 ns scratch copy of the bench); without it, it ran.
-- Cause: not found; the source sits between two nodes that the en-low state holds only through a pull-down
-  and a gate.
+- Cause: not found then; found later (the die floating on its package, below): the source only changed the
+  time steps enough to meet it.
 - Fix: no source in the product. nova_bias_open is the whole block with the loop's two ends as ports, and
   nova_bias joins them; benches/biasloop.spice instantiates nova_bias_open and injects in series there.
+
+## The die floating on its package
+- Seen: the start-up bench on the extracted core stopped at 30 ps with "Timestep too small ... trouble with
+  node pvss" at tt; with the noise samples every 20 ps it stopped at 60 ps: always at the third noise step,
+  with the noise at zero and with en high too. No ngspice option tried (gear, reltol, trtol, abstol, chgtol,
+  xmu, vntol, gmin, rshunt) let it pass.
+- Cause: the die's common mode, vdd and vss moving together on the two 1 nH package wires (damped by 100
+  ohm), had no capacitance to the bench ground: a node with a sub-picosecond time constant.
+- Fix: the die's substrate over the package's grounded paddle, 1 pF from vss to the bench ground, in
+  `benches/fixture.spice` (0.2 pF passed as well); the bench then runs (scratch copy of the start-up deck,
+  extracted core, tt).
+
+## The LO still settling at the confirmation (design review C4, fourth attempt)
+- Seen: after the three attempts at the tank bias time constants (the LO moved inside the conversion
+  window, above), conv still gave no figure at tt (mid), ss_cold (lo, hi) and ff_cold (all three points):
+  IF 11.8, 7.5 and 7.2 MHz at ff_cold, while the LO moved only 0.17 to 0.24 MHz between the window's halves.
+- Cause: the LO traced in 25 ns windows of the ff_cold conversion record dips from 2448.7 MHz at 25 ns to
+  2435.0 MHz at 75 ns and recovers with a ~45 ns time constant: 2441.1 MHz at 175 ns, 2443.0 MHz from
+  300 ns on. The varactor gates' common mode (1.396 V at the start, 1.442 V at 75 ns, 1.432 V settled)
+  settles through Rb and the vvb divider, (5 k + 6.1 k) x 4.6 pF. The confirmation over 150 to 200 ns read
+  the LO 2.5 MHz below the window's, so the RF was set 2.5 MHz off. Shorter again costs tank Q (Rb) or
+  supply power (the divider; power_tt has 0.2 mW of the review's 5.4 mW budget left).
+- Fix (bench, the review's other remedy, "the window later"): the LO is confirmed over 250 to 300 ns and
+  the conversion window is 250 to 550 ns (`benches/conv.py`). conv then gave every point at all four
+  corners on the schematic, IF 9.82 to 10.15 MHz (scratch runs `signoff sim` conv at each corner). The
+  runs grow by ~20% (300 ns confirmations, 550 ns conversion).
+
+## The input match on the extracted core
+- Seen: conv on the extracted core at tt with Lg 12.4 nH: S11 -7.7, -6.2, -5.4 dB and gain 20.0, 18.6,
+  17.7 dB at the three band points (scratch run).
+- Cause: the extraction adds ~0.1 pF to each gate side: the DC blocks' bottom plates on inp and inn (53 fF),
+  gp's wires to the 40 fingers (30 fF to vss, 9 fF to sp, 6 fF to ta), and 11 fF between gp and gn. A short
+  transient at each band point with Lg stepped read the port impedance 122 + j123 ohm at the band centre
+  with 12.4 nH, 85 + j12 ohm with 9.0 nH.
+- Fix: Lg 9.1 nH (R 14.0 ohm at Q = 10) and the transconductor's gate resistance estimate (4.8 ohm a side)
+  in `cells/nova_merge.spice`: S11 -18.3, -19.9, -17.3 dB and gain 23.4, 22.9, 22.4 dB on the extracted
+  core at tt (scratch run `signoff sim` conv). An AC sweep of the port impedance at the operating point
+  misled here: on the extraction the tank's own resonance sits in the band at that code and reaches the
+  input through Cgd; the short transients with the LO running were used instead.
+
+## Drawing the core: four slips found by the checks
+- A right-hand vdd line was drawn but joined to nothing (LVS: vdd in two pieces): a vdd strap now joins the
+  two supply lines across the core.
+- vvb was shorted to vss where the resistor heads' wiring crossed the ground line on the same metal (LVS):
+  the resistor heads and the ground are on separate wiring levels now, and the script checks the spacing
+  between its own tracks before it writes the GDS.
+- A via1 at the very end of a met2 track failed Magic's enclosure rule (DRC): the source and drain tracks
+  run 0.1 um past the diffusion.
+- The power bench found no v(xdut.xcore.ta) on the extraction (the probes of inner nets reach only nets
+  labelled in the top cell): ta and tb are labelled on their met3 straps.
+
+## The drawn core's codes sat 30 MHz low at ss_hot
+- Seen: core_cover on the first extraction missed at ss_hot: with five fixed-capacitance fingers a side the
+  extracted codes sat ~30 MHz below the schematic's where they cover the band.
+- Cause: the drawn tank's wiring (the Ccpl, varactor and bank plates' leads): Magic's capacitors on tp in
+  today's extraction add up to 0.28 pF.
+- Fix: four fixed-capacitance fingers a side (Mf 5 -> 4) in `cells/nova_tune.spice`; core_cover met at
+  every corner on the extraction (signoff run signoff/core.toml).
+
+## Gain under 22 dB on the extracted core at ss_hot and ff_cold
+- Seen: the whole sign-off on the extracted core (`signoff run signoff/nova.toml`, the run of the README's
+  table) gives 21.59 dB at ss_hot (low band point; 21.98 and 22.14 dB at the others) and 21.82 dB at ff_cold
+  (high point; 23.30 and 22.93 dB at the others); tt 23.18 dB and ss_cold 24.37 dB hold.
+- Cause: the two corners pull the input match apart. Stepping Lg on the extracted core (scratch reruns of
+  the sign-off's conversion decks) raised ss_hot's low point with Lg and lowered ff_cold's high point:
+  Lg 9.6 / 9.9 / 10.2 / 10.5 nH gave 21.18 / 21.61 / 22.00 / 22.33 dB at ss_hot low and 22.17 / 22.06 /
+  ~21.85 / 21.62 dB at ff_cold high, so no Lg meets both. Under it lies the core current's spread, 1.66 mA
+  at ss_hot against 3.83 mA at ff_cold (power bench on the extracted core, code 2, vtune vdd / 2): little
+  gm at ss_hot, and at ff_cold a 1.06 V swing that takes the switches 0.83 V above their drains, where
+  more drain load lowers the gain (RL +5% gave +0.3 dB at ss_hot and -0.35 dB at ff_cold).
+- Attempts, each on the extracted core: 1. the match set again (Lg 12.4 -> 9.1 nH with the gate
+  resistance estimate): tt 22.4, ss_hot 21.5, ff_cold 20.9 dB; 2. the DC blocks 6.3 -> 2.1 pF with the
+  gate resistors 4 -> 18 kohm (the same ~40 ns settling; 12 kohm with 6.3 pF left the LO moving 1 MHz in
+  the window at ff_cold, and 30 kohm with 2.1 pF moved it 0.49 MHz): +0.7 dB at ff_cold's high point;
+  3. Lg stepped 9.3 to 10.8 nH and RL +5% (above): Lg 10.0 nH kept, RL left.
+- Fix: not made; open on the pending list with these figures. The next step is the core current's
+  spread: a replica whose switch sees the running swing (a switch pair with its gates on the tank nodes
+  instead of one at vct) would take out the running current's excess over the replica's operating point
+  (+51% at ff_cold: the core current runs above the replica's operating point, above).
