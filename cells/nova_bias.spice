@@ -10,17 +10,21 @@
 * at the ports bo (M1's drain) and bi (M2's gate) of nova_bias_ref, joined in nova_bias, so that the
 * stability bench can break it there (benches/biasloop.spice). Cb on b sets the dominant pole.
 *
-* Replica (tail under switch, one 5 um finger of each against the cell's 40-finger tail): MPrep pushes
-* 2 Iu into MRs, a switch finger with its gate at vct, whose source drives MRt, a tail finger. MRt's gate
-* is tied to MRs's drain (a wide-swing composite diode), so MRt conducts at the tail's true Vds,
-* vct - Vgs(switch), and vgt makes each tail carry 40 x 2 Iu ~0.85 mA at the operating point (the running
-* core draws more: Design failures, the core current runs above the replica's operating point).
+* Replica (tail under a switch pair, 5 um fingers as in the cells): MPrep pushes 4.5 Iu into MRsp and MRsn,
+* a switch finger each with its gate on a tank node (tp, tn) like the cell's pair, whose common source
+* drives MRt, two tail fingers. MRt's gate is tied to the pair's drains (a wide-swing composite diode), so
+* MRt conducts at the tail's true Vds: at the operating point vct - Vgs(switch), and with the LO running
+* the pair's common source follows the swing's peaks as the cells' tails do, so the running current stays
+* at 40 x 2.25 Iu ~0.95 mA a tail. A replica switch at vct let the running core draw up to 51% more than
+* its operating point at ff_cold (Design failures: the core current runs above the replica's operating
+* point). The pair adds one switch finger's gate to each tank node, 2.5% of the switches' 40.
 * vct = Vgs(MCs) + Ic Rct: MCs is a diode switch replica at the switch's current density, so vct follows the
 * switch Vgs; Ic Rct = 8 Iu Rct = 8 (Rct / Rr) Vgs(M1) ~0.16 V is a scaled device voltage, not a current
 * times a poly resistor: it falls at hot with Vgs(M1) (review C3).
 * vbp: MNb (2.5 x M1, gate on a) sinks 25 uA from one diode pfet_01v8, 12 um / 1 um (the buffer's contract).
 *
 * Ports: en  enable (CMOS level);  gp gn  transconductor gates (through 18 kohm each);  vct  tank centre tap;
+*        tp tn  the tank nodes (the replica switch pair's gates);
 *        vbp  buffer current-source gate;  vdd vss
 
 * ---- nova_bias_ref: the reference loop, with start-up and disable. Ports: bo (M1's drain) and bi (M2's
@@ -52,7 +56,7 @@ XMNoffs s enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends nova_bias_ref
 
-.subckt nova_bias_open en gp gn vct vbp vdd vss bo bi
+.subckt nova_bias_open en gp gn vct vbp vdd vss bo bi tp tn
 
 * ---- Enable inverter (static CMOS, minimum sizes; draws nothing when settled)
 XMPi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,10 +65,13 @@ XMNi enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 * ---- Reference: its loop's two ends bo and bi are ports of nova_bias_open, joined in nova_bias
 Xref en enb bo bi a c vdd vss nova_bias_ref
 
-* ---- Replica of one cell: MPrep 2 Iu (4 fingers), MRs a switch finger, MRt a tail finger (5 um, 0.15 um)
-XMPrep vgt c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=4 mult=4 ad=0.725 as=1.087 pd=5.29 ps=7.935
-XMRs vgt vct rt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMRt rt vgt vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- Replica of one cell: MPrep 4.5 Iu (9 fingers: 2.25 Iu a tail finger, which puts ss_hot's running core
+* at 1.75 mA and tt's at 2.16 mA; 10 fingers took ff_cold's switch gates 0.62 V over their drains), the
+* switch pair MRsp, MRsn (a finger each, gates on tp, tn), MRt two tail fingers (5 um, 0.15 um)
+XMPrep vgt c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=9 mult=9 ad=0.8056 as=0.8056 pd=5.878 ps=5.878
+XMRsp vgt tp rt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRsn vgt tn rt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRt rt vgt vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=2 mult=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * vgt decoupling, 25 x 25 um MIM (1.25 pF), top plate on vgt: the composite diode's pole, and the RF
 * that leaks back through the gate resistors
 XCvgt vgt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -113,6 +120,6 @@ Cwc c vss 10f
 .ends nova_bias_open
 
 * ---- nova_bias: the whole block, its reference loop closed at b (benches/biasloop.spice opens it there)
-.subckt nova_bias en gp gn vct vbp vdd vss
-Xopen en gp gn vct vbp vdd vss b b nova_bias_open
+.subckt nova_bias en gp gn vct vbp vdd vss tp tn
+Xopen en gp gn vct vbp vdd vss b b tp tn nova_bias_open
 .ends nova_bias

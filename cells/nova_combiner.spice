@@ -7,8 +7,9 @@
 * budget, IF loss < 0.2 dB at 10 MHz), ~31 dB of extra LO rejection at 2.44 GHz for what the cells leave.
 *
 * res_high_po (325 ohm/sq body, heads 345.8 ohm um / (w + 0.156)):
-*   RL = 1.1 kohm: w = 2.85 um, l = 8.4 um (115 ohm heads + 985 ohm body); 0.55 mA average, 0.6 V drop at
-*       tt: I RL <= 0.65 V keeps the drain above the switch gate swing (architecture, switch headroom).
+*   RL = 1.15 kohm: w = 2.85 um, l = 8.85 um (115 ohm heads + 1038 ohm body); 0.54 mA average, 0.62 V
+*       drop at tt; 5% over 1.1 kohm for 0.3 dB of gain at ss_hot, paid in switch headroom (0.51 V gate
+*       over drain at ff_cold, power bench on the extracted core).
 *   R = 5 kohm: w = 1.41 um, l = 20.5 um (wide for matching: R mismatch sets the LO that reaches the IF
 *       node before the low-pass).
 * C = (20 um)^2 MIM, 0.8 pF a node, bottom plate to vss (its parasitic then shorts to ground).
@@ -17,10 +18,10 @@
 
 .subckt nova_combiner da1 da2 db1 db2 ifp ifn vdd vss
 
-XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=8.4
-XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=8.4
-XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=8.4
-XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=8.4
+XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=8.85
+XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=8.85
+XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=8.85
+XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=8.85
 
 XRa1 da1 ifp vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XRb1 db1 ifp vss sky130_fd_pr__res_high_po_1p41 l=20.5

@@ -4,10 +4,11 @@
 * here: a deck includes them (sign-off supplies its own copies of listed cells).
 *
 * Lumped inductors: series L and R = 2 pi 2.44 GHz L / 10.
-*   Lg 10.0 nH a side (R 15.3 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes
+*   Lg 10.4 nH a side (R 15.9 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes
 *      the transconductor's gate node on the extracted core (device, its wires, the DC blocks' bottom
 *      plates) to the band; set from short transients of the extracted core with Lg stepped and then from
-*      conv at ss_hot and ff_cold (Design failures: the input match on the extracted core).
+*      conv at ss_hot, ff_cold and tt (Design failures: the input match on the extracted core; gain under
+*      22 dB on the extracted core).
 *      Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side.
 *   Ls 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz.
 *   2L 7 nH differential, centre-tapped at vct: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the
@@ -33,7 +34,7 @@
 
 Xcore inp inn gp gn sp sn tp tn da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
 Xcomb da1 da2 db1 db2 ifp ifn vdd vss nova_combiner
-Xbias en gp gn vct vbp vdd vss nova_bias
+Xbias en gp gn vct vbp vdd vss tp tn nova_bias
 Xbuf ifp ifn outp outn vbp vdd vss nova_ifbuf
 
 * ---- Wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
@@ -55,10 +56,10 @@ Cwdb2 db2 vss 20f
 Cwvt vtune vss 20f
 
 * ---- Lumped input inductors
-Lgp rfp lgp 10.0n
-Rgp lgp rgp 15.3
-Lgn rfn lgn 10.0n
-Rgn lgn rgn 15.3
+Lgp rfp lgp 10.4n
+Rgp lgp rgp 15.9
+Lgn rfn lgn 10.4n
+Rgn lgn rgn 15.9
 
 * ---- Transconductor gate resistance, an estimate: the kit's models and a C-only extraction carry none.
 * A 5 um finger of 0.15 um poly (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its

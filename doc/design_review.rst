@@ -49,17 +49,18 @@ method or document fault.
      - at ss_hot the drains sit below the switch gates
      - high
      - see C3 and F-d
-     - power bench (scratch, extracted core, every corner): gate over drain 0.37 V at tt, 0.32 V at
-       ss_hot, 0.55 V at ss_cold, 0.83 V at ff_cold. The budget Vth - 0.1 V (the switch's own Vth with
-       its body effect, ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss) holds at tt, ss_hot and ss_cold and is
-       missed at ff_cold: open (signoff/pending: dr3_switch_headroom)
+     - power bench (scratch, extracted core, every corner): gate over drain 0.43 V at tt, 0.45 V at
+       ss_hot, 0.65 V at ss_cold, 0.51 V at ff_cold (0.83 V before the replica's switch pair). The budget
+       Vth - 0.1 V (the switch's own Vth with its body effect, ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss)
+       holds at tt and ss_hot and stands at its edge at ff_cold and ss_cold: open (signoff/pending:
+       dr3_switch_headroom); crossings ss_cold_rclow 0.79 V, ss_hot_rclow 0.63 V
    * - DR4
      - the replica diode does not copy the tail; the swing falls short at cold
      - high
-     - stacked replica (a tail finger under a switch finger at vct) fed from a threshold-referenced
-       reference (C1)
-     - power bench (scratch, extracted core): swing 0.66 V at tt, 0.60 V at ss_cold, 0.52 V at ss_hot,
-       1.06 V at ff_cold; the least swing of the tune and start-up benches in the sign-off (README): see
+     - stacked replica (two tail fingers under a switch pair whose gates are the tank nodes, so that the
+       replica's tail sees the running Vds) fed from a threshold-referenced reference (C1)
+     - power bench (scratch, extracted core): swing 0.68 V at tt, 0.63 V at ss_cold, 0.57 V at ss_hot,
+       0.86 V at ff_cold; the least swing of the tune and start-up benches in the sign-off (README): see
        F-c
    * - DR5
      - a window-and-peak FFT misreads tones between bins
@@ -82,8 +83,8 @@ method or document fault.
      - the long runs stay outside CI (crossings, review, corners); the extraction is simulated in the
        schematic's finger form (F-b); C4 needed the conversion window later after three attempts at
        shorter time constants (+20% on conv)
-     - the wall time and CPU-minutes of the sign-off in the README and in ``bash .ci/run``'s log: 81.5
-       plus 2.3 CPU-minutes on this machine, within the 150 of the plan
+     - the wall time and CPU-minutes of the sign-off in the README and in ``bash .ci/run``'s log: ~82
+       plus ~2 CPU-minutes on this machine, within the 150 of the plan
    * - case 1
      - a creeping swing taken as final (start-up)
      - high
@@ -100,20 +101,21 @@ method or document fault.
      - high
      - threshold-referenced reference, Iu = Vgs(M1) / Rr: follows 1/R of the same poly as RL and rises
        toward cold with Vgs; its loop's phase margin is a row (bias_pm)
-     - power bench (scratch, extracted core): core current 2.20 mA at tt, 1.96 mA at ss_cold, 1.66 mA
-       at ss_hot, 3.83 mA at ff_cold (the last above the replica's intent: Design failures, the core
-       current runs above the replica's operating point); biasloop at every corner (sign-off): bias_pm in
-       the README;
+     - power bench (scratch, extracted core): core current 2.16 mA at tt, 2.00 mA at ss_cold, 1.75 mA
+       at ss_hot, 2.80 mA at ff_cold (3.83 mA there with a replica switch at vct: Design failures, the
+       core current runs above the replica's operating point); biasloop at every corner (sign-off):
+       bias_pm in the README;
        start-up from zero current: the start-up bench enables the block from en low at every corner
    * - C2
      - the gain margin is too thin for extraction
      - medium
-     - not closed: on the extracted core the gain is 23.2 dB at tt and 24.4 dB at ss_cold but 21.6 dB
-       at ss_hot and 21.8 dB at ff_cold, under the specification's 22 dB; three attempts on the
-       extraction (the match set again, smaller DC blocks with larger gate resistors, Lg stepped and RL
-       tried) are in doc/failures.md; the next step is the core current's spread over the corners
-     - conv at every corner (sign-off) and crossings: open (signoff/pending: nova:spec:gain,
-       c2_gain_margin)
+     - not closed: the sign-off runs on the extracted core, where the worst band points give 22.97 dB at
+       tt, 22.20 dB at ss_hot, 23.69 dB at ff_cold and 24.32 dB at ss_cold, after four attempts (the
+       match set again, smaller DC blocks with larger gate resistors, Lg and RL stepped, and the
+       replica's switch pair that narrowed the core current's spread: doc/failures.md); the margin over
+       22 dB is 0.2 dB at ss_hot, and four crossings miss or give no figure
+     - conv at every corner (sign-off) and crossings: gain met at the four corners; open
+       (signoff/pending: c2_gain_margin, crossings)
    * - C3
      - DR3 is still open
      - high
@@ -131,7 +133,8 @@ method or document fault.
        so conv confirms the LO over 250 to 300 ns and converts over 250 to 550 ns. conv gives no figure
        for an IF outside 10 +/- 0.5 MHz or an LO that moves more than 0.5 MHz inside its window
      - pytest tests/test_conv.py (an IF of 8.4 MHz gives no figure; no tone gives no figure); conv at
-       every corner (sign-off, extracted core): every band point gives a figure, IF 9.84 to 10.17 MHz
+       every corner (sign-off, extracted core): every band point gives a figure, IF 9.80 to 10.36 MHz;
+       at the crossing ff_cold_rchigh two points still give none (signoff/pending: crossings)
    * - C5
      - a bench's gate was eased
      - low
@@ -170,14 +173,14 @@ method or document fault.
      - high
      - the swing is the acceptance: >= 0.45 V at every corner, lowest code and vtune
      - start-up bench (sign-off: final swing at code 3, vtune 0) and tune bench (least swing of every
-       point), README: 0.449 V and 0.442 V at ss_hot on the extracted core, under the 0.45 V: open
-       (signoff/pending: lo_swing_045); the other corners hold
+       point), README: least 0.52 V (tune) and 0.47 V (start-up) at ss_hot on the extracted core, 0.49 V
+       at the crossing ff_hot_rchigh: met (0.449 V at ss_hot before the replica's switch pair)
    * - F-d
      - at ss_hot no vct meets both the switch and the tail budgets
      - high
      - the current follows 1/R (I RL held) and falls toward hot; vct from a device voltage
-     - power bench at ss_hot (scratch, extracted core): tail 0.27 V (mean), gate over drain 0.32 V,
-       swing 0.52 V
+     - power bench at ss_hot (scratch, extracted core): tail 0.28 V (mean), gate over drain 0.45 V,
+       swing 0.57 V
    * - F-e
      - the wire loads outside the core vanish with the core's own
      - high

@@ -10,9 +10,9 @@ ngspice netlists on the kit's devices, sized from gm/ID tables; the inductors an
 models with Q = 10.
 
 The core (nova_gm, nova_quad, nova_tune) is drawn: a gdstk script builds its GDS, which passes DRC and
-LVS, and every row of the sign-off runs on its extraction, with the other blocks as schematics. The gain
-misses 22 dB at ss_hot and ff_cold on the extraction, and the Python model is not built yet; every open
-item stands on signoff/pending with its figure and reason.
+LVS, and every row of the sign-off runs on its extraction, with the other blocks as schematics; every
+transistor row is met at the four corners there. The Python model is not built yet, and some crossings
+miss the gain; every open item stands on signoff/pending with its figure and reason.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ item stands on signoff/pending with its figure and reason.
                               sp, sn --Ls-- vss        tank tp/tn: Ccpl to each drain, 2L (centre tap vct),
                                                        pfet varactors (vtune), 2-bit MIM band bank (b1 b0)
  nova_bias (en): threshold-referenced reference, Iu = Vgs / R of the drain loads' poly, with start-up
-                 -> stacked replica of one cell (tail under switch) -> gate bias of MA_cs/MB_cs through
+                 -> stacked replica of one cell (tail under a switch pair on tp, tn) -> gate bias of MA_cs/MB_cs through
                  18 kohm each; vct = Vgs(switch replica) + a scaled Vgs; vbp for the buffer
 ```
 
@@ -44,48 +44,50 @@ the RF parts add as g v (2s - 1).
 
 ## Results
 
-From the whole sign-off on this machine (8 cores), run on the working tree of the commit:
-`signoff run signoff/nova.toml` (every row on the extracted core, the other blocks as netlists, the wires
-between blocks as estimates in nova_merge; 19 min 27 s wall, 81.5 CPU-minutes with the fault F1, verdict
-SIGNOFF OPEN once the pending list below matched it) and `signoff run signoff/core.toml` (the drawn core:
-DRC, LVS, extraction, core_cover and the fault F3; 57 s wall, 2.3 CPU-minutes, SIGNOFF PASS). The CI run
-of the commit reports its own time at its end; a 2-core machine needs ~45 minutes for the two. The
-extracted core is Magic's extraction with each device's fingers merged into the schematic's finger form
-(layout/merge.py): the same figures as Magic's own netlist (power bench at tt: 5.1347 mW both) at a
-quarter of the run time. Each figure is the worst over the row's points.
+From the whole sign-off on this machine (8 cores, with the crossings running beside it), run on the
+working tree of the commit: `signoff run signoff/nova.toml` (every row on the extracted core, the other
+blocks as netlists, the wires between blocks as estimates in nova_merge, and the fault F1) and `signoff
+run signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the fault F3; 59 s wall, 2.2
+CPU-minutes, SIGNOFF PASS); nova.toml took 21 min 42 s wall and 82.0 CPU-minutes (19 min 27 s and 81.5
+CPU-minutes alone on the machine before the last bias change). The CI run of the commit reports its own
+time at its end; a 2-core machine needs ~45 minutes for the two. The extracted core is Magic's extraction with each
+device's fingers merged into the schematic's finger form (layout/merge.py): the same figures as Magic's
+own netlist (power bench at tt: 5.1347 mW both) at a quarter of the run time. Each figure is the worst over
+the row's points.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| tune_cover (MHz) | >= 0 | extracted core | 66.0 | 58.0 | 13.6 | 43.6 | met |
-| core_cover (MHz, core.toml) | >= 0 | extracted core | 66.0 | 58.0 | 13.6 | 43.6 | met |
-| gain (dB, worst band point) | >= 22 | extracted core | 23.18 | 24.37 | 21.59 | 21.82 | open at ss_hot and ff_cold |
-| function_tt (dB) | >= 22 | extracted core | 23.18 | | | | met |
-| s11 (dB, worst band point) | <= -8 | extracted core | -11.86 | -13.37 | -10.54 | -15.40 | met |
-| lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | extracted core | 0.0070 | 0.0057 | 0.0034 | 0.0150 | met |
-| startup_slow (us) | <= 2 | extracted core | | 0.59 | | | met |
-| startup (us) | <= 2 | extracted core | 0.43 | 0.59 | 0.65 | 0.27 | met |
-| power_tt (mW) | <= 6 | extracted core | 5.19 | | | | met |
-| bias_pm (deg, project row) | >= 60 | schematic (nova_bias) | 88.5 | 96.0 | 91.6 | 86.4 | met |
-| start_margin (project row) | >= 2.5 | extracted core | | | 2.69 | | met |
+| tune_cover (MHz) | >= 0 | extracted core | 57.9 | 41.0 | 8.97 | 46.9 | met |
+| core_cover (MHz, core.toml) | >= 0 | extracted core | 57.9 | 41.0 | 8.97 | 46.9 | met |
+| gain (dB, worst band point) | >= 22 | extracted core | 22.97 | 24.32 | 22.20 | 23.69 | met |
+| function_tt (dB) | >= 22 | extracted core | 22.97 | | | | met |
+| s11 (dB, worst band point) | <= -8 | extracted core | -13.72 | -15.91 | -12.39 | -13.93 | met |
+| lo_ft (mV, mean + 3 sigma of 10 samples) | <= 2 | extracted core | 0.0066 | 0.0057 | 0.0035 | 0.0135 | met |
+| startup_slow (us) | <= 2 | extracted core | | 0.31 | | | met |
+| startup (us) | <= 2 | extracted core | 0.21 | 0.31 | 0.37 | 0.12 | met |
+| power_tt (mW) | <= 6 | extracted core | 5.17 | | | | met |
+| bias_pm (deg, project row) | >= 60 | schematic (nova_bias) | 88.5 | 96.1 | 91.7 | 86.5 | met |
+| start_margin (project row) | >= 2.5 | extracted core | | | 3.01 | | met |
 | model_agree (dB) | <= 1.5 | - | - | - | - | - | open: the model is not built |
 | nf_dsb, pn_1m (stretch) | <= 9 dB, <= -105 dBc/Hz | - | - | - | - | - | not built (model) |
 
-Band points of the gain row (dB, low / mid / high, extracted core, the same run): tt 23.18 / 23.36 /
-23.27, ss_cold 24.68 / 24.72 / 24.37, ss_hot 21.59 / 21.98 / 22.14, ff_cold 23.30 / 22.93 / 21.82.
+Band points of the gain row (dB, low / mid / high, extracted core, the same run): tt 23.25 / 23.22 /
+22.97, ss_cold 24.95 / 24.68 / 24.32, ss_hot 22.21 / 22.34 / 22.20, ff_cold 24.06 / 24.10 / 23.69; the IF
+lies at 9.80 to 10.36 MHz.
 
 The drawn core: zero DRC errors in Magic and the kit's KLayout deck, LVS match, 62,976 um2 (core.toml).
 Faults: F1 (a combiner slip, Rb1 on db2) fails function_tt, F3 (a switch gate drawn on the wrong tank
 node) fails core.toml's lvs; both caught. The LO's least swing over every code and vtune (tune bench):
-0.61 V at tt, 0.55 V at ss_cold, 0.449 V at ss_hot, 1.00 V at ff_cold; after start-up at code 3, vtune 0
-(start-up bench): 0.59, 0.54, 0.44 and 0.96 V (extracted core).
+0.67 V at tt, 0.62 V at ss_cold, 0.52 V at ss_hot, 0.95 V at ff_cold; after start-up at code 3, vtune 0
+(start-up bench): 0.57, 0.54, 0.47 and 0.72 V (extracted core).
 
 Crossings (`make crossings`, results/crossings_*.txt, extracted core, run once on the design as
-committed): tune_cover is met at all six (least 12.6 MHz at ff_hot_rchigh, whose least swing is 0.44 V);
-gain is met at ss_cold_hv (25.31 dB) and ss_cold_rclow (23.00 dB) and missed at ss_hot_rclow (21.19 dB),
-ff_hot_lv (19.72 dB) and ff_hot_rchigh (20.07 dB at the low point; the mid point gives no figure, its IF at
-9.39 MHz); at ff_cold_rchigh conv gives no figure at any point: the LO still moves 0.9 to 1.9 MHz inside
-the window (the poly resistors of the tank and gate bias at their high corner there, so their settling is slower). The supply power (a row at tt only)
-reads 3.57 to 6.45 mW, the highest at ff_cold_rchigh. These stand on signoff/pending.
+committed): tune_cover is met at all six (least 5.4 MHz at ff_hot_rchigh, whose least swing is 0.49 V) and
+the supply power reads 3.58 to 5.72 mW. The gain is met at ss_cold_hv (25.13 dB) and ss_cold_rclow
+(23.35 dB) and missed at ss_hot_rclow (21.77 dB), ff_hot_lv (19.54 dB) and ff_hot_rchigh (19.78 dB); at
+ff_cold_rchigh the low point converts with 25.15 dB and the other two give no figure, the LO moving 0.74
+and 0.84 MHz inside the window (the poly resistors of the tank and gate bias at their high corner, so
+their settling is slower). These stand on signoff/pending.
 
 ## Use
 

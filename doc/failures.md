@@ -130,9 +130,10 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Cause: the switches' common source follows the LO's peaks, so the tail's mean Vds rises with the swing
   (0.23 V at the operating point, 0.37 V running at tt) and the 0.15 um tail's current rises with it; the
   larger the swing the larger the rise, a positive feedback that is strongest at ff_cold.
-- Fix so far: the replica feeds 2 Iu (was 2.5 Iu), which puts tt at ~2.0 to 2.2 mA. The ff_cold switch
-  headroom stays open (pending, with its figure): a servo on the drains' mean (I RL) rather than a replica
-  of the operating point is the candidate fix.
+- Fix: first the replica fed 2 Iu (was 2.5 Iu), which put tt at ~2.0 to 2.2 mA but left ff_cold at
+  3.8 mA on the extracted core; then the replica's switch became a pair with its gates on the tank nodes,
+  whose common source follows the swing's peaks like the cells' tails (Gain under 22 dB on the extracted
+  core, below): ff_cold's running core 2.79 mA.
 
 ## The LO moved inside the conversion window (design review C4)
 - Seen: conv at tt, LO moving 0.8 MHz between the window's halves at the low and middle band points, IF
@@ -220,22 +221,26 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   every corner on the extraction (signoff run signoff/core.toml).
 
 ## Gain under 22 dB on the extracted core at ss_hot and ff_cold
-- Seen: the whole sign-off on the extracted core (`signoff run signoff/nova.toml`, the run of the README's
-  table) gives 21.59 dB at ss_hot (low band point; 21.98 and 22.14 dB at the others) and 21.82 dB at ff_cold
-  (high point; 23.30 and 22.93 dB at the others); tt 23.18 dB and ss_cold 24.37 dB hold.
-- Cause: the two corners pull the input match apart. Stepping Lg on the extracted core (scratch reruns of
+- Seen: the whole sign-off on the extracted core (commit 3e26e8c, and its CI run) gave 21.59 dB at ss_hot
+  (low band point; 21.98 and 22.14 dB at the others) and 21.82 dB at ff_cold (high point; 23.30 and
+  22.93 dB at the others); tt 23.18 dB and ss_cold 24.37 dB held.
+- Cause: the two corners pulled the input match apart. Stepping Lg on the extracted core (scratch reruns of
   the sign-off's conversion decks) raised ss_hot's low point with Lg and lowered ff_cold's high point:
   Lg 9.6 / 9.9 / 10.2 / 10.5 nH gave 21.18 / 21.61 / 22.00 / 22.33 dB at ss_hot low and 22.17 / 22.06 /
-  ~21.85 / 21.62 dB at ff_cold high, so no Lg meets both. Under it lies the core current's spread, 1.66 mA
+  ~21.85 / 21.62 dB at ff_cold high, so no Lg met both. Under it lay the core current's spread, 1.66 mA
   at ss_hot against 3.83 mA at ff_cold (power bench on the extracted core, code 2, vtune vdd / 2): little
-  gm at ss_hot, and at ff_cold a 1.06 V swing that takes the switches 0.83 V above their drains, where
-  more drain load lowers the gain (RL +5% gave +0.3 dB at ss_hot and -0.35 dB at ff_cold).
+  gm at ss_hot, and at ff_cold a 1.06 V swing that took the switches 0.83 V above their drains, where
+  more drain load lowered the gain (RL +5% gave +0.3 dB at ss_hot and -0.35 dB at ff_cold).
 - Attempts, each on the extracted core: 1. the match set again (Lg 12.4 -> 9.1 nH with the gate
   resistance estimate): tt 22.4, ss_hot 21.5, ff_cold 20.9 dB; 2. the DC blocks 6.3 -> 2.1 pF with the
   gate resistors 4 -> 18 kohm (the same ~40 ns settling; 12 kohm with 6.3 pF left the LO moving 1 MHz in
   the window at ff_cold, and 30 kohm with 2.1 pF moved it 0.49 MHz): +0.7 dB at ff_cold's high point;
-  3. Lg stepped 9.3 to 10.8 nH and RL +5% (above): Lg 10.0 nH kept, RL left.
-- Fix: not made; open on the pending list with these figures. The next step is the core current's
-  spread: a replica whose switch sees the running swing (a switch pair with its gates on the tank nodes
-  instead of one at vct) would take out the running current's excess over the replica's operating point
-  (+51% at ff_cold: the core current runs above the replica's operating point, above).
+  3. Lg stepped 9.3 to 10.8 nH and RL +5% (above): Lg 10.0 nH kept, RL left (commit 3e26e8c).
+- Fix (fourth attempt): the replica's switch became a pair with its gates on the tank nodes, so that its
+  tail finger sees the running swing's Vds as the cells' tails do (`cells/nova_bias.spice`), fed 2.25 Iu
+  a tail finger (9 mirror fingers into 2 tail fingers); the running core then reads 2.16 mA at tt,
+  1.75 mA at ss_hot, 2.00 mA at ss_cold and 2.79 mA at ff_cold (was 3.83), with the switch gates 0.51 V
+  over their drains at ff_cold (was 0.83). With the spread narrowed, RL +5% (1.15 kohm) and Lg 10.4 nH
+  serve every corner: scratch conv runs gave 22.96 dB at tt, 22.20 dB at ss_hot, 23.69 dB at ff_cold and
+  24.32 dB at ss_cold (worst band points); the sign-off's figures are in the README. 10 mirror fingers
+  (2.5 Iu) put ss_hot at 1.95 mA but the ff_cold switch gates 0.62 V over their drains.
