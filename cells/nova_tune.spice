@@ -29,14 +29,16 @@ XMvn vtune vgn vtune vtune sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=14 mult=14 
 * branch by <= 3%). Top plate on the tank, bottom plate on the varactor gate.
 XCcp tp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcn tn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Rb: ~24.6 kohm (res_high_po 0.35 um, l = 24 um): 25 x the tank's ~1 kohm (~4% of the Q); Rb (Cc + Cvar) ~55 ns,
-* so the gate settles from the swing's rectified shift before the conversion window (design review C4)
+* Rb: ~12.2 kohm (res_high_po 0.35 um, l = 11.5 um): a load of ~38 kohm across the tank through Cc (~3% of
+* its Q); Rb (Cc + Cvar) ~28 ns, so each gate settles from the swing's rectified shift before the LO is
+* confirmed (design review C4)
 XRbp vgp vvb vss sky130_fd_pr__res_high_po_0p35 l=11.5
 XRbn vgn vvb vss sky130_fd_pr__res_high_po_0p35 l=11.5
 * vvb = vdd 18k / (7k + 18k) = 0.72 vdd: 72 uA, res_high_po 0.35 um (l = 6.3 and 17.35 um). Its source
-* resistance (~5 kohm) is small against the two Rb in parallel, so the varactor gates' common mode, which
-* the swing's rectification moves, settles in ~(5k + 12.3k) x 4.2 pF ~70 ns (design review C4; with a
-* 56k / 144k divider it took ~220 ns and the LO still moved 0.8 MHz inside the conversion window)
+* resistance (~5 kohm) is of the order of the two Rb in parallel, so the varactor gates' common mode, which
+* the swing's rectification moves, settles in ~(5k + 6.1k) x 4.6 pF ~50 ns (traced at ff_cold: ~45 ns, the
+* reason conv confirms the LO at 250 ns; design review C4; with a 56k / 144k divider it took ~220 ns and
+* the LO still moved 0.8 MHz inside the conversion window)
 XRvt vdd vvb vss sky130_fd_pr__res_high_po_0p35 l=6.3
 XRvb vvb vbt vss sky130_fd_pr__res_high_po_0p35 l=17.35
 * divider enable: MNen closes the divider only while the tank is biased, so that en low draws no current
