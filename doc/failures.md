@@ -197,9 +197,10 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   with 12.4 nH, 85 + j12 ohm with 9.0 nH.
 - Fix: Lg 9.1 nH (R 14.0 ohm at Q = 10) and the transconductor's gate resistance estimate (4.8 ohm a side)
   in `cells/nova_merge.spice`: S11 -18.3, -19.9, -17.3 dB and gain 23.4, 22.9, 22.4 dB on the extracted
-  core at tt (scratch run `signoff sim` conv). An AC sweep of the port impedance at the operating point
-  misled here: on the extraction the tank's own resonance sits in the band at that code and reaches the
-  input through Cgd; the short transients with the LO running were used instead.
+  core at tt (scratch run `signoff sim` conv); Lg is 10.4 nH now, with the smaller DC blocks and the
+  replica's switch pair (Gain under 22 dB on the extracted core, below). An AC sweep of the port impedance
+  at the operating point misled here: on the extraction the tank's own resonance sits in the band at that
+  code and reaches the input through Cgd; the short transients with the LO running were used instead.
 
 ## Drawing the core: four slips found by the checks
 - A right-hand vdd line was drawn but joined to nothing (LVS: vdd in two pieces): a vdd strap now joins the
