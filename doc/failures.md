@@ -157,8 +157,8 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Seen: with a 0 V source (for the loop-gain bench's injection) between M1's drain and M2's gate inside
   nova_bias, the start-up bench stopped at 30 ps at tt and ff_cold with "Timestep too small ... trouble with
   node pvss" (a 3 ns scratch copy of the bench); without it, it ran.
-- Cause: not found then; found later (the die floating on its package, below): the source only changed the
-  time steps enough to meet it.
+- Cause: not found. The same stop at the third noise step later had its cause in the die floating on its
+  package (below); whether that was this one too was not tried (the source was not put back).
 - Fix: no source in the product. nova_bias_open is the whole block with the loop's two ends as ports, and
   nova_bias joins them; benches/biasloop.spice instantiates nova_bias_open and injects in series there.
 
