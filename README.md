@@ -51,7 +51,8 @@ run signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the
 CPU-minutes, SIGNOFF PASS); nova.toml took 21 min 42 s wall and 82.0 CPU-minutes (19 min 27 s and 81.5
 CPU-minutes alone on the machine before the last bias change). `bash .ci/run` on a clean clone of commit
 53df7cb (the design as here) gave the same figures in 19 min 41 s wall, 87.2 CPU-minutes for `make test`;
-each CI run reports its own time at its end. A 2-core machine needs ~45 minutes. The extracted core is Magic's extraction with each
+each CI run reports its own time at its end. On a 2-core machine these CPU-minutes come to ~45 minutes
+(an estimate, not a run). The extracted core is Magic's extraction with each
 device's fingers merged into the schematic's finger form (layout/merge.py): the same figures as Magic's
 own netlist (power bench at tt: 5.1347 mW both) at a quarter of the run time. Each figure is the worst over
 the row's points.
