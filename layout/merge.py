@@ -20,15 +20,14 @@ import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-JUNCTION = ("ad", "as", "pd", "ps")
 
 
 def params(words):
     """name=value words -> dict of floats (Magic writes plain numbers)."""
     out = {}
     for w in words:
-        k, _, v = w.partition("=")
-        if not _:
+        k, sep, v = w.partition("=")
+        if not sep:
             raise ValueError(f"not a parameter: {w!r}")
         out[k.lower()] = float(v)
     return out
