@@ -76,10 +76,10 @@ XMRt rt vgt vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=2 mult=2 ad=0.725 
 * that leaks back through the gate resistors
 XCvgt vgt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Gate resistors: res_high_po 0.35 um, l = 17.3 um, ~18 kohm each: a light shunt on the matched input's gate
-* node (4 kohm cost ~0.8 dB of gain on the extracted core). tau with the 2.1 pF DC block ~38 ns: the gate's
-* DC shift, which the tail's swing pumps in through Cgd once the LO runs, settles before conv confirms the
-* LO at 250 ns (design review C4; 12.2 kohm with the 6.3 pF block, tau ~77 ns, left the LO moving 1 MHz
-* inside the conversion window at ff_cold)
+* node (4 kohm gave 0.6 dB less gain than 12.2 kohm at ss_hot, scratch runs on the extracted core). tau with
+* the 2.1 pF DC block ~38 ns: the gate's DC shift, which the tail's swing pumps in through Cgd once the LO
+* runs, settles before conv confirms the LO at 250 ns (design review C4; 12.2 kohm with the 6.3 pF block,
+* tau ~77 ns, left the LO moving 1 MHz inside the conversion window at ff_cold)
 XRgp vgt gp vss sky130_fd_pr__res_high_po_0p35 l=17.3
 XRgn vgt gn vss sky130_fd_pr__res_high_po_0p35 l=17.3
 

@@ -21,7 +21,9 @@
 * Cdc: DC block, 4 x (16 um)^2 MIM = 2.1 pF a side, ~5 x the gate node's ~0.4 pF (device, wires); its
 * reactance at 2.44 GHz (31 ohm) is part of the series input loop, which Lg resonates. Small enough that the
 * gate resistors can be ~18 kohm (a light shunt on the gate node) with the gate's DC settling in ~38 ns;
-* 6.3 pF needed 4 kohm there (0.8 dB less gain on the extracted core at ff_cold). Top plate (first) on the gate.
+* 6.3 pF needed 4 kohm there (the LO still moved 1 MHz in the window at ff_cold with 12.2 kohm); with 2.1 pF
+* and 18 kohm the high band point at ff_cold gained 1.25 dB, with Lg 9.1 -> 9.3 nH (scratch reruns on the
+* extracted core). Top plate (first) on the gate.
 XCdcp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCdcp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCdcp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
