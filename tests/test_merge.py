@@ -1,6 +1,7 @@
 """layout/merge.py: Magic's one-device-a-finger netlist into the schematic's finger form, on a written
 netlist with a known answer: a device's fingers in both orientations with a shared diffusion's junction
-lumped on one finger, a dummy, a second device on other nets, a MIM and capacitors kept as written."""
+lumped on one finger, a dummy, a device of another width on the same nets (not merged), a MIM and
+capacitors kept as written."""
 import importlib.util
 import pathlib
 
