@@ -1,36 +1,6 @@
-"""conv: conversion gain and S11 at the three band points (rows gain, s11, function_tt).
-
-A command bench: signoff runs it once a corner (and sample) from the project's root with SIGNOFF_HEADER
-(models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the listed blocks), SIGNOFF_DIR (its folder)
-and SIGNOFF_VDD set. Every simulation is an ngspice deck written here that includes both files and
-benches/fixture.spice, run one at a time in SIGNOFF_DIR, one thread each (.spiceinit).
-
-The specification's definitions (Definitions: band points, conversion voltage gain, tones, S11):
- 1. Tuning curve, one run: each code b1 b0 = 0..3 at vtune = 0, vdd/4, vdd/2, 3 vdd/4 and vdd, 40 ns each
-    from the enabled operating point, the oscillator started by the tank's thermal-noise burst; f over 20
-    to 40 ns; a point under 0.4 V peak differential swing has no frequency.
- 2. For each band point (RF 2376 with LO 2386, RF 2452 with LO 2442, RF 2508 with LO 2498 MHz) the code
-    whose range (vtune = 0 up to the curve's highest point: near vdd the varactor saturates and f may dip)
-    holds the LO target most centrally, and vtune from its curve (monotone cubic). A 300 ns run confirms
-    the settled LO (250 to 300 ns) within 2 MHz; else the next vtune comes from the curve shifted by what
-    the first run measured, then from the secant through the last two runs (at most 5 runs). After the
-    oscillator starts, the swing's rectification moves the varactor gates' common mode, which settles
-    through Rb and the vvb divider with a ~50 ns time constant; the LO dips by up to 8 MHz at ~75 ns and is
-    within 0.3 MHz of its final value by 250 ns at ff_cold (Design failures: the LO still settling at the
-    confirmation): hence the confirmation at 250 ns and the conversion window from 250 ns. A point with
-    no code or no confirmed LO gives no figure for it, and so no gain_db or s11_db.
- 3. Conversion run, 550 ns from the enabled operating point at that code and vtune, the RF tone 10 MHz from
-    the LO just measured, -60 dBm available (0.447 mV EMF a side). Over 250 to 550 ns (meas.conv.conv_point):
-    f_LO from the tank, and over each half of the window (the LO drift, second half minus first); V_IF,
-    the tone of v(outp) - v(outn) found between 4 and 16 MHz (meas.tone.tone, found, never assumed);
-    V_RF, the phasor of v(port_p) - v(port_n) at the RF with the LO fitted and dropped; gain = 20 log10
-    |V_IF| / |V_RF|; S11 from the waves of the port voltage and current (meas.s11, Z0 = 100 ohm
-    differential). The point gives no figure when the LO moves by more than 0.5 MHz between the window's
-    halves (not settled), when the output holds no IF tone, or when the IF tone lies outside 10 +/- 0.5
-    MHz or is not |RF - LO|: never a figure at another IF.
-Prints each point's gain, s11, lo, if and drift (MHz), then gain_db (least) and s11_db (largest), the worst
-of the three; a point with no figure is a note on stderr with its LO, drift and IF, and leaves gain_db and
-s11_db unprinted (exit 0). Exits non-zero when an ngspice run fails or a raw file cannot be read.
+"""==== conv =============================================================================================
+Conversion gain and S11 at the three band points (rows gain, s11, function_tt), a command bench: every
+simulation is a deck written here that includes the sign-off's header and netlist and the fixture.
 """
 import os
 import subprocess
@@ -111,7 +81,9 @@ def ngspice(path):
 
 
 def tuning_curve():
-    """f (Hz, or nan for a point with no oscillation) at [code][vtune index], vtune 0, vdd/4 ... vdd."""
+    """f (Hz, or nan for a point with no oscillation) at [code][vtune index], vtune 0, vdd/4 ... vdd: one
+    run, each point 40 ns from the enabled operating point, the oscillator started by the tank's noise
+    burst, f over 20 to 40 ns; a point under 0.4 V peak differential swing has no frequency."""
     vts = [0.0, VDD / 4, VDD / 2, 3 * VDD / 4, VDD]
     lines = ["save v(xdut.tp) v(xdut.tn)"]
     for code in range(4):
@@ -135,7 +107,8 @@ def tuning_curve():
 
 
 def pick(vts, f, target):
-    """The code whose range holds an LO target most centrally, or None when no code holds it."""
+    """The code whose range (vtune = 0 up to the curve's highest point: near vdd the varactor saturates and
+    f may dip) holds an LO target most centrally, or None when no code holds it."""
     best = None
     for code in range(4):
         if np.any(np.isnan(f[code])):
@@ -177,17 +150,21 @@ def lo_at(code, vt, tag):
     return osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *T_LO)
 
 
-def confirm(name, code, vts, fcode, target):
+def confirm(name, code, vts, fcode, target, runs=None):
     """Search vtune until the settled LO is within LO_TOL of the target; returns (vt, f) or None.
     First guess from the code's curve. The curve's 40 ns points read a few MHz off the settled LO (the
     tank's bias nodes settle over ~100 ns), so the second guess shifts the curve by what the first run
-    measured; from then on, the secant through the last two runs."""
+    measured; from then on, the secant through the last two runs (at most MAX_RUNS). After the oscillator
+    starts, the swing's rectification moves the varactor gates' common mode, which settles through Rb and
+    the vvb divider with a ~50 ns time constant; the LO dips by up to 8 MHz at ~75 ns and is within 0.3 MHz
+    of its final value by 250 ns at ff_cold (Design failures: the LO still settling at the confirmation):
+    hence the confirmation over T_LO and the conversion window from 250 ns."""
     top = int(np.argmax(fcode)) + 1          # the varactor saturates: f may flatten or dip near vdd
     vts, fcode = np.asarray(vts)[:top], np.asarray(fcode)[:top]
     if top < 2 or np.any(np.diff(fcode) <= 0):
         return None                          # not monotonic in vtune up to its highest point: no search
     grid, fg = cubic(vts, fcode)
-    runs = []
+    runs = [] if runs is None else runs     # the caller may keep the (vtune, f) of every run
     vt = float(grid[np.argmin(np.abs(fg - target))])
     for i in range(MAX_RUNS):
         try:
@@ -215,7 +192,8 @@ def confirm(name, code, vts, fcode, target):
 
 
 def conversion(name, code, vt, f_lo, rf_side):
-    """The conversion run of one band point, its RF tone 10 MHz from the LO f_lo just confirmed; its
+    """The conversion run of one band point, 550 ns from the enabled operating point at that code and
+    vtune, its RF tone 10 MHz from the LO f_lo just confirmed, -60 dBm available (0.447 mV EMF a side); its
     figures (evaluate), or None for a point with no figure."""
     f_rf = f_lo + rf_side * 10e6
     path = deck(f"conv_{name}", RF_EMF, f_rf, code, vt,
@@ -226,9 +204,12 @@ def conversion(name, code, vt, f_lo, rf_side):
 
 
 def evaluate(name, raw, f_rf, out=None):
-    """The point's figures from its conversion raw file (meas.conv.conv_point over T_CONV), or None with
-    a note on `out` (stderr) when the point gives no figure. A raw file that cannot be read, or a record
-    that lacks a probe or the window, raises: the bench then exits non-zero."""
+    """The point's figures from its conversion raw file (meas.conv.conv_point over T_CONV: f_LO over the
+    window and its halves, V_IF found between 4 and 16 MHz, V_RF at the RF with the LO fitted and dropped,
+    S11 from the port's waves), or None with a note on `out` (stderr) when the point gives no figure: the
+    LO moves over 0.5 MHz between the halves, no IF tone, or an IF outside 10 +/- 0.5 MHz or not
+    |RF - LO|. A raw file that cannot be read, or a record that lacks a probe or the window, raises: the
+    bench then exits non-zero."""
     out = sys.stderr if out is None else out
     p = read_raw(raw)
     try:
@@ -242,6 +223,8 @@ def evaluate(name, raw, f_rf, out=None):
 
 
 def main():
+    """Each point's gain, s11, lo, if and drift (MHz) printed, then gain_db (least) and s11_db (largest);
+    a point with no figure is a note on stderr and leaves gain_db and s11_db unprinted (exit 0)."""
     setup()
     vts, f = tuning_curve()
     for code in range(4):

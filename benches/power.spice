@@ -1,16 +1,13 @@
-* power: supply power with the front end running (row power_tt)
-* From the enabled operating point with code 2 (b1 = vdd, b0 = 0: the code that covers the band at tt) and
-* vtune = vdd / 2, RF sources at zero (still 50 ohm), the oscillator started by the tank's noise burst.
-* benches/post/power.py takes vdd times the mean bench supply current i(vsup) over the whole LO periods
-* inside 50 to 100 ns (never an operating point: the oscillator changes the mean current).
-* It also prints the design review's headroom figures (DR3, DR4) over the same window: the core current
-* (the DC current through the two Ls resistors, the transconductors' only DC path), the mean drain, gate,
-* tail and vct voltages, the least drain voltage, the largest gate-above-drain voltage of any switch
-* (triode when it exceeds the switch Vth) and the swing; `make review` runs it at ss_hot and ss_cold.
+* ==== power =======================================================================================
+* supply power with the front end running (row power_tt), and the design review's headroom figures
+* (DR3, DR4); `make review` runs it at ss_hot and ss_cold
+* ==================================================================================================
 
+* RF sources at zero (still 50 ohm), the oscillator started by the tank's noise burst
 .param rf_amp=0 rf_f=2.44e9 tn_sig=0 tn_ts=1 tn_kick=1
 .include fixture.spice
 
+* code 2 (b1 = vdd, b0 = 0: the code that covers the band at tt) and vtune = vdd / 2, enabled
 vvt vt_src 0 dc {vdd/2}
 vb0 b0_src 0 dc 0
 vb1 b1_src 0 dc {vdd}
@@ -18,8 +15,14 @@ ven en_src 0 dc {vdd}
 
 .control
 set filetype=binary
+* xdut.lsp, xdut.lsn: the two Ls resistors, the transconductors' only DC path (the core current)
 save v(xdut.tp) v(xdut.tn) i(vsup) v(vss) v(xdut.lsp) v(xdut.lsn) v(xdut.da1) v(xdut.da2) v(xdut.db1)
 + v(xdut.db2) v(xdut.gp) v(xdut.vct) v(xdut.xcore.ta) v(xdut.xcore.tb)
+* from the enabled operating point; benches/post/power.py takes vdd times the mean bench supply current
+* i(vsup) over the whole LO periods inside 50 to 100 ns (never an operating point: the oscillator changes
+* the mean current); over the same window it prints the core current (the DC current through the two Ls
+* resistors), the mean drain, gate, tail and vct voltages, the least drain voltage, the largest
+* gate-above-drain voltage of any switch (triode when it exceeds the switch Vth) and the swing
 tran 5p 100n 0 5p
 write power.raw
 .endc

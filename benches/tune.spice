@@ -1,10 +1,8 @@
-* tune: the tuning range of each band code (rows tune_cover)
-* For each code b1 b0 = 00, 01, 10, 11 and vtune = 0 and vdd: a 40 ns transient from the enabled operating
-* point, the oscillator started by the tank's thermal-noise burst (tn_kick = 1); its frequency and swing are
-* taken over 20 to 40 ns by benches/post/tune.py, which prints fmin/fmax per code (MHz), the least swing and
-* cover_mhz, and fails on any point under 0.4 V peak differential (a dead oscillator gives no frequency).
-* Each point is its own transient and its own plot in tune.raw: no measure can keep an old value.
+* ==== tune ========================================================================================
+* the tuning range of each band code (rows tune_cover)
+* ==================================================================================================
 
+* the oscillator started by the tank's thermal-noise burst (tn_kick = 1)
 .param rf_amp=0 rf_f=2.44e9 tn_sig=0 tn_ts=1 tn_kick=1
 .include fixture.spice
 
@@ -17,6 +15,11 @@ ven en_src 0 dc {vdd}
 set filetype=binary
 let vd = @vsup[dc]
 save v(xdut.tp) v(xdut.tn)
+* eight points, code b1 b0 = 00, 01, 10, 11, each at vtune = 0 and vdd: a 40 ns transient from the enabled
+* operating point; each point is its own transient and its own plot in tune.raw, so no measure can keep an
+* old value; benches/post/tune.py takes the frequency and swing over 20 to 40 ns, prints fmin/fmax per
+* code (MHz), the least swing and cover_mhz, and fails on any point under 0.4 V peak differential (a dead
+* oscillator gives no frequency)
 let k = 0
 while k < 8
   let code = floor(k / 2)

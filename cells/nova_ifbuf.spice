@@ -1,76 +1,74 @@
-* nova_ifbuf: differential IF buffer, one AC-coupled pfet source follower a side, into 2 pF a side.
-*
-* Bias contract with nova_bias: vbp is the gate-drain node of ONE diode-connected
-* sky130_fd_pr__pfet_01v8, W = 12 um, L = 1 um, nf = 1 (source and n-well at vdd), carrying 25 uA.
-* Each current source below is 10 fingers of exactly that device (W = 120 um, nf = 10, L = 1 um):
-* 10 x 25 uA = 0.25 mA a side at tt (0.5 mA, 0.9 mW for the buffer at 1.8 V). The two sides are
-* separate instances so that they draw their mismatch independently.
-* The reference runs at gm/ID ~7.8 (2.1 uA/um, |Vgs| ~1.25 V, Vdsat ~0.22 V at tt): low gm/ID for
-* matching and a small noise current into the outputs, L = 1 um for output resistance, while the
-* Vdsat still fits under vdd - |Vgs(follower)| at 1.62 V and -40 C (about 0.38 V there).
-*
-* Sizes from the gm/ID tables of tools/gmid (lookup.size, tt_27, |Vds| = 0.9 V unless stated).
-* MOSFET junctions: ad = int((nf+1)/2) W/nf 0.29, as = int((nf+2)/2) W/nf 0.29,
-* pd = 2 int((nf+1)/2) (W/nf + 0.29), ps = 2 int((nf+2)/2) (W/nf + 0.29) (um, um2); where one
-* terminal must carry the smaller diffusion (the inner stripes), it is named the drain.
-*
-* Ports: ifp ifn  IF from the combiner (2.5 kohm Thevenin, ~0.5 to 1 pF a node, DC ~vdd - 0.6 V)
-*        outp outn buffered IF, DC ~|Vgs| of the follower (~1.1 V at tt)
-*        vbp   gate of the current sources (from the bias block's reference diode)
-*        vdd vss
+* ==== nova_ifbuf ==================================================================================
+* the differential IF buffer of nova-merge: one AC-coupled pfet source follower a side, into 2 pF a side
+* ==================================================================================================
 
+* ifp ifn: IF from the combiner (2.5 kohm Thevenin, ~0.5 to 1 pF a node, DC ~vdd - 0.6 V); outp outn: the
+* buffered IF, DC ~|Vgs| of the follower (~1.1 V at tt); vbp: the current sources' gate, the gate-drain node
+* of ONE diode-connected sky130_fd_pr__pfet_01v8 in nova_bias, W = 12 um, L = 1 um, nf = 1 (source and n-well
+* at vdd), carrying 25 uA (the bias contract)
 .subckt nova_ifbuf ifp ifn outp outn vbp vdd vss
 
-* ---- AC coupling. Corner 1 / (2 pi Rg (Cac + Cgate)) = 0.62 MHz at tt, <= 1 MHz with res and cap
-* low at ff -40 C (R -18%, C -12%). Cac 20 x 20 um: 2 fF/um2 x 20.15^2 = 0.81 pF, the smallest that
-* keeps the divider Cac / (Cac + ~35 fF gate node) at ~0.96 with Rg 300 kohm. Bottom plate (second
-* terminal) on the ifp side: its ~13 fF lands on the IF node, which already holds 0.5 to 1 pF and a
-* 2.5 kohm source (a 1 to 3% change, taken up in the combiner's C), instead of on the high-impedance
-* gate node, where it would cost gain in the divider and let substrate noise in.
-XCacp gp ifp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCacn gn ifn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* Rg: gate DC at 0 V. res_high_po 0.35 um, l = 300 um: 717 ohm heads + 996 ohm/um body = ~300 kohm
-* (a serpentine), ~10 fF of poly-to-substrate split between its ends. Its noise at 10 MHz is
-* ~sqrt(4kTR) fc/f: 4.4 nV/rtHz at the output a side in .noise at tt (the 2.5 kohm source: 5.9);
-* at a fixed corner it falls as sqrt(R), so a smaller Rg with a larger Cac trades noise for IF load.
-XRgp gp vss vss sky130_fd_pr__res_high_po_0p35 l=300
-XRgn gn vss vss sky130_fd_pr__res_high_po_0p35 l=300
+* ---- AC coupling Cac
+* corner 1 / (2 pi Rg (Cac + Cgate)) = 0.62 MHz at tt, <= 1 MHz with res and cap low at ff -40 C (R -18%,
+* C -12%); Cac 20 x 20 um: 2 fF/um2 x 20.15^2 = 0.81 pF, the smallest that keeps the divider
+* Cac / (Cac + ~35 fF gate node) at ~0.96 with Rg 300 kohm
+* bottom plate (second terminal) on the ifp side: its ~13 fF lands on the IF node, which already holds 0.5
+* to 1 pF and a 2.5 kohm source (a 1 to 3% change, taken up in the combiner's C), instead of on the
+* high-impedance gate node, where it would cost gain in the divider and let substrate noise in
+XCacp gp ifp     sky130_fd_pr__cap_mim_m3_1     w=20 l=20
+XCacn gn ifn     sky130_fd_pr__cap_mim_m3_1     w=20 l=20
+* Rg: gate DC at 0 V; res_high_po 0.35 um, l = 300 um: 717 ohm heads + 996 ohm/um body = ~300 kohm (a
+* serpentine), ~10 fF of poly-to-substrate split between its ends; its noise at 10 MHz is ~sqrt(4kTR) fc/f:
+* 4.4 nV/rtHz at the output a side in .noise at tt (the 2.5 kohm source: 5.9); at a fixed corner it falls
+* as sqrt(R), so a smaller Rg with a larger Cac trades noise for IF load
+XRgp  gp vss vss sky130_fd_pr__res_high_po_0p35      l=300
+XRgn  gn vss vss sky130_fd_pr__res_high_po_0p35      l=300
 
-* ---- Source followers, body (n-well) tied to the source: no body effect, gain set by
-* gm / (gm + gds + gds_cs). L = 0.35: the 0.15 um pfet has gds/gm ~0.13 (gain <= 0.89 alone);
-* at 0.35 um gds/gm is ~0.016, at the cost of |Vgs| 1.11 V (tt) to 1.24 V (ss -40 C).
-* gm/ID = 10 at 0.25 mA: gm = 2.5 mS, follower pole gm / (2 pi 2.1 pF) ~190 MHz (-3 dB 140 to
-* 180 MHz over the corners with the source-side load: a little under the budget's ~200 MHz, which
-* adds LO attenuation and costs 0.2% of gain at 10 MHz); W = 80 um (3.1 uA/um), 8 fingers of 10 um;
-* Cgs ~137 fF is bootstrapped, Cgd ~5.5 fF stays on the gate.
-* Drain (to vss) on the 4 inner stripes: its junction to the n-well loads the output.
+* ---- source followers
+* body (n-well) tied to the source: no body effect, gain set by gm / (gm + gds + gds_cs)
+* L = 0.35 um: the 0.15 um pfet has gds/gm ~0.13 (gain <= 0.89 alone); at 0.35 um gds/gm is ~0.016, at the
+* cost of |Vgs| 1.11 V (tt) to 1.24 V (ss -40 C)
+* sizes here and below from the gm/ID tables of tools/gmid (lookup.size, tt_27, |Vds| = 0.9 V unless stated)
+* gm/ID = 10 at 0.25 mA: gm = 2.5 mS, follower pole gm / (2 pi 2.1 pF) ~190 MHz (-3 dB 140 to 180 MHz over
+* the corners with the source-side load: a little under the budget's ~200 MHz, which adds LO attenuation and
+* costs 0.2% of gain at 10 MHz); W = 80 um (3.1 uA/um), 8 fingers of 10 um; Cgs ~137 fF is bootstrapped,
+* Cgd ~5.5 fF stays on the gate
+* drain (to vss) on the 4 inner stripes: its junction to the n-well loads the output
 XMsfp vss gp outp outp sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 m=8 mult=8 ad=1.45 as=1.812 pd=10.29 ps=12.86
 XMsfn vss gn outn outn sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1 m=8 mult=8 ad=1.45 as=1.812 pd=10.29 ps=12.86
 
-* ---- Current sources: 10 fingers of the bias reference (12 um / 1 um), gm/ID ~7.8, 0.25 mA each.
-* |Vds| = vdd - |Vgs(follower)|: ~0.7 V at tt, ~0.38 V at 1.62 V -40 C (Vdsat ~0.2 V).
-* Drain (the output) on the 5 inner stripes.
+* ---- current sources
+* each 10 fingers of exactly the bias reference's device (W = 120 um, nf = 10, L = 1 um): 10 x 25 uA =
+* 0.25 mA a side at tt (0.5 mA, 0.9 mW for the buffer at 1.8 V); the two sides are separate instances so
+* that they draw their mismatch independently
+* the reference runs at gm/ID ~7.8 (2.1 uA/um, |Vgs| ~1.25 V, Vdsat ~0.22 V at tt): low gm/ID for matching
+* and a small noise current into the outputs, L = 1 um for output resistance, while the Vdsat still fits
+* under vdd - |Vgs(follower)| at 1.62 V and -40 C (about 0.38 V there)
+* |Vds| = vdd - |Vgs(follower)|: ~0.7 V at tt, ~0.38 V at 1.62 V -40 C (Vdsat ~0.2 V)
+* MOSFET junctions (um, um2): ad = int((nf+1)/2) W/nf 0.29, as = int((nf+2)/2) W/nf 0.29,
+* pd = 2 int((nf+1)/2) (W/nf + 0.29), ps = 2 int((nf+2)/2) (W/nf + 0.29); where one terminal must carry
+* the smaller diffusion (the inner stripes), it is named the drain: here the output, on the 5 inner stripes
 XMcsp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 m=10 mult=10 ad=1.74 as=2.088 pd=12.29 ps=14.75
 XMcsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 m=10 mult=10 ad=1.74 as=2.088 pd=12.29 ps=14.75
 
-* ---- Wire loads until drawn (ideal C, each under its own marker line)
+* ---- wire loads until drawn (ideal C, each under its own marker line)
 * wire-load estimate: ifp, ifn wires
-Cwip ifp vss 20f
+Cwip ifp  vss 20f
 * wire-load estimate: ifp, ifn wires
-Cwin ifn vss 20f
+Cwin ifn  vss 20f
 * wire-load estimate: XCacp bottom plate, 1% of 0.81 pF + 5 fF fringe
-Cwbp ifp vss 13f
+Cwbp ifp  vss 13f
 * wire-load estimate: XCacn bottom plate, 1% of 0.81 pF + 5 fF fringe
-Cwbn ifn vss 13f
+Cwbn ifn  vss 13f
 * wire-load estimate: follower gate wires
-Cwgp gp vss 20f
+Cwgp gp   vss 20f
 * wire-load estimate: follower gate wires
-Cwgn gn vss 20f
+Cwgn gn   vss 20f
 * wire-load estimate: output wire 20 fF + follower n-well to substrate ~20 fF
 Cwop outp vss 40f
 * wire-load estimate: output wire 20 fF + follower n-well to substrate ~20 fF
 Cwon outn vss 40f
 * wire-load estimate: vbp wire
-Cwb vbp vss 20f
+Cwb  vbp  vss 20f
 
 .ends nova_ifbuf

@@ -1,89 +1,91 @@
-* nova_merge: the top cell of the 2.4 GHz receiver front end: one double-balanced LNA-mixer-VCO.
-* The listed blocks (nova_core, nova_combiner, nova_bias, nova_ifbuf) with the lumped inductors (Q = 10 at
-* 2.44 GHz, outside the drawn core) and the on-chip supply decoupling. The listed blocks are not included
-* here: a deck includes them (sign-off supplies its own copies of listed cells).
-*
-* Lumped inductors: series L and R = 2 pi 2.44 GHz L / 10.
-*   Lg 10.4 nH a side (R 15.9 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes
-*      the transconductor's gate node on the extracted core (device, its wires, the DC blocks' bottom
-*      plates) to the band; set from short transients of the extracted core with Lg stepped and then from
-*      conv at ss_hot, ff_cold and tt (Design failures: the input match on the extracted core; gain under
-*      22 dB on the extracted core).
-*      Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side.
-*   Ls 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz.
-*   2L 7 nH differential, centre-tapped at vct: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the
-*      differential inductance is 7 nH and Rp = Q w 2L = 1.07 kohm (the top of the 5 to 7 nH budget, for
-*      swing at ss_cold).
-* Tank noise: the series R of each tank half carries its thermal noise in transient as a seeded source in
-* series (ngspice's resistors are silent in transient). The subcircuit parameters choose it:
-*   tn_sig, tn_ts  trrandom Gaussian samples of sigma tn_sig every tn_ts (the start-up bench: on for the
-*                  whole run); tn_sig = 0 and tn_ts = 1 turn it off (no extra time steps). The half's own
-*                  density (S = 4kTR = 8.90e-20 V^2/Hz from .noise) is tn_sig = 6.671e-05 at tn_ts = 10p
-*                  (sqrt(S / (2 tn_ts)), printed by tools/noise.py);
-*   tn_kick        scale of a 2 ns burst of the same density at the start (other benches): the seeded
-*                  PWL subcircuits nova_kick_p / nova_kick_n of nova_kick.spice, which tools/noise.py
-*                  generates with the sigma sized from .noise. tn_kick = 1 is the inductor's own thermal
-*                  density; 0 turns it off.
-*
-* Ports: rfp rfn  RF input pads;  outp outn  IF outputs;  vtune b0 b1 en  static controls;  vdd vss
+* ==== nova_merge ==================================================================================
+* the top cell of nova-merge, the 2.4 GHz receiver front end (one double-balanced LNA-mixer-VCO): the
+* listed blocks with the lumped inductors (Q = 10 at 2.44 GHz) and the on-chip supply decoupling
+* ==================================================================================================
 
-* the generated kick bursts (not a listed block; included here, like nova_core's sub-blocks)
+* the generated kick bursts (not a listed block; included here, like nova_core's sub-blocks); the listed
+* blocks (nova_core, nova_combiner, nova_bias, nova_ifbuf) are not included here: a deck includes them
+* (sign-off supplies its own copies of listed cells)
 .include nova_kick.spice
 
+* rfp rfn: the RF input pads; vtune b0 b1 en: static controls
+* tank noise (transient only; ngspice's resistors are silent in transient), chosen by the parameters:
+*   tn_sig, tn_ts  trrandom Gaussian samples of sigma tn_sig every tn_ts (the start-up bench: on for the
+*                  whole run); tn_sig = 0 and tn_ts = 1 turn it off (no extra time steps); the half's own
+*                  density (S = 4kTR = 8.90e-20 V^2/Hz from .noise) is tn_sig = 6.671e-05 at tn_ts = 10p
+*                  (sqrt(S / (2 tn_ts)), printed by tools/noise.py)
+*   tn_kick        scale of a 2 ns burst of the same density at the start (other benches); 1 is the
+*                  inductor's own thermal density, 0 turns it off
 .subckt nova_merge rfp rfn outp outn vtune b0 b1 en vdd vss tn_sig=0 tn_ts=1 tn_kick=0
 
-Xcore inp inn gp gn sp sn tp tn da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
-Xcomb da1 da2 db1 db2 ifp ifn vdd vss nova_combiner
-Xbias en gp gn vct vbp vdd vss tp tn nova_bias
-Xbuf ifp ifn outp outn vbp vdd vss nova_ifbuf
+Xcore inp inn gp   gn   sp  sn  tp  tn  da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
+Xcomb da1 da2 db1  db2  ifp ifn vdd vss                                     nova_combiner
+Xbias en  gp  gn   vct  vbp vdd vss tp  tn                                  nova_bias
+Xbuf  ifp ifn outp outn vbp vdd vss                                         nova_ifbuf
 
-* ---- Wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
+* ---- wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
 * core to the input inductors Lg (and the pads' approach)
-Cwinp inp vss 20f
-Cwinn inn vss 20f
+Cwinp inp   vss 20f
+Cwinn inn   vss 20f
 * core to the degeneration inductors Ls
-Cwsp sp vss 20f
-Cwsn sn vss 20f
+Cwsp  sp    vss 20f
+Cwsn  sn    vss 20f
 * core to the tank inductor's ports
-Cwtp tp vss 40f
-Cwtn tn vss 40f
+Cwtp  tp    vss 40f
+Cwtn  tn    vss 40f
 * core's switch drains to the combiner's RL and R
-Cwda1 da1 vss 20f
-Cwda2 da2 vss 20f
-Cwdb1 db1 vss 20f
-Cwdb2 db2 vss 20f
+Cwda1 da1   vss 20f
+Cwda2 da2   vss 20f
+Cwdb1 db1   vss 20f
+Cwdb2 db2   vss 20f
 * vtune from its pin
-Cwvt vtune vss 20f
+Cwvt  vtune vss 20f
 
-* ---- Lumped input inductors
+* ---- lumped input inductors Lg
+* every lumped inductor here (outside the drawn core): series L and R = 2 pi 2.44 GHz L / 10
+* 10.4 nH a side (R 15.9 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes the
+* transconductor's gate node on the extracted core (device, its wires, the DC blocks' bottom plates) to the
+* band; set from short transients of the extracted core with Lg stepped and then from conv at ss_hot,
+* ff_cold and tt (Design failures: the input match on the extracted core; gain under 22 dB on the extracted
+* core); Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side
 Lgp rfp lgp 10.4n
 Rgp lgp rgp 15.9
 Lgn rfn lgn 10.4n
 Rgn lgn rgn 15.9
 
-* ---- Transconductor gate resistance, an estimate: the kit's models and a C-only extraction carry none.
-* A 5 um finger of 0.15 um poly (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its
-* share of the gate bars' licons (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; 40 fingers a side
+* ---- transconductor gate resistance
+* an estimate: the kit's models and a C-only extraction carry none; a 5 um finger of 0.15 um poly
+* (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its share of the gate bars' licons
+* (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; 40 fingers a side
 Rggp rgp inp 4.8
 Rggn rgn inn 4.8
-Lsp sp lsp 0.6n
+
+* ---- degeneration inductors Ls
+* 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz
+Lsp sp  lsp 0.6n
 Rsp lsp vss 0.92
-Lsn sn lsn 0.6n
+Lsn sn  lsn 0.6n
 Rsn lsn vss 0.92
 
-* ---- Tank inductor 2L, centre tap vct
-Ltp tp ltp 3.5n
-Rtp ltp ntp 5.37
+* ---- tank inductor 2L, centre tap vct
+* 7 nH differential: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the differential inductance is
+* 7 nH and Rp = Q w 2L = 1.07 kohm (the top of the 5 to 7 nH budget, for swing at ss_cold)
+* each half's series R carries its thermal noise in transient as a seeded source in series: trrandom
+* (Vntp, Vntn) and the seeded PWL subcircuits nova_kick_p / nova_kick_n of nova_kick.spice, which
+* tools/noise.py generates with the sigma sized from .noise
+Ltp  tp  ltp 3.5n
+Rtp  ltp ntp 5.37
 Vntp ntp ktp dc 0 trrandom(2 {tn_ts} 0 {tn_sig} 0)
 Xktp ktp vct nova_kick_p scale={tn_kick}
-Ltn tn ltn 3.5n
-Rtn ltn ntn 5.37
+Ltn  tn  ltn 3.5n
+Rtn  ltn ntn 5.37
 Vntn ntn ktn dc 0 trrandom(2 {tn_ts} 0 {tn_sig} 0)
 Xktn ktn vct nova_kick_n scale={tn_kick}
 
-* ---- On-chip supply decoupling: 9 x (30 um)^2 MIM, 16 pF, top plate on vdd (bottom plate on vss, where its
-* parasitic adds to the decoupling). A thin-oxide nfet of the same capacitance stopped the transient at its
-* first step with the 1 nH package (Design failures: thin-oxide decoupling); the MIM is linear and leak-free.
+* ---- on-chip supply decoupling
+* 9 x (30 um)^2 MIM, 16 pF, top plate on vdd (bottom plate on vss, where its parasitic adds to the
+* decoupling); a thin-oxide nfet of the same capacitance stopped the transient at its first step with the
+* 1 nH package (Design failures: thin-oxide decoupling); the MIM is linear and leak-free
 XCdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

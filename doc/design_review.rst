@@ -3,7 +3,7 @@ Design review
 
 One table holds every case that a review of nova-merge raised: DR1 to DR8 (the review of the
 architecture), the two cases of the second review of the plan, C1 to C7 (the review of the first circuit)
-and F-a to F-e (the review of the corners and layout plan). The findings themselves are in the project's
+F-a to F-e (the review of the corners and layout plan) and M-a to M-e (the review of the model plan). The findings themselves are in the project's
 design review document; each row here gives the severity given to it in this project, the fix or the
 reason for none, and the run or test that covers it with its result.
 
@@ -94,8 +94,9 @@ method or document fault.
    * - case 2
      - a signed model error passes however far the model reads low
      - high
-     - gain_err_db will be the absolute value of model minus transistors
-     - not built: the model is the next issue's; model_agree stands on signoff/pending
+     - gain_err_db is the absolute value of model minus transistors (model.equations.gain_err_db)
+     - pytest test_gain_err_unequal_both_orders (25 against 19 dB and 19 against 25 dB give 6 dB each,
+       tests/test_model.py): pass; model_agree at every corner (sign-off, README)
    * - C1
      - the core current follows the poly resistor twice over and falls at cold
      - high
@@ -189,3 +190,48 @@ method or document fault.
      - core.toml's tune bench on the extraction (core_cover) at every corner, README; the input match
        set again on the extraction (Lg 10.0 nH, with the transconductor's gate resistance estimated in
        nova_merge)
+   * - M-a
+     - the gain product has no term for the tail node, and the transconductor's gm alone cannot be
+       simulated on the extraction
+     - high
+     - Y_rf is the drains' RF current per gate volt from an AC run of the whole core with the tank, the
+       drains and the gate bias held by the bench's sources, the tail nodes free at the RF (their
+       capacitance and gds take their share) and held at DC on their running trajectory; the commutation
+       from the driven-tank run, because held states alone read it 1.1 to 2.2 dB high (Design failures:
+       the model's held states read the conversion high)
+     - pytest test_tail_share_review_figures (17 mS, 1.2 mS and 0.29 pF at 2.45 GHz give 0.907):
+       pass; the tail node at tt (scratch, a test current into the tail at each held state): 0.58 pF and
+       18 to 21 mS; model_agree at every corner, ss_hot included (sign-off, README)
+   * - M-b
+     - block simulations at the operating point see the oscillator's metastable balance
+     - high
+     - the running state (swing, core current, drain and tail voltages) from the bench's own transient;
+       AC and .noise only with the tank held; the held states' gate bias (the bias block's output vgt,
+       held) set by a secant so that their cycle-mean core current is the running one within 1%
+     - the model bench prints i_run_ma and i_held_ma (sign-off, README): within 0.2% at every corner;
+       the held current at the running gate voltage read 1.6% low at tt before the secant (scratch)
+   * - M-c
+     - the model bench and F2 push the sign-off past its CPU budget
+     - high
+     - a lean band-centre search (the one code's five-point curve, conv's confirmation, one conversion);
+       every held-state analysis in one ngspice run (about 2 s); F2's model side without the
+       conversion; the extraction simulated in finger form (F-b)
+     - the CPU table below (sign-off)
+   * - M-d
+     - F2 aimed at function_tt alone never moves a model figure, and the body-on-vdd slip fails no row
+     - high
+     - the Rg slip (tests/faults/f2_buffer_rg.patch, ~16 dB at the IF) as two named entries of
+       signoff/nova.toml: f2_buffer_rg_tt (fails function_tt) and f2_buffer_rg_model (make model-check:
+       the model's block simulations and equations alone at tt, failing on a model gain under 22 dB)
+     - the sign-off's fault check (README); scratch: make model-check gave 23.04 dB on the clean tree
+       and 7.28 dB with the patch ("model gain under 22 dB", exit 1)
+   * - M-e
+     - the phase-noise estimate leaves out the varactor's own bias network
+     - medium
+     - every node that moves the tank capacitance adds its FM term: vtune (K_v from the search's runs),
+       each varactor gate (-K_v / 2), the vvb divider (-K_v), vct (K_ct from a run with 100 uA into vct),
+       each density from .noise at 1 MHz with the tank held differentially; the total with the nodes'
+       correlation from one .noise of K . v
+     - pytest test_fm_term_review_figure (-111.3 dBc/Hz) and test_fm_terms_add_to_the_review_total
+       (-104.0 dBc/Hz): pass; pn_1m at every corner (sign-off, README): the FM terms lie at -108 to -113
+       dBc/Hz each and the estimate near the -105 dBc/Hz stretch limit

@@ -1,8 +1,6 @@
-"""Measurement code of nova-merge's benches: raw-file reading, tone extraction,
-wave-based S11, start-up envelope, tuning-point frequency and worst-of pick.
-
-Every function raises (RawError, NoTone, NoFigure or ValueError) on input it cannot
-measure; none returns zero, a default or NaN in place of a figure.
+"""meas: the measurement code of nova-merge's benches (raw files, tones, wave-based S11, start-up
+envelope, tuning-point frequency, worst-of pick); every function raises RawError, NoTone, NoFigure or
+ValueError on input it cannot measure, and none returns zero, a default or NaN in place of a figure.
 """
 
 from .errors import NoFigure, NoTone, RawError

@@ -1,4 +1,4 @@
-"""Entry point for a bench's post script: figures to stdout, any failure to exit status 1."""
+"""meas.cli: the entry point of a bench's post script, figures to stdout, any failure to exit status 1."""
 
 from __future__ import annotations
 

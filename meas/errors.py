@@ -1,8 +1,6 @@
-"""Exceptions of the measurement package.
-
-Every one is a ValueError, so a post script that lets them propagate exits non-zero
-through `meas.cli.run_post`. A measurement never returns zero, a default or NaN in
-place of a figure it could not take.
+"""meas.errors: the exceptions of the measurement package; every one is a ValueError, so a post script
+that lets them propagate exits non-zero through `meas.cli.run_post`, and a measurement never returns
+zero, a default or NaN in place of a figure it could not take.
 """
 
 

@@ -1,10 +1,5 @@
-"""Small-signal start-up margin of an LC oscillator from two AC runs of its tank admittance.
-
-Each run drives 1 A AC into one tank node and out of the other, so the tank's differential admittance is
-Y = 1 / V, V the differential voltage (tp - tn). With the bias on, at the oscillator's balance,
-Re(Y_on) = g_loss - g_neg; with the bias off (gm = 0), Re(Y_off) = g_loss. Both are read at the tank's
-small-signal resonance f_res with the bias on: the frequency where Im(Y_on) rises through zero (below a
-parallel resonance the inductor wins and Im(Y) < 0, above it the capacitance).
+"""meas.margin: the small-signal start-up margin of an LC oscillator from two AC runs of its tank
+admittance, one with the bias on at the oscillator's balance and one with the bias off.
 """
 
 from __future__ import annotations
@@ -45,8 +40,11 @@ def tank_margin(f_on, v_on, f_off, v_off, f_near: float = 2.44e9) -> Margin:
     Re(1 / v_off) must be positive over the whole sweep, else ValueError: a passive tank has a positive
     conductance, and a negative one means that the current or the probe is reversed (or that the bias is
     still on). f_res is the upward zero crossing of Im(1 / v_on) nearest f_near; NoFigure if there is
-    none. g_loss = Re(1 / v_off) at f_res (linear in f between sweep points). g_neg = g_loss - Re(1 / v_on) at f_res, margin = g_neg / g_loss.
+    none. g_loss = Re(1 / v_off) at f_res (linear in f between sweep points). g_neg = g_loss -
+    Re(1 / v_on) at f_res, margin = g_neg / g_loss.
     """
+    # each run drives 1 A AC into one tank node and out of the other, so the tank's differential
+    # admittance is Y = 1 / V, V the differential voltage (tp - tn)
     f_on, y_on = _sweep(f_on, 1.0 / _nonzero(v_on))
     f_off, y_off = _sweep(f_off, 1.0 / _nonzero(v_off))
     if np.any(y_off.real <= 0):
@@ -54,6 +52,9 @@ def tank_margin(f_on, v_on, f_off, v_off, f_near: float = 2.44e9) -> Margin:
         raise ValueError(f"tank_margin: Re(Y) with the bias off is {y_off.real[k]:.4g} S at {f_off[k]:.6g} "
                          "Hz, not positive as a passive tank's: the test current or the probe is reversed, "
                          "or the bias is on")
+    # both conductances are read at the tank's small-signal resonance f_res with the bias on, where
+    # Im(Y_on) rises through zero (below a parallel resonance the inductor wins and Im(Y) < 0, above it
+    # the capacitance)
     res = resonances(f_on, y_on)
     if not res:
         raise NoFigure(f"tank_margin: Im(Y) with the bias on never rises through zero in "
@@ -66,6 +67,8 @@ def tank_margin(f_on, v_on, f_off, v_off, f_near: float = 2.44e9) -> Margin:
     if not g_loss > 0:
         raise ValueError(f"tank_margin: Re(Y) with the bias off is {g_loss:.4g} S at {f_res:.6g} Hz, not "
                          "positive: the test current or the probe is reversed, or the bias is on")
+    # with the bias on, at the oscillator's balance, Re(Y_on) = g_loss - g_neg; with the bias off (gm = 0),
+    # Re(Y_off) = g_loss
     g_neg = g_loss - y_res.real
     res_off = resonances(f_off, y_off)
     f_o = min(res_off, key=lambda r: abs(r[0] - f_near))[0] if res_off else None

@@ -1,4 +1,4 @@
-"""Worst-of pick over the points of a row (band points, corners)."""
+"""meas.pick: the worst-of pick over the points of a row (band points, corners)."""
 
 from __future__ import annotations
 

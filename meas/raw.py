@@ -1,14 +1,5 @@
-"""Reader for ngspice raw files (`write` in .control, or `ngspice -b -r`).
-
-Both encodings that ngspice writes are read: 'Binary:' (little-endian float64, complex
-plots as (re, im) pairs for every vector including the scale) and 'Values:' (ascii,
-complex values as 're,im'). A file may hold several plots, one after the other, as
-ngspice appends them after `set appendwrite`; binary and ascii plots may be mixed.
-
-The reader refuses, with RawError, anything it cannot read as written: an empty file,
-a header line it does not know, a missing or malformed header field, a point count the
-data does not hold (truncated), bytes after the last plot that are not a new plot, a
-non-finite value in any vector, and a transient whose time is not strictly increasing.
+"""meas.raw: the reader of ngspice raw files (`write` in .control, or `ngspice -b -r`), both encodings
+that ngspice writes, 'Binary:' and 'Values:'.
 """
 
 from __future__ import annotations
@@ -73,13 +64,20 @@ class Raw:
 
 
 def read_raw_all(path) -> list[Raw]:
-    """Read every plot of an ngspice raw file, in file order."""
+    """Read every plot of an ngspice raw file, in file order.
+
+    Refuses, with RawError, anything it cannot read as written: an empty file, a header line it does
+    not know, a missing or malformed header field, a point count the data does not hold (truncated),
+    bytes after the last plot that are not a new plot, a non-finite value in any vector, and a
+    transient whose time is not strictly increasing."""
     with open(path, "rb") as fh:
         buf = fh.read()
     if not buf.strip():
         raise RawError(f"{path}: empty raw file")
     plots = []
     pos = 0
+    # several plots, one after the other, as ngspice appends them after `set appendwrite`; binary and
+    # ascii plots may be mixed
     while pos < len(buf):
         if not buf[pos:].strip():      # trailing white space after the last plot
             break
@@ -150,6 +148,8 @@ def _read_plot(buf: bytes, pos: int, path, index: int) -> tuple[Raw, int]:
                        "(expected 'real' or 'complex', padded)")
     cplx = kinds[0] == "complex"
 
+    # 'Binary:': little-endian float64, complex plots as (re, im) pairs for every vector including the
+    # scale; 'Values:': ascii, complex values as 're,im'
     if encoding == "binary":
         width = 16 if cplx else 8
         nbytes = npts * nvars * width

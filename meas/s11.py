@@ -1,9 +1,5 @@
-"""Differential reflection coefficient from the port voltage and current of one transient.
-
-Waves at the reference impedance z0 (100 ohm differential):
-    a = (V + z0 I) / 2    incident,     b = (V - z0 I) / 2    reflected,     Gamma = b / a,
-with V the phasor of v_p - v_n at the port and I the phasor of the port current flowing
-INTO the device (from the source side into the port), both at the RF tone frequency.
+"""meas.s11: the differential reflection coefficient from the port voltage and current of one transient,
+by the waves at the reference impedance z0 (100 ohm differential).
 """
 
 from __future__ import annotations
@@ -23,10 +19,11 @@ def gamma(t, v, i, f: float, z0: float = 100.0, others: Sequence[float] = ()) ->
     makes V + z0 I cancel) or the result is not finite."""
     if not (np.isfinite(z0) and z0 > 0):
         raise ValueError(f"gamma: z0 must be positive, got {z0}")
-    vp = phasor(t, v, f, others)
+    vp = phasor(t, v, f, others)        # V: the phasor of v_p - v_n at the port, at the RF tone frequency
+    # I: the phasor of the port current flowing INTO the device (from the source side into the port)
     ip = phasor(t, i, f, others)
-    a = 0.5 * (vp + z0 * ip)
-    b = 0.5 * (vp - z0 * ip)
+    a = 0.5 * (vp + z0 * ip)            # incident wave a = (V + z0 I) / 2
+    b = 0.5 * (vp - z0 * ip)            # reflected wave b = (V - z0 I) / 2; Gamma = b / a
     scale = abs(vp) + z0 * abs(ip)
     if scale == 0 or abs(a) <= 1e-12 * scale:
         raise NoFigure(f"gamma: incident wave is zero at {f:.6g} Hz (|V|={abs(vp):.3g}, "

@@ -1,15 +1,4 @@
-"""Oscillator start-up: the envelope of a differential swing, its final value and t90.
-
-The envelope is the peak-differential swing (max - min) / 2 in consecutive windows of
-about 4 ns (a whole number of LO periods when the LO frequency is given). Every window
-longer than one period holds a full cycle, so (max - min) / 2 is the peak swing there.
-
-t90 needs the true final swing. A swing that creeps (1 - 0.4 exp(-t / 5 us) of its final
-value) drifts only 1.8 % over the last 10 % of a 3 us run: taken from that run alone the
-'final' value is 0.774 and t90 reads 1.4 us where the truth is 6.9 us. The start-up bench
-therefore takes `final` from a second transient started from the enabled operating point
-and passes it to t90, which returns None when the first run never reaches 90 % of it.
-"""
+"""meas.settle: oscillator start-up, the envelope of a differential swing, its final value and t90."""
 
 from __future__ import annotations
 
@@ -17,6 +6,9 @@ import numpy as np
 
 from .errors import NoFigure
 
+# the envelope is the peak-differential swing (max - min) / 2 in consecutive windows of about 4 ns (a whole
+# number of LO periods when the LO frequency is given): every window longer than one period holds a full
+# cycle, so (max - min) / 2 is the peak swing there
 WINDOW = 4e-9             # envelope window (s)
 MIN_SAMPLES = 16          # samples a window must hold for its max and min to mean anything
 
@@ -59,6 +51,10 @@ def envelope(t, v, f_lo_guess: float | None = None) -> tuple[np.ndarray, np.ndar
     return 0.5 * (edges[:-1] + edges[1:]), 0.5 * (vmax - vmin)
 
 
+# t90 needs the true final swing. A swing that creeps (1 - 0.4 exp(-t / 5 us) of its final value) drifts
+# only 1.8 % over the last 10 % of a 3 us run: taken from that run alone the 'final' value is 0.774 and t90
+# reads 1.4 us where the truth is 6.9 us. The start-up bench therefore takes `final` from a second transient
+# started from the enabled operating point and passes it here; None when the first run never reaches 90 %.
 def t90(te, env, t0: float, final: float, frac: float = 0.9) -> float | None:
     """Time from t0 until the envelope reaches frac * final and stays at or above it to
     the end of the record; None if the last window is below frac * final.

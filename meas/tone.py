@@ -1,14 +1,4 @@
-"""Tone extraction from a transient: frequency, peak amplitude and phase of one sine.
-
-A record from ngspice has a non-uniform time step. It is resampled by linear
-interpolation onto a uniform grid; the largest FFT peak inside the search span gives a
-first frequency, which a least-squares sine fit refines. The fit and the spectrum are
-weighted by a Hann window, so a tone far outside the span (an LO at 2.44 GHz next to a
-10 MHz IF) leaks nothing measurable into the fit, and the fit carries a DC term.
-
-The sine model is x(t) ~ amp*cos(2*pi*freq*t + phase) + dc, t the absolute record time,
-amp the peak (not rms) amplitude, phase in radians in (-pi, pi].
-"""
+"""meas.tone: tone extraction from a transient, the frequency, peak amplitude and phase of one sine."""
 
 from __future__ import annotations
 
@@ -24,7 +14,10 @@ GN_STEPS = 40             # Gauss-Newton iterations allowed for the frequency re
 
 
 class Tone(NamedTuple):
-    """A fitted tone: frequency (Hz), peak amplitude, phase (rad) at t = 0."""
+    """A fitted tone: frequency (Hz), peak amplitude, phase (rad) at t = 0.
+
+    The sine model is x(t) ~ amp*cos(2*pi*freq*t + phase) + dc, t the absolute record time, amp the
+    peak (not rms) amplitude, phase in radians in (-pi, pi]."""
     freq: float
     amp: float
     phase: float
@@ -56,9 +49,14 @@ def tone(t, x, f0: float, span: float, fs: float | None = None) -> Tone:
         fs = max(16.0 * fhi, _native_rate(t))
     elif not (np.isfinite(fs) and fs > 2.0 * fhi):
         raise ValueError(f"tone: fs={fs} must exceed 2 x (f0 + span) = {2 * fhi}")
+    # a record from ngspice has a non-uniform time step: resampled by linear interpolation onto a
+    # uniform grid; the largest FFT peak inside the search span gives a first frequency, which a
+    # least-squares sine fit (with a DC term) refines
     tu, xu = _uniform(t, x, fs)
     n = len(tu)
     df = fs / n
+    # the fit and the spectrum are weighted by a Hann window, so a tone far outside the span (an LO at
+    # 2.44 GHz next to a 10 MHz IF) leaks nothing measurable into the fit
     win = _hann(n)
     spec = np.abs(np.fft.rfft((xu - np.mean(xu)) * win))
     freqs = np.arange(len(spec)) * df

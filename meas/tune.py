@@ -1,4 +1,4 @@
-"""Oscillation frequency at one tuning point, refused when the oscillator is not running."""
+"""meas.tune: the oscillation frequency at one tuning point, refused when the oscillator is not running."""
 
 from __future__ import annotations
 

@@ -1,11 +1,5 @@
-"""Post script of the biasloop bench: the bias reference's loop gain, crossover and phase margin.
-
-Reads biasop.raw (operating point: a) and biasloop.raw (AC: v(bo), v(bi) with 1 V injected in series
-between them) in $SIGNOFF_DIR. T(f) = -v(bo) / v(bi). Prints t_dc_db (|T| at the lowest
-frequency), f_c_mhz (the first frequency where |T| falls through 1, interpolated in log f) and pm_deg =
-180 + the phase of T there (phase unwrapped from the lowest frequency, where T must be positive: a loop
-that is positive feedback at DC is an error). No figure when the reference is off (a < 0.3 V) or |T|
-never crosses 1.
+"""post/biasloop: the biasloop bench's post script, the bias reference's loop gain, crossover and phase
+margin (t_dc_db, f_c_mhz, pm_deg).
 """
 import os
 import sys
@@ -22,28 +16,31 @@ A_MIN = 0.3     # V: below it the reference has not started (a = Vgs(M1), ~0.55 
 
 def loop_margin(f, t):
     """(t_dc_db, f_c, pm_deg) of a loop gain t(f), f ascending."""
+    # T must be positive at the lowest frequency: a loop that is positive feedback at DC is an error
     if not np.real(t[0]) > 0:
         raise ValueError(f"T at {f[0]:.3g} Hz is {t[0]:.4g}: not negative feedback at DC")
     mag = np.abs(t)
-    ph = np.unwrap(np.angle(t))
+    ph = np.unwrap(np.angle(t))             # unwrapped from the lowest frequency
     below = np.nonzero(mag < 1)[0]
     if mag[0] <= 1 or below.size == 0:
         raise ValueError(f"|T| does not fall through 1 between {f[0]:.3g} and {f[-1]:.3g} Hz "
                          f"(|T| from {mag[0]:.4g} to {mag[-1]:.4g})")
+    # f_c: the first frequency where |T| falls through 1, interpolated in log f; pm = 180 + the phase there
     k = below[0]
     x0, x1 = np.log10(f[k - 1]), np.log10(f[k])
     y0, y1 = np.log10(mag[k - 1]), np.log10(mag[k])
     x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
     p = ph[k - 1] + (ph[k] - ph[k - 1]) * (x - x0) / (x1 - x0)
-    return 20 * np.log10(mag[0]), 10 ** x, 180 + np.degrees(p)
+    return 20 * np.log10(mag[0]), 10 ** x, 180 + np.degrees(p)      # t_dc_db: |T| at the lowest frequency
 
 
 def main():
     d = os.environ["SIGNOFF_DIR"]
-    op = read_raw(os.path.join(d, "biasop.raw"))
+    op = read_raw(os.path.join(d, "biasop.raw"))               # the operating point: a
     a = float(np.real(op["v(xb.a)"][0]))
-    if a < A_MIN:
+    if a < A_MIN:                                               # the reference is off: no figure
         raise ValueError(f"the reference is off at the operating point: a = {a:.4g} V")
+    # AC: v(bo) and v(bi), with 1 V injected in series between them; T(f) = -v(bo) / v(bi)
     ac = read_raw(os.path.join(d, "biasloop.raw"))
     f = np.real(ac.scale)
     t = -ac["v(bo)"] / ac["v(bi)"]

@@ -1,10 +1,4 @@
-"""Post script of the loft bench: the LO feedthrough at the buffer output, lo_mv.
-
-Reads loft.raw in $SIGNOFF_DIR. f_LO from v(tp) - v(tn) over 50 to 150 ns (at least 0.4 V peak
-differential, else no figure); lo_mv is the peak amplitude of v(outp) - v(outn) at f_LO over the same
-window, from meas.tone.phasor (a fit at the known frequency, with 2 f_LO fitted jointly and dropped), so a
-feedthrough far under the noise of the record still reads as its own amplitude and never as a zero.
-"""
+"""post/loft: the loft bench's post script, the LO feedthrough at the buffer output (lo_mv)."""
 import os
 import sys
 
@@ -23,9 +17,13 @@ def main():
     t = p.scale
     if t[-1] < T1 * (1 - 1e-9):
         raise ValueError(f"loft.raw ends at {t[-1]:.4g} s, before {T1:g} s")
+    # f_LO from v(tp) - v(tn) over 50 to 150 ns (at least 0.4 V peak differential, else no figure)
     f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1)
     sel = (t >= T0) & (t <= T1)
     out = (p["v(outp)"] - p["v(outn)"])[sel]
+    # the peak amplitude of v(outp) - v(outn) at f_LO over the same window: a fit at the known frequency,
+    # with 2 f_LO fitted jointly and dropped, so a feedthrough far under the noise of the record still
+    # reads as its own amplitude and never as a zero
     a = phasor(t[sel], out, f_lo, [2 * f_lo])
     return {"lo_mv": 1e3 * abs(a), "f_lo_mhz": f_lo / 1e6}
 

@@ -1,11 +1,5 @@
-"""Post script of the power bench: p_mw and i_ma over whole LO periods.
-
-Reads power.raw in $SIGNOFF_DIR. The LO frequency comes from v(tp) - v(tn) over 50 to 100 ns, which must
-swing at least 0.4 V peak differential (the definitions' floor, meas.tune.osc_freq's default), else the
-bench gives no figure; the window is the largest whole number of LO periods ending at 100 ns; i_ma is the
-time-mean of the current the bench supply delivers (-i(vsup)), p_mw = vdd x i_ma, with vdd from
-SIGNOFF_VDD (the corner's supply). The headroom figures of the design review (DR3, DR4) are means over the
-same window, voltages from the die's vss.
+"""post/power: the power bench's post script, p_mw and i_ma over whole LO periods, and the headroom
+figures of the design review (DR3, DR4) over the same window.
 """
 import os
 import sys
@@ -23,22 +17,26 @@ R_LS = 0.92          # ohm, the series resistance of each Ls in cells/nova_merge
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = float(os.environ["SIGNOFF_VDD"])         # the corner's supply
     p = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "power.raw"))
     t = p.scale
     if t[-1] < T1 * (1 - 1e-9):
         raise ValueError(f"power.raw ends at {t[-1]:.4g} s, before {T1:g} s")
+    # the LO from v(tp) - v(tn) over 50 to 100 ns, which must swing at least 0.4 V peak differential (the
+    # floor of the architecture's Definitions, meas.tune.osc_freq's default), else the bench gives no figure
     f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1)
+    # the window: the largest whole number of LO periods ending at 100 ns
     n = int(np.floor((T1 - T0) * f_lo))
     ta = T1 - n / f_lo
     tg = np.linspace(ta, T1, 20 * n * 40 + 1)
-    i = -np.interp(tg, t, p["i(vsup)"])
+    i = -np.interp(tg, t, p["i(vsup)"])            # the current the bench supply delivers
     i_mean = float(np.trapezoid(i, tg) / (tg[-1] - tg[0]))
     fig = {"i_ma": 1e3 * i_mean, "p_mw": 1e3 * vdd * i_mean, "f_lo_mhz": f_lo / 1e6, "periods": n}
 
     def mean(name):
         return float(np.trapezoid(np.interp(tg, t, p[name]), tg) / (tg[-1] - tg[0]))
 
+    # the headroom figures: means over the same window, voltages from the die's vss
     vss = mean("v(vss)")
     fig["i_core_ma"] = 1e3 * (mean("v(xdut.lsp)") + mean("v(xdut.lsn)") - 2 * vss) / R_LS
     fig["drain_v"] = np.mean([mean(f"v(xdut.{d})") for d in ("da1", "da2", "db1", "db2")]) - vss

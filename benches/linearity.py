@@ -1,0 +1,108 @@
+"""==== linearity ==========================================================================================
+Compression point and IIP3 of the front end from the model at the band centre, and two transistor
+conversions at higher RF power that check the model's compression (make linearity, outside CI).
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import conv                                   # noqa: E402
+import model_bench as mb                      # noqa: E402
+from meas.raw import read_raw_all             # noqa: E402
+from model import equations as eq             # noqa: E402
+from model.blocks import ModelError           # noqa: E402
+
+R_GATE = 18e3          # ohm: nova_bias's gate resistors, through which the test currents offset the gates
+I_STEP = 0.25e-6       # A: a differential gate offset of +/- 4.5 mV a step (x 18 kohm)
+N_STEP = 24            # steps each way: +/- 108 mV at the gates
+V_FIT = 0.06           # V: the polynomial is fitted over +/- 60 mV of gate offset
+CHECK_DB = (-6.0, 0.0)  # the transistor points: at the model's P1dB - 6 dB and at its P1dB
+
+
+def dbm(emf_peak):
+    """Available power of the 100 ohm differential source of EMF emf_peak (V peak), in dBm."""
+    return 10 * np.log10(emf_peak ** 2 / (8 * eq.R_SOURCE) / 1e-3)
+
+
+def emf_of(p_dbm):
+    return np.sqrt(8 * eq.R_SOURCE * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def gate_sweep(code, vt, st, vg):
+    """The drains' differential DC current against a differential DC gate offset, one switch of each pair
+    on (the peak held state), drains and tank held, the tails free: I_diff(v_gd)."""
+    el = mb.HOLDS.format(**{**st, "ls": mb.L_SHORT, "vg": vg}) + "igp 0 xdut.gp dc 0\nign xdut.gn 0 dc 0\n"
+    el = re.sub(r"^[vl]ht[ab] .*\n", "", el, flags=re.M)     # the tails free: at DC they carry the change
+    lines = [ln for ln in mb.state_lines(st, 0.0, vg) if not ln.startswith("alter vht")]
+    for k in range(-N_STEP, N_STEP + 1):
+        i = k * I_STEP
+        lines += [f"alter igp dc = {i:.6g}", f"alter ign dc = {i:.6g}", "op",
+                  "write lin_sweep.raw v(xdut.gp) v(xdut.gn) i(vhda1) i(vhda2) i(vhdb1) i(vhdb2)",
+                  "set appendwrite"]
+    mb.deck("lin_sweep", code, vt, elements=el, control="\n".join(lines))
+    plots = read_raw_all(os.path.join(conv.DIR, "lin_sweep.raw"))
+    if len(plots) != 2 * N_STEP + 1:
+        raise ModelError(f"lin_sweep.raw holds {len(plots)} plots, expected {2 * N_STEP + 1}")
+    v = np.array([p["v(xdut.gp)"][0] - p["v(xdut.gn)"][0] for p in plots])
+    i = np.array([p["i(vhda1)"][0] + p["i(vhdb1)"][0] - p["i(vhda2)"][0] - p["i(vhdb2)"][0] for p in plots])
+    return v - v[N_STEP], i - i[N_STEP]
+
+
+def fit(v, i):
+    """a1, a3 of I = a1 v + a2 v^2 + a3 v^3 over |v| <= V_FIT."""
+    m = np.abs(v) <= V_FIT
+    c = np.polyfit(v[m], i[m], 3)
+    return c[2], c[0]
+
+
+def conversion(code, vt, f_lo, p_dbm, tag):
+    """A transistor conversion at the band centre at RF power p_dbm: its gain (dB), or None."""
+    f_rf = f_lo + mb.F_IF
+    mb.deck(f"lin_{tag}", code, vt, control=f"{mb.RUN_SAVE}\ntran 5p {conv.T_CONV[1] * 1e9:g}n 0 5p\n"
+            f"write lin_{tag}.raw", rf_amp=emf_of(p_dbm) / 2, rf_f=f_rf, kick=1)
+    r = conv.evaluate(tag, os.path.join(conv.DIR, f"lin_{tag}.raw"), f_rf)
+    return None if r is None else r["gain_db"]
+
+
+def main():
+    conv.setup()
+    code, vt, f_conf, _ = mb.search(mb.F_LO)
+    p = mb.running(code, vt, f_conf, convert=False)
+    st = mb.running_state(p, *conv.T_LO)
+    theta, _ = eq.cycle_states(st["swing"], mb.N_STATES)
+    vg, _, _ = mb.gate_bias(code, vt, st, theta)
+    drv = mb.driven(code, vt, st, vg, f_conf + mb.F_IF)
+    v, i = gate_sweep(code, vt, st, vg)
+    a1, a3 = fit(v, i)
+    if a3 * a1 >= 0:
+        raise ModelError(f"the transconductor expands (a1 {a1:.4g}, a3 {a3:.4g}): no compression point")
+    vg_emf = abs(drv["vg_emf"])                         # gate volts per source EMF volt, at the RF
+    v_iip3 = np.sqrt(4 / 3 * abs(a1 / a3))              # peak differential at the gates
+    v_1db = np.sqrt(0.145 * abs(a1 / a3))
+    iip3, p1db = dbm(v_iip3 / vg_emf), dbm(v_1db / vg_emf)
+    figs = {"code": code, "vtune": vt, "a1_ms": 1e3 * a1, "a3_ma_per_v3": 1e3 * a3,
+            "model_iip3_dbm": iip3, "model_p1db_dbm": p1db}
+    g0 = conversion(code, vt, f_conf, -60.0, "ref")
+    if g0 is None:
+        raise ModelError("the -60 dBm transistor conversion gives no figure")
+    figs["transistor_gain_m60_db"] = g0
+    for k, d in enumerate(CHECK_DB):
+        pin = p1db + d
+        a = v_1db * 10 ** (d / 20)
+        model_drop = 20 * np.log10(1 - 0.75 * abs(a3 / a1) * a ** 2)
+        g = conversion(code, vt, f_conf, pin, f"p{k}")
+        figs[f"check{k}_dbm"] = pin
+        figs[f"check{k}_model_drop_db"] = model_drop
+        figs[f"check{k}_transistor_drop_db"] = float("nan") if g is None else g - g0
+    for k_, val in figs.items():
+        print(f"{k_} = {float(val):.9g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+"""tuning: the tuning curve of every band code, for the datasheet's curve (make plots, benches/plots.toml).
+
+A command bench: signoff runs it once a corner from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. It uses the conv bench's own deck writer and ngspice runner (benches/conv.py:
+deck, ngspice; both files included, benches/fixture.spice, one thread) and its tuning-curve method, on a finer
+vtune grid: each code b1 b0 = 0..3 at vtune = k vdd / 8, k = 0..8, one ngspice run holding the 36 points, each
+a 40 ns transient from the enabled operating point, the oscillator started by the tank's thermal-noise burst;
+f over 20 to 40 ns (meas.tune.osc_freq); a point under 0.4 V peak differential swing has no frequency.
+
+Writes tuning.txt in SIGNOFF_DIR: '#' lines (corner, vdd, the points with no frequency and why), then one
+line a point, `code vtune_v f_mhz swing_v`, f_mhz 'nan' for a point with no frequency. Prints the same
+figures as 'name = value': vtune_K (V), f_cC_K (MHz, only where there is a frequency), swing_cC_K (V, peak
+differential over 20 to 40 ns), no_freq (the count of points with none) and swing_min. Exits non-zero when
+the ngspice run fails or its raw file cannot be read.
+"""
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import conv                                  # noqa: E402  the conv bench (benches/conv.py)
+from meas.errors import NoFigure, NoTone     # noqa: E402
+from meas.raw import read_raw_all            # noqa: E402
+from meas.tune import osc_freq               # noqa: E402
+
+STEPS = 8                  # vtune = k vdd / STEPS, k = 0..STEPS: 9 points a code, conv's 5 among them
+
+
+def main():
+    conv.setup()
+    vdd = conv.VDD
+    vts = [k * vdd / STEPS for k in range(STEPS + 1)]
+    lines = ["save v(xdut.tp) v(xdut.tn)"]
+    for code in range(4):
+        b1, b0 = divmod(code, 2)
+        for vt in vts:
+            lines += [f"alter vb0 dc = {b0 * vdd:.6g}", f"alter vb1 dc = {b1 * vdd:.6g}",
+                      f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", "write tuning.raw",
+                      "set appendwrite"]
+    conv.ngspice(conv.deck("tuning", 0, 2.44e9, 0, 0, "\n".join(lines)))
+    plots = read_raw_all(os.path.join(conv.DIR, "tuning.raw"))
+    n = len(vts)
+    if len(plots) != 4 * n:
+        raise RuntimeError(f"tuning.raw holds {len(plots)} plots, expected {4 * n}")
+    t0, t1 = conv.T_TUNE
+    f = np.full((4, n), np.nan)
+    swing = np.zeros((4, n))
+    notes = []
+    for k, p in enumerate(plots):
+        code, j = divmod(k, n)
+        v = p["v(xdut.tp)"] - p["v(xdut.tn)"]
+        sel = (p.scale >= t0) & (p.scale <= t1)
+        swing[code, j] = 0.5 * (np.max(v[sel]) - np.min(v[sel]))
+        try:
+            f[code, j] = osc_freq(p.scale, v, t0, t1) / 1e6
+        except (NoFigure, NoTone) as exc:
+            notes.append(f"no frequency: code {code} vtune {vts[j]:.4g} V: {exc}")
+
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    with open(os.path.join(conv.DIR, "tuning.txt"), "w") as fh:
+        fh.write(f"# tuning curves (benches/plots/tuning.py), corner {corner}, vdd {vdd:.4g} V\n")
+        fh.write(f"# f over {t0 * 1e9:g} to {t1 * 1e9:g} ns of a 40 ns run from the enabled operating "
+                 "point\n")
+        for note in notes:
+            fh.write(f"# {note}\n")
+        fh.write("# code vtune_v f_mhz swing_v\n")
+        for code in range(4):
+            for j, vt in enumerate(vts):
+                fh.write(f"{code} {vt:.6g} {f[code, j]:.6f} {swing[code, j]:.6f}\n")
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    figs = [(f"vtune_{j}", vt) for j, vt in enumerate(vts)]
+    for code in range(4):
+        for j in range(n):
+            if np.isfinite(f[code, j]):
+                figs.append((f"f_c{code}_{j}", f[code, j]))
+            figs.append((f"swing_c{code}_{j}", swing[code, j]))
+    figs += [("no_freq", len(notes)), ("swing_min", float(np.min(swing)))]
+    for name, value in figs:
+        print(f"{name} = {float(value):.9g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,128 @@
+"""==== model.equations ====================================================================================
+The equations of the nova-merge model: conversion gain as a product of terms, the commutation over the LO
+cycle, the DSB noise figure, Leeson's phase noise with the FM of the tank's bias nodes, LO feedthrough.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+K_B = 1.380649e-23          # J/K
+T0 = 290.0                  # K, the noise figure's reference temperature of the source
+R_SOURCE = 100.0            # ohm, the differential RF source (two 50 ohm sides)
+
+
+def db20(x) -> float:
+    return float(20.0 * np.log10(abs(x)))
+
+
+def db10(x) -> float:
+    return float(10.0 * np.log10(x))
+
+
+def gain_err_db(model_db: float, transistor_db: float) -> float:
+    """|G_model - G_transistors| in dB: a model that reads low counts as one that reads high."""
+    return abs(float(model_db) - float(transistor_db))
+
+
+# ---- conversion gain: G = A_in x Y_rf x c(a) x Z_if x A_buf
+
+def tail_share(g_sw: float, g_ds: float, c_tail: float, f: float) -> float:
+    """Share of the transconductor's RF current that reaches the switch drains: the switch sources take
+    g_sw, the tail node's gds and capacitance take the rest (design review, the tail node's share)."""
+    return g_sw / abs(g_sw + g_ds + 2j * np.pi * f * c_tail)
+
+
+def cycle_states(swing: float, n: int) -> tuple[np.ndarray, np.ndarray]:
+    """n held states over half an LO cycle, midpoint rule: phases theta_k and tank voltages a cos theta_k
+    (the other half mirrors these: v(theta) = v(2 pi - theta))."""
+    theta = (np.arange(n) + 0.5) * np.pi / n
+    return theta, swing * np.cos(theta)
+
+
+def first_harmonic(h, theta) -> complex:
+    """a_1 = (1/pi) int_0^2pi h(theta) cos(theta) d theta, from held states over half a cycle."""
+    h = np.asarray(h, dtype=complex)
+    return complex(2.0 / len(h) * np.sum(h * np.cos(theta)))
+
+
+def cycle_mean(x) -> complex:
+    """<x> over the LO cycle from the held states of cycle_states."""
+    return complex(np.mean(np.asarray(x, dtype=complex)))
+
+
+def commutation(g, theta, g_full: complex) -> float:
+    """c(a) = |a_1 / 2| / |g_full|: the IF current per RF gate volt over the drains' RF current per gate volt
+    with one switch of each pair fully on (an ideal square commutation gives 2 / pi)."""
+    return abs(first_harmonic(g, theta) / 2.0) / abs(g_full)
+
+
+def conversion_gain(a_in: complex, y_rf: complex, c: float, z_if: complex, a_buf: complex) -> float:
+    """|V_IF| / |V_RF| = |A_in| |Y_rf| c(a) |Z_if| |A_buf| (peak differential phasors)."""
+    return abs(a_in) * abs(y_rf) * c * abs(z_if) * abs(a_buf)
+
+
+# ---- DSB noise figure
+
+def nf_dsb_db(gc_emf: complex, s_gate: float, s_drain: float, s_if: float, z_out: complex,
+              t_ref: float = T0, r_src: float = R_SOURCE) -> float:
+    """DSB noise figure referred to the available power of the source (a noiseless conversion reads 0 dB).
+    gc_emf  IF current at the drains per source EMF volt (first harmonic / 2), A/V
+    s_gate  noise PSD of the devices ahead of the gates, referred to the source EMF, V^2/Hz: converted like
+            the signal, from both sidebands
+    s_drain noise PSD of the drain current (transconductor and switches), averaged over the cycle, A^2/Hz:
+            a white source mixed by every harmonic of the commutation, so it enters as its cycle mean
+    s_if    noise PSD at the output of the IF network and buffer, V^2/Hz
+    z_out   output volts per drain IF ampere (Z_if A_buf)"""
+    n_src = 2.0 * abs(gc_emf) ** 2 * 4.0 * K_B * t_ref * r_src
+    n_gate = 2.0 * abs(gc_emf) ** 2 * s_gate
+    n_if = s_if / abs(z_out) ** 2
+    return db10((n_src + n_gate + s_drain + n_if) / n_src)
+
+
+# ---- phase noise at an offset df: Leeson plus the FM of each node that moves the tank capacitance
+
+def leeson_dbc(f0: float, q: float, swing: float, r_p: float, noise_factor: float, temp: float,
+               df: float) -> float:
+    """L(df) = 10 log10[ 2 F k T / P_sig (1 + (f0 / (2 Q df))^2) ], P_sig = a^2 / (2 R_p)."""
+    p_sig = swing ** 2 / (2.0 * r_p)
+    return db10(2.0 * noise_factor * K_B * temp / p_sig * (1.0 + (f0 / (2.0 * q * df)) ** 2))
+
+
+def fm_dbc(k_hz_per_v: float, s_v: float, df: float) -> float:
+    """Narrow-band FM: L(df) = K^2 S_v / (2 df^2) for a node of noise PSD S_v (V^2/Hz) and sensitivity K."""
+    return db10(k_hz_per_v ** 2 * s_v / (2.0 * df ** 2))
+
+
+def dbc_sum(*terms: float) -> float:
+    return db10(sum(10.0 ** (t / 10.0) for t in terms))
+
+
+def tank_q(f, z) -> tuple[float, float, float]:
+    """Resonance of a tank impedance sweep: (f0 where the phase crosses zero, Q = (f0 / 2) |d phase / df|,
+    R_p = |Z(f0)|)."""
+    f = np.asarray(f, dtype=float)
+    ph = np.unwrap(np.angle(np.asarray(z, dtype=complex)))
+    k = np.nonzero(np.diff(np.sign(ph)) != 0)[0]
+    if len(k) == 0:
+        raise ValueError("the tank's phase does not cross zero in the sweep")
+    k = int(k[np.argmin(np.abs(f[k] - f[np.argmax(np.abs(z))]))])
+    f0 = f[k] - ph[k] * (f[k + 1] - f[k]) / (ph[k + 1] - ph[k])
+    slope = (ph[k + 1] - ph[k]) / (f[k + 1] - f[k])
+    r_p = float(np.interp(f0, f[k:k + 2], np.abs(z)[k:k + 2]))
+    return float(f0), float(f0 / 2.0 * abs(slope)), r_p
+
+
+# ---- LO feedthrough
+
+def lo_ft_sigma(z_t: complex, i_cell: float, gm_cell: float, sigma_vt_tail: float,
+                sigma_vt_switch: float, swing: float) -> float:
+    """Sigma of the LO at the output (V peak) from the mismatch that leaves the two cells' LO currents
+    unequal where the combiner joins them; z_t is the output's volts per LO ampere into one drain.
+      tails     the cells' currents differ by gm sigma_Vt sqrt(2): their LO fundamentals by 2/pi of that;
+      switches  a pair's offset, sigma_Vt sqrt(2), moves its crossing by offset / a radians: an LO current
+                of (2/pi) I times that, for each of the two pairs (sqrt(2) again).
+    RL, R and Ccpl add no term: the kit's ngspice models give res_high_po and cap_mim_m3_1 no local
+    mismatch, and the loft bench draws the same models."""
+    d_tail = 2.0 / np.pi * gm_cell * sigma_vt_tail * np.sqrt(2.0)
+    d_switch = 2.0 / np.pi * i_cell * sigma_vt_switch * np.sqrt(2.0) / swing * np.sqrt(2.0)
+    return float(abs(z_t) * np.hypot(d_tail, d_switch))

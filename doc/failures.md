@@ -245,3 +245,43 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   serve every corner: scratch conv runs gave 22.96 dB at tt, 22.20 dB at ss_hot, 23.69 dB at ff_cold and
   24.32 dB at ss_cold (worst band points); the sign-off's figures are in the README. 10 mirror fingers
   (2.5 Iu) put ss_hot at 1.95 mA but the ff_cold switch gates 0.62 V over their drains.
+
+## The model's held states read the conversion 2.2 dB high
+- Seen: the first model bench at tt (scratch, extracted core) gave a model gain of 25.45 dB against the
+  transistors' 23.21 dB at the band centre: A_in 12.0 dB from the held states against 11.03 dB in the
+  conversion run, and a commutation of 0.597 (IF current per gate volt 9.6 mS against ~8.5 mS).
+- Cause: held states are quasi-static. A held state lets each tail node settle to its own DC, but the
+  running tail carries the whole LO cycle on ~0.58 pF (56 ohm at 2 LO) and moves only ~57 mV at 2 LO, so
+  the switches' conductance at the tail swings 4 to 25 mS over the cycle, not 18 to 21 mS; and a held
+  drain shorts the RF that the running drain carries on Ccpl (0.19 V per gate volt at tt), which loads
+  the gate network through the tail.
+- Attempts (scratch, tt, extracted core): 1. a conversion matrix on the tail node (its C(theta) and
+  G(theta) from a test current into each tail at every held state): 9.29 against 9.35 mS quasi-static, no
+  change; 2. the tails held on their running trajectory (DC through 1 H): A_in 11.32 dB, commutation
+  0.579, the image sideband at the tail as in a driven run; 3. a driven run, the tank and the drains
+  driven at the running LO: model 24.31 dB, 1.09 dB high; 4. the same with the drains free (their LO
+  through Ccpl, their RF on it): model 23.40 dB, 0.18 dB high.
+- Fix: A_in and the commutation come from the driven-tank run (4), Y_rf, Z_if, A_buf and the noise from
+  the held states with the tails on their trajectory (2); the held states' own A_in and commutation are
+  printed beside (a_in_held_db, c_held). The model then agrees within 0.03 to 0.18 dB at the four
+  corners (scratch runs of the model bench; the sign-off's figures are in the README).
+
+## A 1 H hold on the transconductor gates drifted in the transient
+- Seen: two driven runs at tt that differed only in the LO's starting phase gave 8.19 and 10.28 mS of IF
+  current per gate volt.
+- Cause: over 200 ns a 1 H inductor holds its current, not its node: the bias block's vgt moved with the
+  driven tank (its replica's gates are the tank nodes), and the changed current through the 18 kohm gate
+  resistors charged the gate nodes.
+- Fix: the bias block's output vgt is held by the bench's source instead; the gates keep their 18 kohm
+  and take vgt's DC.
+
+## The model bench while it was written
+- .noise wrote no device parts until it was given a points-per-summary; `setplot noise1` after every
+  .noise read the first analysis' spectra each time (the j-th .noise leaves them in noise(2j - 1)); .noise
+  stopped on an input source with no AC value; appended raw files kept a previous run's plots (the bench
+  removes the files it appends to before each run).
+- A behavioural source for K . v gave no noise transfer (-280 dBc/Hz): a chain of VCVS stands in.
+- A 200 ns window held exactly two periods of the nominal 10 MHz IF, which the phasor fit refuses: the
+  driven window is 230 ns.
+- The model-only mode took its vtune from a three-point curve and ran at 2506 MHz instead of 2442 MHz: the
+  curve has five points now.

@@ -1,13 +1,46 @@
-# model (not built yet)
+# model
 
-The Python model of nova-merge (numpy, scipy) is the third step of the order of work: gain, LO feedthrough,
-noise figure and phase noise, from block simulations that its bench makes at the same corner. Nothing of it
-exists yet; its rows (model_agree, nf_dsb, pn_1m) stand on the pending list.
+The Python model of nova-merge (numpy): conversion gain, DSB noise figure, phase noise and LO feedthrough
+from equations whose parameters come from block simulations that the model bench makes in the same run,
+at that run's corner. `equations.py` holds the equations, `blocks.py` the parameter set (it carries its
+corner's name and refuses another; a missing or garbled block result raises ModelError), `figures.py`
+evaluates a set. The bench is `benches/model_bench.py` (bench `model` of signoff/nova.toml); its decks
+are the fixture and nova_merge as every bench has them, plus the bench's own holding sources.
 
-Rules it is built to:
-- The model bench is one command bench (`model`), listing its blocks in `cell`, simulating them through the
-  sign-off's header and netlist, and running one transistor conversion at the band centre.
-- gain_err_db = | G_model - G_transistors | in dB, the absolute value: a model that reads low and one that
-  reads high by the same amount give the same figure. Its test feeds unequal gains in both orders (25 and
-  19 dB, then 19 and 25 dB) and expects 6 dB from each; a signed difference would pass a model 6 dB low.
-- nf_dsb_db and pn_1m_dbc are estimates (from .noise at the operating point, and Leeson), printed as such.
+## Block simulations (each run by the bench, at its corner)
+
+| block | what it holds | gives |
+|---|---|---|
+| search | the code that holds the LO target: its curve (5 points, 40 ns each), conv's confirmation runs | code, vtune, df/dvtune |
+| conversion | the transistors at the band centre, -60 dBm, 550 ns (conv's definitions) | transistor gain; the running state |
+| running state | the same run over 250 to 550 ns | f_LO, swing a, vcm, core current (the two Ls), drain DC and LO share, tail trajectory |
+| vct run | 100 uA into vct, 300 ns | df/dvct |
+| held states | tank at vcm +/- v_d/2, drains at DC + LO share, tails on their running trajectory (DC through 1 H), gate bias held at the bias block's output vgt; 12 states over half an LO cycle and the peak state | Y_rf (peak), Z_if and A_buf at the IF, .noise at the RF, the IF and the LO |
+| gate bias | op of the held states, secant on vgt | held core current within 1% of the running one (M-b) |
+| driven tank | tank driven at vcm +/- a/2 cos wt, gate bias held, drains, tails and IF network free, RF at the port | A_in, IF volts per gate volt |
+| tank | transconductor off (vgt at 0), AC current into the tank | f0, Q, R_p |
+| FM | tank held differentially (0 V across), .noise at 1 MHz | each node's density, and K . v of all nodes |
+
+## Equations
+
+- Conversion gain: G = |A_in| |Y_rf| c(a) |Z_if| |A_buf|. A_in = V_gate / V_port at the RF; Y_rf the
+  drains' differential RF current per gate volt with one switch of each pair on (the tail node's
+  capacitance and gds take their share: tail_share gives 0.91 for 17 mS, 1.2 mS and 0.29 pF at 2.45 GHz);
+  c(a) = |V_IF / V_gate| / (|Y_rf| |Z_if|) from the driven-tank run; Z_if = 1 / <1 / Z_if(theta)> over the
+  held states; A_buf their cycle mean. The held states' own commutation (c_held = |a_1 / 2| / |Y_rf|,
+  a_1 = (1/pi) int g(theta) cos theta) and A_in are printed beside: quasi-static, they read 1.1 to 2.2 dB
+  high (Design failures: the model's held states read the conversion high).
+- gain_err_db = |G_model - G_transistors| in dB (a model low by 6 dB and one high by 6 dB both give 6).
+- DSB noise figure: F = (N_src + N_gate + N_drain + N_if) / N_src with N_src = 2 |G_c|^2 4 k T0 100 ohm
+  (both sidebands, the source at 290 K), N_gate = 2 |G_c|^2 S_gate (the devices ahead of the gates,
+  referred to the source EMF at the peak state), N_drain = <S_drain(theta)> (the core's transistors, white
+  and mixed by every harmonic of the commutation), N_if = S_if / |Z_if A_buf|^2 (combiner and buffer at the
+  IF). A noiseless conversion reads 0 dB. An estimate: ngspice has no periodic noise analysis.
+- Phase noise at 1 MHz: Leeson L = 2 F k T / P_sig (1 + (f0 / (2 Q df))^2), P_sig = a^2 / (2 R_p), F the
+  held states' tank noise current over the tank loss's 4 k T / R_p; plus the FM of every node that moves
+  the tank capacitance, K^2 S_v / (2 df^2): vtune (K_v), each varactor gate (-K_v / 2), the vvb divider
+  (-K_v) and vct (K_ct); the total FM with the nodes' correlation from one .noise of K . v. An estimate.
+- LO feedthrough sigma: the cells' LO currents unequal by the tails' gm sigma_Vt sqrt(2) and the pairs'
+  offsets sigma_Vt sqrt(2) / a (2 / pi of each), through the output's volts per LO ampere into a drain;
+  sigma_Vt from the kit's nfet_01v8 mismatch coefficient over sqrt(W L). RL, R and Ccpl add no term: the
+  kit's ngspice models give res_high_po and cap_mim_m3_1 no local mismatch.
