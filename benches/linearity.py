@@ -20,9 +20,10 @@ from model.blocks import ModelError           # noqa: E402
 
 R_GATE = 18e3          # ohm: nova_bias's gate resistors, through which the test currents offset the gates
 I_STEP = 0.25e-6       # A: a differential gate offset of +/- 4.5 mV a step (x 18 kohm)
-N_STEP = 24            # steps each way: +/- 108 mV at the gates
-V_FIT = 0.06           # V: the polynomial is fitted over +/- 60 mV of gate offset
-CHECK_DB = (-6.0, 0.0)  # the transistor points: at the model's P1dB - 6 dB and at its P1dB
+N_STEP = 64            # steps each way: +/- 290 mV at the gates
+V_FIT = 0.06           # V: the cubic for IIP3 is fitted over +/- 60 mV of gate offset
+ORDER = 9              # the polynomial of the whole sweep, for the describing function
+CHECK_DBM = (-40.0, -30.0)  # the transistor points: above ~-25 dBm the RF pulls the LO (make linearity's record)
 
 
 def dbm(emf_peak):
@@ -39,7 +40,7 @@ def gate_sweep(code, vt, st, vg):
     on (the peak held state), drains and tank held, the tails free: I_diff(v_gd)."""
     el = mb.HOLDS.format(**{**st, "ls": mb.L_SHORT, "vg": vg}) + "igp 0 xdut.gp dc 0\nign xdut.gn 0 dc 0\n"
     el = re.sub(r"^[vl]ht[ab] .*\n", "", el, flags=re.M)     # the tails free: at DC they carry the change
-    lines = [ln for ln in mb.state_lines(st, 0.0, vg) if not ln.startswith("alter vht")]
+    lines = [ln for ln in mb.state_lines(st, 0.0, vg) if not ln.startswith(("alter vhta", "alter vhtb"))]
     for k in range(-N_STEP, N_STEP + 1):
         i = k * I_STEP
         lines += [f"alter igp dc = {i:.6g}", f"alter ign dc = {i:.6g}", "op",
@@ -61,6 +62,14 @@ def fit(v, i):
     return c[2], c[0]
 
 
+def describing(v, i, amp):
+    """The fundamental's transconductance at peak gate amplitude amp, from a polynomial of the whole sweep:
+    (1 / (pi amp)) int I(amp cos theta) cos theta d theta."""
+    poly = np.polyfit(v, i, ORDER)
+    th = (np.arange(256) + 0.5) * 2 * np.pi / 256
+    return float(2 * np.mean(np.polyval(poly, amp * np.cos(th)) * np.cos(th)) / amp)
+
+
 def conversion(code, vt, f_lo, p_dbm, tag):
     """A transistor conversion at the band centre at RF power p_dbm: its gain (dB), or None."""
     f_rf = f_lo + mb.F_IF
@@ -80,26 +89,31 @@ def main():
     drv = mb.driven(code, vt, st, vg, f_conf + mb.F_IF)
     v, i = gate_sweep(code, vt, st, vg)
     a1, a3 = fit(v, i)
-    if a3 * a1 >= 0:
-        raise ModelError(f"the transconductor expands (a1 {a1:.4g}, a3 {a3:.4g}): no compression point")
     vg_emf = abs(drv["vg_emf"])                         # gate volts per source EMF volt, at the RF
     v_iip3 = np.sqrt(4 / 3 * abs(a1 / a3))              # peak differential at the gates
-    v_1db = np.sqrt(0.145 * abs(a1 / a3))
-    iip3, p1db = dbm(v_iip3 / vg_emf), dbm(v_1db / vg_emf)
     figs = {"code": code, "vtune": vt, "a1_ms": 1e3 * a1, "a3_ma_per_v3": 1e3 * a3,
-            "model_iip3_dbm": iip3, "model_p1db_dbm": p1db}
+            "model_iip3_dbm": dbm(v_iip3 / vg_emf)}
+    # compression: the describing function of the whole sweep against its small-signal value
+    g_small = describing(v, i, 1e-3)
+    amps = np.linspace(2e-3, 0.9 * np.max(np.abs(v)), 200)
+    drop = np.array([20 * np.log10(abs(describing(v, i, a) / g_small)) for a in amps])
+    below = np.nonzero(drop <= -1.0)[0]
+    if len(below):
+        figs["model_p1db_dbm"] = dbm(amps[below[0]] / vg_emf)
+    else:
+        print(f"note: linearity: no 1 dB compression within {amps[-1] * 1e3:.0f} mV at the gates "
+              f"({dbm(amps[-1] / vg_emf):.1f} dBm); the largest change {np.max(np.abs(drop)):.2f} dB",
+              file=sys.stderr)
     g0 = conversion(code, vt, f_conf, -60.0, "ref")
     if g0 is None:
         raise ModelError("the -60 dBm transistor conversion gives no figure")
     figs["transistor_gain_m60_db"] = g0
-    for k, d in enumerate(CHECK_DB):
-        pin = p1db + d
-        a = v_1db * 10 ** (d / 20)
-        model_drop = 20 * np.log10(1 - 0.75 * abs(a3 / a1) * a ** 2)
-        g = conversion(code, vt, f_conf, pin, f"p{k}")
+    for k, pin in enumerate(CHECK_DBM):
+        a = emf_of(pin) * vg_emf
         figs[f"check{k}_dbm"] = pin
-        figs[f"check{k}_model_drop_db"] = model_drop
-        figs[f"check{k}_transistor_drop_db"] = float("nan") if g is None else g - g0
+        figs[f"check{k}_model_change_db"] = 20 * np.log10(abs(describing(v, i, a) / g_small))
+        g = conversion(code, vt, f_conf, pin, f"p{k}")
+        figs[f"check{k}_transistor_change_db"] = float("nan") if g is None else g - g0
     for k_, val in figs.items():
         print(f"{k_} = {float(val):.9g}")
 

@@ -19,6 +19,9 @@ Runs named below:
   core at the four corners (code 2, vtune vdd / 2) after the last change. "Scratch reruns" are the
   sign-off's own conversion decks rerun with one element changed, to compare variants.
 - **Crossings**: ``make crossings`` (results/crossings_*.txt), on the extracted core as committed.
+- **CPU**: ``make signoff`` alone on this machine (8 cores, nothing else running) in the clean clone of
+  commit 246444c: 22 min 45 s wall, 122.6 CPU-minutes (user); each bench's share from its run folders'
+  spans (tools/cpu.py: one ngspice thread a run).
 
 Severity: *high* stops a row or the sign-off, *medium* eats a margin the specification needs, *low* a
 method or document fault.
@@ -83,8 +86,8 @@ method or document fault.
      - the long runs stay outside CI (crossings, review, corners); the extraction is simulated in the
        schematic's finger form (F-b); C4 needed the conversion window later after three attempts at
        shorter time constants (+20% on conv)
-     - the wall time and CPU-minutes of the sign-off in the README and in ``bash .ci/run``'s log: ~82
-       plus ~2 CPU-minutes on this machine, within the 150 of the plan
+     - the CPU table below: 122 plus 2.4 CPU-minutes for the two configurations with the faults, within
+       the 150 of the plan
    * - case 1
      - a creeping swing taken as final (start-up)
      - high
@@ -197,8 +200,8 @@ method or document fault.
      - Y_rf is the drains' RF current per gate volt from an AC run of the whole core with the tank, the
        drains and the gate bias held by the bench's sources, the tail nodes free at the RF (their
        capacitance and gds take their share) and held at DC on their running trajectory; the commutation
-       from the driven-tank run, because held states alone read it 1.1 to 2.2 dB high (Design failures:
-       the model's held states read the conversion high)
+       from the driven-tank run, because held states alone read it 1.4 to 2.2 dB high at tt (Design
+       failures: the model's held states read the conversion high)
      - pytest test_tail_share_review_figures (17 mS, 1.2 mS and 0.29 pF at 2.45 GHz give 0.907):
        pass; the tail node at tt (scratch, a test current into the tail at each held state): 0.58 pF and
        18 to 21 mS; model_agree at every corner, ss_hot included (sign-off, README)
@@ -209,7 +212,8 @@ method or document fault.
        AC and .noise only with the tank held; the held states' gate bias (the bias block's output vgt,
        held) set by a secant so that their cycle-mean core current is the running one within 1%
      - the model bench prints i_run_ma and i_held_ma (sign-off, README): within 0.2% at every corner;
-       the held current at the running gate voltage read 1.6% low at tt before the secant (scratch)
+       at the running gate voltage the held states drew 0.9% less at tt, before the secant (the
+       sign-off's model bench log)
    * - M-c
      - the model bench and F2 push the sign-off past its CPU budget
      - high
@@ -223,8 +227,8 @@ method or document fault.
      - the Rg slip (tests/faults/f2_buffer_rg.patch, ~16 dB at the IF) as two named entries of
        signoff/nova.toml: f2_buffer_rg_tt (fails function_tt) and f2_buffer_rg_model (make model-check:
        the model's block simulations and equations alone at tt, failing on a model gain under 22 dB)
-     - the sign-off's fault check (README); scratch: make model-check gave 23.04 dB on the clean tree
-       and 7.28 dB with the patch ("model gain under 22 dB", exit 1)
+     - the sign-off's fault check: both caught (README); its model entry's command gave a model gain of
+       23.44 dB on the clean copy and 7.67 dB on the patched one ("model gain under 22 dB", exit 1)
    * - M-e
      - the phase-noise estimate leaves out the varactor's own bias network
      - medium
@@ -235,3 +239,54 @@ method or document fault.
      - pytest test_fm_term_review_figure (-111.3 dBc/Hz) and test_fm_terms_add_to_the_review_total
        (-104.0 dBc/Hz): pass; pn_1m at every corner (sign-off, README): the FM terms lie at -108 to -113
        dBc/Hz each and the estimate near the -105 dBc/Hz stretch limit
+
+CPU of the sign-off, bench by bench (the CPU run above; a bench's runs are its corners and samples):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 48
+
+   * - bench or check
+     - runs
+     - CPU-min
+     - what makes it
+   * - startup (nova.toml)
+     - 4
+     - 44.2
+     - two runs a corner of 3 us or more, the tank's noise on throughout
+   * - conv
+     - 4
+     - 32.9
+     - the tuning curve, up to 5 confirmations and 3 conversions of 550 ns a corner
+   * - model
+     - 4
+     - 16.2
+     - the band centre's search and conversion, the vct run, the driven run; the held states take ~2 s
+   * - loft
+     - 40
+     - 11.4
+     - 10 mismatch samples a corner
+   * - tune
+     - 4
+     - 2.2
+     - codes and vtune ends, 40 ns a point
+   * - power, margin, biasloop
+     - 6
+     - 0.2
+     - one short transient, one AC and op, AC runs
+   * - fault f1_combiner_rb1
+     - 1
+     - 6.7
+     - conv at tt on the patched copy (function_tt)
+   * - fault f2_buffer_rg_tt
+     - 1
+     - 6.7
+     - conv at tt on the patched copy (function_tt)
+   * - fault f2_buffer_rg_model
+     - 1
+     - 1.3
+     - make model-check on the patched copy: the model alone at tt, no conversion
+   * - core.toml: tune (core_cover), DRC, LVS, extraction, f3_switch_gate
+     - 4
+     - 2.4
+     - the tune bench on the extracted core; the layout checks take seconds

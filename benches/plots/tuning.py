@@ -1,17 +1,6 @@
-"""tuning: the tuning curve of every band code, for the datasheet's curve (make plots, benches/plots.toml).
-
-A command bench: signoff runs it once a corner from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD set. It uses the conv bench's own deck writer and ngspice runner (benches/conv.py:
-deck, ngspice; both files included, benches/fixture.spice, one thread) and its tuning-curve method, on a finer
-vtune grid: each code b1 b0 = 0..3 at vtune = k vdd / 8, k = 0..8, one ngspice run holding the 36 points, each
-a 40 ns transient from the enabled operating point, the oscillator started by the tank's thermal-noise burst;
-f over 20 to 40 ns (meas.tune.osc_freq); a point under 0.4 V peak differential swing has no frequency.
-
-Writes tuning.txt in SIGNOFF_DIR: '#' lines (corner, vdd, the points with no frequency and why), then one
-line a point, `code vtune_v f_mhz swing_v`, f_mhz 'nan' for a point with no frequency. Prints the same
-figures as 'name = value': vtune_K (V), f_cC_K (MHz, only where there is a frequency), swing_cC_K (V, peak
-differential over 20 to 40 ns), no_freq (the count of points with none) and swing_min. Exits non-zero when
-the ngspice run fails or its raw file cannot be read.
+"""==== tuning ============================================================================================
+The tuning curve of every band code at vtune = k vdd / 8 (make plots, benches/plots.toml): conv's
+tuning-curve method on a finer grid; writes tuning.txt (code vtune_v f_mhz swing_v) and prints the figures.
 """
 import os
 import sys

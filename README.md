@@ -11,8 +11,10 @@ models with Q = 10.
 
 The core (nova_gm, nova_quad, nova_tune) is drawn: a gdstk script builds its GDS, which passes DRC and
 LVS, and every row of the sign-off runs on its extraction, with the other blocks as schematics; every
-transistor row is met at the four corners there. The Python model is not built yet, and some crossings
-miss the gain; every open item stands on signoff/pending with its figure and reason.
+row is met at the four corners there, the model's agreement with the transistors included. A Python
+model (model/) gives gain, noise figure, phase noise and LO feedthrough from block simulations of the
+same run. Some crossings miss the gain; every open item stands on signoff/pending with its figure and
+reason. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -44,18 +46,16 @@ the RF parts add as g v (2s - 1).
 
 ## Results
 
-From the whole sign-off on this machine (8 cores, with the crossings running beside it), run on the
-working tree of the commit: `signoff run signoff/nova.toml` (every row on the extracted core, the other
-blocks as netlists, the wires between blocks as estimates in nova_merge, and the fault F1) and `signoff
-run signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the fault F3; 59 s wall, 2.2
-CPU-minutes, SIGNOFF PASS); nova.toml took 21 min 42 s wall and 82.0 CPU-minutes (19 min 27 s and 81.5
-CPU-minutes alone on the machine before the last bias change). `bash .ci/run` on a clean clone of commit
-53df7cb (the design as here) gave the same figures in 19 min 41 s wall, 87.2 CPU-minutes for `make test`;
-each CI run reports its own time at its end. On a 2-core machine these CPU-minutes come to ~45 minutes
-(an estimate, not a run). The extracted core is Magic's extraction with each
-device's fingers merged into the schematic's finger form (layout/merge.py): the same figures as Magic's
-own netlist (power bench at tt: 5.1347 mW both) at a quarter of the run time. Each figure is the worst over
-the row's points.
+From `bash .ci/run` on a clean clone of commit 246444c (this design; the commits after it change
+documents, plots and records only), on this machine with other runs beside it: `signoff run
+signoff/nova.toml` (every row on the extracted core, the other blocks as netlists, the wires between
+blocks as estimates in nova_merge, and the faults F1 and F2) gave SIGNOFF PASS, and `signoff run
+signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the fault F3) SIGNOFF PASS; `make
+test` took 2014 s wall and 132 CPU-minutes there (the machine loaded to ~13 runs on 8 cores). `make signoff`
+alone in the same clone took 22 min 45 s wall and 122.6 CPU-minutes with the same figures; its CPU table,
+bench by bench, is in doc/design_review.rst. On a 2-core machine these CPU-minutes come to about
+an hour (an estimate, not a run). The extracted core is Magic's extraction with each device's fingers
+merged into the schematic's finger form (layout/merge.py). Each figure is the worst over the row's points.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -68,28 +68,32 @@ the row's points.
 | startup_slow (us) | <= 2 | extracted core | | 0.31 | | | met |
 | startup (us) | <= 2 | extracted core | 0.21 | 0.31 | 0.37 | 0.12 | met |
 | power_tt (mW) | <= 6 | extracted core | 5.17 | | | | met |
+| model_agree (dB) | <= 1.5 | model and extracted core | 0.19 | 0.09 | 0.10 | 0.03 | met |
+| nf_dsb (dB, stretch) | <= 9 | model (estimate) | 5.34 | 4.05 | 7.18 | 3.89 | met |
+| pn_1m (dBc/Hz, stretch) | <= -105 | model (estimate) | -102.94 | -104.09 | -101.83 | -105.05 | missed at three |
 | bias_pm (deg, project row) | >= 60 | schematic (nova_bias) | 88.5 | 96.1 | 91.7 | 86.5 | met |
 | start_margin (project row) | >= 2.5 | extracted core | | | 3.01 | | met |
-| model_agree (dB) | <= 1.5 | - | - | - | - | - | open: the model is not built |
-| nf_dsb, pn_1m (stretch) | <= 9 dB, <= -105 dBc/Hz | - | - | - | - | - | not built (model) |
 
 Band points of the gain row (dB, low / mid / high, extracted core, the same run): tt 23.25 / 23.22 /
 22.97, ss_cold 24.95 / 24.68 / 24.32, ss_hot 22.21 / 22.34 / 22.20, ff_cold 24.06 / 24.10 / 23.69; the IF
-lies at 9.80 to 10.36 MHz.
+lies at 9.80 to 10.36 MHz. The model bench's band-centre conversion (the same run): 23.22, 24.68, 22.34
+and 24.10 dB, the model 23.41, 24.77, 22.44 and 24.07 dB.
 
 The drawn core: zero DRC errors in Magic and the kit's KLayout deck, LVS match, 62,976 um2 (core.toml).
-Faults: F1 (a combiner slip, Rb1 on db2) fails function_tt, F3 (a switch gate drawn on the wrong tank
-node) fails core.toml's lvs; both caught. The LO's least swing over every code and vtune (tune bench):
-0.67 V at tt, 0.62 V at ss_cold, 0.52 V at ss_hot, 0.95 V at ff_cold; after start-up at code 3, vtune 0
-(start-up bench): 0.57, 0.54, 0.47 and 0.72 V (extracted core).
+Faults: F1 (a combiner slip, Rb1 on db2) fails function_tt; F2 (the buffer's AC-coupling resistor a
+hundred times too small) fails function_tt and, in its second entry, make model-check (the model alone
+at tt: "model gain under 22 dB"); F3 (a switch gate drawn on the wrong tank node) fails core.toml's lvs;
+all four caught. The LO's least swing over every code and vtune (tune bench): 0.67 V at tt, 0.62 V at
+ss_cold, 0.52 V at ss_hot, 0.95 V at ff_cold; after start-up at code 3, vtune 0 (start-up bench): 0.57,
+0.54, 0.47 and 0.72 V (extracted core).
 
 Crossings (`make crossings`, results/crossings_*.txt, extracted core, run once on the design as
 committed): tune_cover is met at all six (least 5.4 MHz at ff_hot_rchigh, whose least swing is 0.49 V) and
 the supply power reads 3.58 to 5.72 mW. The gain is met at ss_cold_hv (25.13 dB) and ss_cold_rclow
 (23.35 dB) and missed at ss_hot_rclow (21.77 dB), ff_hot_lv (19.54 dB) and ff_hot_rchigh (19.78 dB); at
 ff_cold_rchigh the low point converts with 25.15 dB and the other two give no figure, the LO moving 0.74
-and 0.84 MHz inside the window (the poly resistors of the tank and gate bias at their high corner, so
-their settling is slower). These stand on signoff/pending.
+and 0.84 MHz inside the window. These stand on signoff/pending, with three recorded attempts
+(doc/failures.md).
 
 ## Use
 
@@ -107,8 +111,11 @@ circuit on the extracted core, with the fault F1; core.toml: the drawn core's DR
 core_cover and the fault F3), then the pending list. Other targets: `make review` (the headroom
 figures at ss_hot and ss_cold), `make corners` (tune and conv at every corner), `make crossings` (power,
 tune and conv at the crossings of benches/crossings.toml, outside CI, results/crossings_*.txt), `make
-devices` (the layout's device cells alone), `make layout-png` (doc/layout.png, KLayout's Python in
-$PYTHON_EXE), `make gmid`, `make kick`.
+band` (the model bench at seven RF points at tt, results/band_tt.txt), `make linearity` (the model's
+IIP3 and compression with two transistor points, results/linearity_tt.txt), `make plots` (the
+datasheet's curves doc/plot_*.png from their own runs, after make band), `make model-check` (the model
+alone at tt, fault F2's model side), `make devices` (the layout's device cells alone), `make layout-png`
+(doc/layout.png, KLayout's Python in $PYTHON_EXE), `make gmid`, `make kick`.
 
 Tools the project needs and does not install: `signoff` (the sign-off command; it runs Magic, netgen and
 KLayout for the layout checks), ngspice 45, python3, and the SKY130 kit under PDK_ROOT. The sign-off is
@@ -133,13 +140,18 @@ common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met
   schematic's finger form), extract.toml (the configuration `signoff extract` reads for it), devices.toml,
   plot.py.
 - `benches/`: the fixture and the benches tune, conv (a command), loft, startup, power, margin (start-up
-  margin) and biasloop (the bias loop's phase margin), with their post scripts in `benches/post/`;
-  crossings.toml (the crossings' corners).
+  margin), biasloop (the bias loop's phase margin) and model (model_bench.py, a command), with their
+  post scripts in `benches/post/`; crossings.toml (the crossings' corners); model.toml, band.toml,
+  linearity.toml and plots.toml (the configurations of make model-check, band, linearity and plots, each
+  including signoff/nova.toml), linearity.py and plots/tuning.py (their benches).
+- `model/`: the model (equations.py, blocks.py: the parameter set, figures.py), described in its README.
 - `meas/`: measurement code (raw files, tones, S11, settling, conversion points, margin, worst-of pick);
-  `tests/`: its pytest cases; `tests/faults/`: the planted faults F1 and F3 (patches, each a deliberate
-  test bug that signoff's fault check applies to a copy).
+  `tests/`: its pytest cases and the model's; `tests/faults/`: the planted faults F1, F2 and F3
+  (patches, each a deliberate test bug that signoff's fault check applies to a copy).
 - `tools/gmid/`: gm/ID tables of nfet_01v8 and pfet_01v8 at the finger widths used, with their generator;
   `tools/sizing.py` reads them; `tools/junctions.py` writes a finger-form device's parameters.
 - `signoff/`: the configurations (nova.toml, core.toml), the locked limits' copies and the pending list.
-- `doc/`: design_review.rst (the one review table), failures.md (design failures), layout.png.
+- `doc/`: datasheet.md, design_review.rst (the one review table), failures.md (design failures),
+  layout.png and the datasheet's curves plot_*.png (tools/plots.py, make plots); `tools/band.py` collects
+  make band's runs.
 - `results/`: recorded outputs of the long targets, failures too.

@@ -285,3 +285,32 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   driven window is 230 ns.
 - The model-only mode took its vtune from a three-point curve and ran at 2506 MHz instead of 2442 MHz: the
   curve has five points now.
+
+## Gain 2.5 dB short at the fast and hot crossings
+- Seen: make crossings on the extracted core gave 19.54 dB at ff_hot_lv, 19.78 dB at ff_hot_rchigh and
+  21.77 dB at ss_hot_rclow (results/crossings_conv_*.txt).
+- Cause (the model bench at ff_hot_lv, scratch, extracted core, against ff_cold in the sign-off): A_in
+  +1.0 dB, c -0.4 dB, Z_if +0.5 dB, but Y_rf 12.6 mS against 22.7 mS (-5.1 dB): at hot the
+  transconductor gives ~30% less gm for the same current (12.6 mS at 2.08 mA there, 16.2 mS at 2.04 mA
+  at tt). The reference's current, Vgs(M1) / R, falls with Vgs toward hot instead of rising.
+- Attempts (scratch copies of the project, conv at ff_hot_lv and at ss_hot, power at tt and ff_cold, all
+  on the extracted core): 1. the replica's mirror 9 -> 10 fingers (+11% core current): ff_hot_lv 19.98 dB,
+  ss_hot 22.68 dB, 5.60 mW at tt, switch gates 0.67 V over their drains at ff_cold (was 0.51);
+  2. RL +8% (l 8.85 -> 9.9 um): 20.04 dB, 22.79 dB, 5.16 mW, 0.61 V; 3. both: 20.33 dB, ss_hot's high
+  point no figure (22.87 and 23.01 dB at the others), 5.60 mW, 0.76 V.
+- Not fixed: 2.5 dB at ff_hot_lv needs ~33% more gm, ~75% more current at hot; scaled at every corner
+  that passes 6 mW at tt (5.17 mW now), and each attempt above already spends the switch headroom that
+  DR3 budgets at ff_cold. A reference whose current rises toward hot (a PTAT part) is the way; it is a new
+  bias block, left open on signoff/pending (crossings) with the best figures above.
+
+## The model's linearity is not the transistors'
+- Seen: make linearity (results/linearity_tt.txt, extracted core, tt): the model's transconductor (a DC
+  sweep of a differential gate offset at the peak held state) gives IIP3 -6.2 dBm and no 1 dB compression
+  within its sweep; its gain changes by +0.003 dB at -40 dBm and +0.03 dB at -30 dBm, where the
+  transistors' conversion gains +0.09 and +0.50 dB against -60 dBm. Above ~-25 dBm the RF pulls the LO
+  by 40 to 170 MHz (runs at -17 and -11 dBm: the conversions give no figure).
+- Cause, not run down: the transistors' expansion at -30 dBm is ~15 x the transconductor's own; the gate
+  network's rectification of the RF (its DC through 18 kohm and Cdc) and the switches are left out of the
+  model's linearity.
+- Left open: the model's compression point and IIP3 are not used in the datasheet as figures of the front
+  end; the record stands with the two transistor points.

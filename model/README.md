@@ -28,8 +28,9 @@ are the fixture and nova_merge as every bench has them, plus the bench's own hol
   capacitance and gds take their share: tail_share gives 0.91 for 17 mS, 1.2 mS and 0.29 pF at 2.45 GHz);
   c(a) = |V_IF / V_gate| / (|Y_rf| |Z_if|) from the driven-tank run; Z_if = 1 / <1 / Z_if(theta)> over the
   held states; A_buf their cycle mean. The held states' own commutation (c_held = |a_1 / 2| / |Y_rf|,
-  a_1 = (1/pi) int g(theta) cos theta) and A_in are printed beside: quasi-static, they read 1.1 to 2.2 dB
-  high (Design failures: the model's held states read the conversion high).
+  a_1 = (1/pi) int g(theta) cos theta) and A_in are printed beside: quasi-static, they read 1.4 dB high at
+  tt with the tails on their trajectory, 2.2 dB with each tail at its own DC (Design failures: the
+  model's held states read the conversion high).
 - gain_err_db = |G_model - G_transistors| in dB (a model low by 6 dB and one high by 6 dB both give 6).
 - DSB noise figure: F = (N_src + N_gate + N_drain + N_if) / N_src with N_src = 2 |G_c|^2 4 k T0 100 ohm
   (both sidebands, the source at 290 K), N_gate = 2 |G_c|^2 S_gate (the devices ahead of the gates,
