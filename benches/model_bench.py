@@ -19,14 +19,13 @@ from meas.raw import read_raw, read_raw_all                   # noqa: E402
 from meas.tone import phasor                                  # noqa: E402
 from meas.tune import osc_freq                                # noqa: E402
 from model import equations as eq                             # noqa: E402
-from model.blocks import ModelError, Params, vector           # noqa: E402
-from model.figures import evaluate                            # noqa: E402
+from model.blocks import ModelError, Params, number, vector   # noqa: E402
+from model.figures import DF_PN, evaluate                     # noqa: E402
 
 F_LO = 2442e6            # Hz, the band centre's LO (RF 2452 MHz)
 F_IF = 10e6              # Hz, nominal IF (the model is taken at the IF the conversion measured)
 N_STATES = 12            # held states over half an LO cycle
 I_MATCH = 0.01           # held states' mean core current within 1% of the running current
-DF_PN = 1e6              # Hz, the phase-noise offset
 L_HOLD = 1.0             # H: holds a node's DC and leaves it free at the IF and above
 L_SHORT = 1e-15          # H: the same hold as a short at every frequency
 I_VCT = 100e-6           # A into vct for its FM sensitivity
@@ -425,7 +424,7 @@ def sigma_vt(header_text):
 
 def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_fm, temp, a_vt):
     n = N_STATES
-    a_in, g, h_emf, s_drain, s_gate_emf, s_tank = [], [], [], [], [], []
+    a_in, g, s_drain, s_gate_emf, s_tank = [], [], [], [], []
     for k in range(n + 1):
         rf = res["rf"][k]
         vport = vector(rf, "v(port_p)", "held rf")[0] - vector(rf, "v(port_n)", "held rf")[0]
@@ -434,12 +433,11 @@ def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_f
                  - vector(rf, "i(vhda2)", "held rf")[0] - vector(rf, "i(vhdb2)", "held rf")[0])
         a_in.append(vgate / vport)
         g.append(idiff / vgate)
-        h_emf.append(idiff / 1.0)                      # the source's differential EMF is 1 V
-        total, parts = noise_parts(res["rfn"][k], "held rf noise")
+        _, parts = noise_parts(res["rfn"][k], "held rf noise")
         drain = sum(v ** 2 for d, v in parts.items() if is_drain_side(d))
         gate = sum(v ** 2 for d, v in parts.items() if not is_drain_side(d) and not is_source(d))
         s_drain.append(drain)
-        s_gate_emf.append(gate / abs(idiff) ** 2 if abs(idiff) > 0 else np.nan)
+        s_gate_emf.append(gate / abs(idiff) ** 2 if abs(idiff) > 0 else np.nan)   # per EMF: it is 1 V
         ttot, _ = noise_parts(res["tn"][k], "held tank noise")
         s_tank.append(ttot ** 2)
     z_if, a_buf, s_if = [], [], []
@@ -449,7 +447,7 @@ def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_f
         vout = vector(p, "v(outp)", "held if")[0] - vector(p, "v(outn)", "held if")[0]
         z_if.append(vif / 1.0)                         # 1 A differential into the drains (0.25 A each)
         a_buf.append(vout / vif)
-        tot, parts = noise_parts(res["ifn"][k], "held if noise")
+        _, parts = noise_parts(res["ifn"][k], "held if noise")
         s_if.append(sum(v ** 2 for d, v in parts.items() if ".xcomb." in d or ".xbuf." in d))
     y_rf = g[n]                                        # the peak state: one switch of each pair on
     z_if_mean = 1.0 / eq.cycle_mean(1.0 / np.array(z_if))     # the cycle's mean admittance
@@ -462,7 +460,8 @@ def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_f
     return Params(
         corner=corner, f_lo=st["f_lo"], f_if=f_if, swing=st["swing"], i_run=st["i_run"], i_held=i_held,
         a_in=drv["a_in"], y_rf=y_rf, c=c, z_if=z_if_mean, a_buf=eq.cycle_mean(a_buf),
-        a_in_held=eq.cycle_mean(a_in[:n]), c_held=c_held, gc_emf=drv["vif_vg"] / z_if_mean * drv["vg_emf"], s_gate=float(s_gate_emf[n]), s_drain=float(np.mean(s_drain[:n])),
+        a_in_held=eq.cycle_mean(a_in[:n]), c_held=c_held, gc_emf=drv["vif_vg"] / z_if_mean * drv["vg_emf"],
+        s_gate=float(s_gate_emf[n]), s_drain=float(np.mean(s_drain[:n])),
         s_if=float(np.mean(s_if)), f0_tank=f0, q_tank=q, rp_tank=rp,
         noise_factor=float(np.mean(s_tank[:n])) / s_loss, temp=temp, fm_terms=fm, s_fm_total=s_fm,
         z_t=z_t, gm_cell=gm_cell, sigma_vt_tail=a_vt / np.sqrt(AREA_TAIL),
@@ -475,7 +474,7 @@ def main():
     f_rf_target = float(args[args.index("--rf") + 1]) if "--rf" in args else F_LO + F_IF
     conv.setup()
     corner = conv.env("SIGNOFF_CORNER")
-    temp = float(conv.env("SIGNOFF_TEMP")) + 273.15
+    temp = number(conv.env("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
     with open(conv.NETLIST) as fh:
         netlist_text = fh.read()
     with open(conv.HEADER) as fh:
