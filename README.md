@@ -47,7 +47,8 @@ the RF parts add as g v (2s - 1).
 ## Results
 
 From `bash .ci/run` on a clean clone of commit 246444c (this design; the commits after it change
-documents, plots and records only), on this machine with other runs beside it: `signoff run
+documents, plots and records, the benches of make linearity and make plots, and tidy the model bench's
+code, whose figures a rerun at tt left unchanged), on this machine with other runs beside it: `signoff run
 signoff/nova.toml` (every row on the extracted core, the other blocks as netlists, the wires between
 blocks as estimates in nova_merge, and the faults F1 and F2) gave SIGNOFF PASS, and `signoff run
 signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the fault F3) SIGNOFF PASS; `make

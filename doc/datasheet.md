@@ -17,7 +17,8 @@ is drawn and extracted; the inductors and the package are lumped models with Q =
 Sources of the figures below, named in each table:
 - **extracted**: the whole sign-off, `signoff run signoff/nova.toml`, in `bash .ci/run` on a clean clone
   of commit 246444c (the circuit and the sign-off's benches as released; the later commits change
-  documents, records and the benches of make linearity and make plots): every row on the extracted core (Magic's
+  documents, records and the benches of make linearity and make plots, and tidy the model bench's code,
+  whose figures a rerun at tt left unchanged): every row on the extracted core (Magic's
   extraction, its fingers merged by layout/merge.py), the other blocks as their netlists.
 - **model**: the model bench of the same run (model/, benches/model_bench.py), an estimate where it says so.
 - **schematic**: a block that is not drawn (the bias reference's loop).
