@@ -3,6 +3,7 @@ Conversion gain and S11 at the three band points (rows gain, s11, function_tt), 
 simulation is a deck written here that includes the sign-off's header and netlist and the fixture.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -14,7 +15,7 @@ sys.path.insert(0, ROOT)
 from meas.conv import conv_point            # noqa: E402
 from meas.errors import NoFigure, NoTone    # noqa: E402
 from meas.pick import worst                 # noqa: E402
-from meas.raw import read_raw, read_raw_all  # noqa: E402
+from meas.raw import Raw, read_raw, read_raw_all  # noqa: E402
 from meas.tune import osc_freq              # noqa: E402
 
 POINTS = [("lo", 2376e6, 2386e6), ("mid", 2452e6, 2442e6), ("hi", 2508e6, 2498e6)]   # name, RF, LO
@@ -44,17 +45,21 @@ def setup():
     VDD = float(env("SIGNOFF_VDD"))
 
 
-def deck(name, rf_amp, rf_f, code, vt, control):
+def deck(name, rf_amp, rf_f, code, vt, control, elements="", kick=1):
+    """Writes DIR/name.sp: the sign-off's header and netlist, the fixture with its parameters, the control
+    sources at (code, vt), a bench's own elements, and the control lines; the raw files that the control
+    lines write (and may append to) are removed first. Returns the deck's path."""
     b1, b0 = divmod(code, 2)
-    text = f"""* conv {name} (written by benches/conv.py)
+    text = f"""* {name} (written by benches/conv.py)
 .include {HEADER}
 .include {NETLIST}
-.param rf_amp={rf_amp:.6g} rf_f={rf_f:.9g} tn_sig=0 tn_ts=1 tn_kick=1
+.param rf_amp={rf_amp:.6g} rf_f={rf_f:.9g} tn_sig=0 tn_ts=1 tn_kick={kick}
 .include {ROOT}/benches/fixture.spice
 vvt vt_src 0 dc {vt:.6g}
 vb0 b0_src 0 dc {b0 * VDD:.6g}
 vb1 b1_src 0 dc {b1 * VDD:.6g}
 ven en_src 0 dc {VDD:.6g}
+{elements}
 .control
 set filetype=binary
 {control}
@@ -64,6 +69,9 @@ set filetype=binary
     path = os.path.join(DIR, name + ".sp")
     with open(path, "w") as fh:
         fh.write(text)
+    for raw in set(re.findall(r"^write (\S+\.raw)", control, re.M)):
+        if os.path.exists(os.path.join(DIR, raw)):
+            os.remove(os.path.join(DIR, raw))
     return path
 
 
@@ -80,23 +88,29 @@ def ngspice(path):
         raise RuntimeError(f"ngspice failed on {path} (exit {r.returncode}); see {log}")
 
 
-def tuning_curve():
-    """f (Hz, or nan for a point with no oscillation) at [code][vtune index], vtune 0, vdd/4 ... vdd: one
-    run, each point 40 ns from the enabled operating point, the oscillator started by the tank's noise
-    burst, f over 20 to 40 ns; a point under 0.4 V peak differential swing has no frequency."""
-    vts = [0.0, VDD / 4, VDD / 2, 3 * VDD / 4, VDD]
+def curve_plots(name, codes, vts):
+    """One run of 40 ns transients from the enabled operating point, the oscillator started by the tank's
+    noise burst, for each code of `codes` at each vtune of `vts` (code by code): their plots, in order."""
     lines = ["save v(xdut.tp) v(xdut.tn)"]
-    for code in range(4):
+    for code in codes:
         b1, b0 = divmod(code, 2)
         for vt in vts:
             lines += [f"alter vb0 dc = {b0 * VDD:.6g}", f"alter vb1 dc = {b1 * VDD:.6g}",
-                      f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", "write curve.raw",
+                      f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", f"write {name}.raw",
                       "set appendwrite"]
-    ngspice(deck("curve", 0, 2.44e9, 0, 0, "\n".join(lines)))
-    plots = read_raw_all(os.path.join(DIR, "curve.raw"))
+    ngspice(deck(name, 0, 2.44e9, codes[0], 0, "\n".join(lines)))
+    plots = read_raw_all(os.path.join(DIR, f"{name}.raw"))
+    if len(plots) != len(codes) * len(vts):
+        raise RuntimeError(f"{name}.raw holds {len(plots)} plots, expected {len(codes) * len(vts)}")
+    return plots
+
+
+def tuning_curve():
+    """f (Hz, or nan for a point with no oscillation) at [code][vtune index], vtune 0, vdd/4 ... vdd: one
+    run (curve_plots), f over 20 to 40 ns; a point under 0.4 V peak differential swing has no frequency."""
+    vts = [0.0, VDD / 4, VDD / 2, 3 * VDD / 4, VDD]
+    plots = curve_plots("curve", range(4), vts)
     n = len(vts)
-    if len(plots) != 4 * n:
-        raise RuntimeError(f"curve.raw holds {len(plots)} plots, expected {4 * n}")
     f = np.full((4, n), np.nan)
     for k, p in enumerate(plots):
         try:
@@ -211,7 +225,7 @@ def evaluate(name, raw, f_rf, out=None):
     |RF - LO|. A raw file that cannot be read, or a record that lacks a probe or the window, raises: the
     bench then exits non-zero."""
     out = sys.stderr if out is None else out
-    p = read_raw(raw)
+    p = raw if isinstance(raw, Raw) else read_raw(raw)
     try:
         r = conv_point(p, f_rf, *T_CONV)
     except NoFigure as exc:                 # NoTone too

@@ -72,10 +72,8 @@ def describing(v, i, amp):
 
 def conversion(code, vt, f_lo, p_dbm, tag):
     """A transistor conversion at the band centre at RF power p_dbm: its gain (dB), or None."""
-    f_rf = f_lo + mb.F_IF
-    mb.deck(f"lin_{tag}", code, vt, control=f"{mb.RUN_SAVE}\ntran 5p {conv.T_CONV[1] * 1e9:g}n 0 5p\n"
-            f"write lin_{tag}.raw", rf_amp=emf_of(p_dbm) / 2, rf_f=f_rf, kick=1)
-    r = conv.evaluate(tag, os.path.join(conv.DIR, f"lin_{tag}.raw"), f_rf)
+    p = mb.running(code, vt, f_lo, True, rf_amp=emf_of(p_dbm) / 2, tag=f"lin_{tag}")
+    r = conv.evaluate(tag, p, f_lo + mb.F_IF)
     return None if r is None else r["gain_db"]
 
 

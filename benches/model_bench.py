@@ -43,30 +43,8 @@ def log(msg):
 # ---- decks: the fixture and nova_merge as every bench has them, plus this bench's own sources
 
 def deck(name, code, vt, elements="", control="", rf_amp=0.0, rf_f=2.45e9, kick=0):
-    b1, b0 = divmod(code, 2)
-    text = f"""* model {name} (written by benches/model_bench.py)
-.include {conv.HEADER}
-.include {conv.NETLIST}
-.param rf_amp={rf_amp:.6g} rf_f={rf_f:.9g} tn_sig=0 tn_ts=1 tn_kick={kick}
-.include {ROOT}/benches/fixture.spice
-vvt vt_src 0 dc {vt:.6g}
-vb0 b0_src 0 dc {b0 * conv.VDD:.6g}
-vb1 b1_src 0 dc {b1 * conv.VDD:.6g}
-ven en_src 0 dc {conv.VDD:.6g}
-{elements}
-.control
-set filetype=binary
-{control}
-.endc
-.end
-"""
-    path = os.path.join(conv.DIR, f"model_{name}.sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    for raw in set(re.findall(r"^write (\S+\.raw)", control, re.M)):   # appended to: start empty
-        if os.path.exists(os.path.join(conv.DIR, raw)):
-            os.remove(os.path.join(conv.DIR, raw))
-    conv.ngspice(path)
+    """conv's deck (model_NAME.sp) with this bench's own elements, run."""
+    conv.ngspice(conv.deck(f"model_{name}", rf_amp, rf_f, code, vt, control, elements, kick))
 
 
 def node(netlist_text, name):
@@ -84,13 +62,7 @@ def search(f_target, confirm=True):
     its f from the curve), with df / dvtune there."""
     vts = [0.0, conv.VDD / 4, conv.VDD / 2, 3 * conv.VDD / 4, conv.VDD]
     for code in range(4):
-        lines = ["save v(xdut.tp) v(xdut.tn)"]
-        for vt in vts:
-            lines += [f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", f"write ends{code}.raw", "set appendwrite"]
-        deck(f"ends{code}", code, 0.0, control="\n".join(lines), kick=1)
-        plots = read_raw_all(os.path.join(conv.DIR, f"ends{code}.raw"))
-        if len(plots) != len(vts):
-            raise RuntimeError(f"ends{code}.raw holds {len(plots)} plots, expected {len(vts)}")
+        plots = conv.curve_plots(f"model_ends{code}", [code], vts)
         f = np.array([osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *conv.T_TUNE) for p in plots])
         log(f"model: code {code} at vtune {vts}: " + ", ".join(f"{x / 1e6:.1f}" for x in f) + " MHz")
         if f[0] > f_target:
@@ -122,16 +94,16 @@ RUN_SAVE = ("save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(port_p) v(port_n) i(vi
             "l.xdut.lsn#branch v(xdut.xcore.ta) v(xdut.xcore.tb)")
 
 
-def running(code, vt, f_lo, convert):
-    """The conversion run (convert) or the tank transient alone: the raw file's plot."""
+def running(code, vt, f_lo, convert, rf_amp=conv.RF_EMF, tag="conv"):
+    """The conversion run (convert: 550 ns, the RF tone 10 MHz above the LO f_lo at EMF rf_amp a side) or
+    the tank transient alone (300 ns, RF at zero): the raw file's plot."""
     if convert:
-        f_rf = f_lo + 10e6
-        deck("conv", code, vt, control=f"{RUN_SAVE}\ntran 5p {T_RUN[1] * 1e9:g}n 0 5p\nwrite model_conv.raw",
-             rf_amp=conv.RF_EMF, rf_f=f_rf, kick=1)
+        t_end, amp, f_rf = T_RUN[1], rf_amp, f_lo + F_IF
     else:
-        deck("conv", code, vt, control=f"{RUN_SAVE}\ntran 5p {conv.T_LO[1] * 1e9:g}n 0 5p\nwrite model_conv.raw",
-             kick=1)
-    return read_raw(os.path.join(conv.DIR, "model_conv.raw"))
+        t_end, amp, f_rf = conv.T_LO[1], 0.0, 2.45e9
+    deck(tag, code, vt, control=f"{RUN_SAVE}\ntran 5p {t_end * 1e9:g}n 0 5p\nwrite model_{tag}.raw",
+         rf_amp=amp, rf_f=f_rf, kick=1)
+    return read_raw(os.path.join(conv.DIR, f"model_{tag}.raw"))
 
 
 def running_state(p, t0, t1, f_rf=None):
@@ -491,7 +463,7 @@ def main():
         f_if, f_rf = F_IF, st["f_lo"] + F_IF
         k_ct = 0.0                       # (no phase noise is printed in this mode)
     else:
-        r = conv.evaluate("model", os.path.join(conv.DIR, "model_conv.raw"), f_conf + F_IF)
+        r = conv.evaluate("model", p, f_conf + F_IF)
         if r is None:
             log("note: model: the conversion gives no figure")
             return 0

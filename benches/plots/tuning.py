@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import conv                                  # noqa: E402  the conv bench (benches/conv.py)
 from meas.errors import NoFigure, NoTone     # noqa: E402
-from meas.raw import read_raw_all            # noqa: E402
 from meas.tune import osc_freq               # noqa: E402
 
 STEPS = 8                  # vtune = k vdd / STEPS, k = 0..STEPS: 9 points a code, conv's 5 among them
@@ -23,18 +22,8 @@ def main():
     conv.setup()
     vdd = conv.VDD
     vts = [k * vdd / STEPS for k in range(STEPS + 1)]
-    lines = ["save v(xdut.tp) v(xdut.tn)"]
-    for code in range(4):
-        b1, b0 = divmod(code, 2)
-        for vt in vts:
-            lines += [f"alter vb0 dc = {b0 * vdd:.6g}", f"alter vb1 dc = {b1 * vdd:.6g}",
-                      f"alter vvt dc = {vt:.6g}", "tran 5p 40n 0 5p", "write tuning.raw",
-                      "set appendwrite"]
-    conv.ngspice(conv.deck("tuning", 0, 2.44e9, 0, 0, "\n".join(lines)))
-    plots = read_raw_all(os.path.join(conv.DIR, "tuning.raw"))
+    plots = conv.curve_plots("tuning", range(4), vts)
     n = len(vts)
-    if len(plots) != 4 * n:
-        raise RuntimeError(f"tuning.raw holds {len(plots)} plots, expected {4 * n}")
     t0, t1 = conv.T_TUNE
     f = np.full((4, n), np.nan)
     swing = np.zeros((4, n))
