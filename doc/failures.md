@@ -285,6 +285,10 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   driven window is 230 ns.
 - The model-only mode took its vtune from a three-point curve and ran at 2506 MHz instead of 2442 MHz: the
   curve has five points now.
+- The linearity bench's first gate sweep kept the tails held at DC through 1 H, so the transconductor's
+  current change went into the holds and the drains read no transconductance (a1 ~0); its second dropped
+  the tank holds with them (a filter on "alter vht" also matched vhtp and vhtn) and swept the balanced
+  state. The sweep frees the tails alone now.
 
 ## Gain 2.5 dB short at the fast and hot crossings
 - Seen: make crossings on the extracted core gave 19.54 dB at ff_hot_lv, 19.78 dB at ff_hot_rchigh and
