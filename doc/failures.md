@@ -318,3 +318,30 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   model's linearity.
 - Left open: the model's compression point and IIP3 are not used in the datasheet as figures of the front
   end; the record stands with the two transistor points.
+
+## Where the gain goes at hot (before the gain-per-mA changes)
+- Seen: conv at the fifth corner ff_hot (ff, 1.62 V, 105 C, res and cap low) on the extracted core of
+  commit d09ad19 gave 19.54 / 19.80 / 19.76 dB at the low, middle and high band points (`signoff sim
+  signoff/nova.toml conv --corner ff_hot`, scratch run); ss_hot gave 22.34 dB at the band centre.
+- The model bench's terms at the band centre (G = A_in Y_rf c Z_if A_buf; `signoff sim ... model` at tt,
+  ss_hot and ff_hot, scratch runs of the same commit, extracted core):
+
+  | term | tt | ss_hot | ff_hot | ff_hot against tt |
+  |---|---|---|---|---|
+  | core current running (mA) | 2.04 | 1.66 | 2.08 | +2% |
+  | A_in (dB) | 11.00 | 11.54 | 11.60 | +0.60 dB |
+  | Y_rf (mS) | 16.18 | 11.79 | 12.64 | -2.14 dB |
+  | Y_rf per mA (mS/mA) | 7.93 | 7.08 | 6.08 | |
+  | commutation c | 0.511 | 0.500 | 0.484 | -0.47 dB |
+  | Z_if (kohm) | 0.537 | 0.633 | 0.461 | -1.33 dB |
+  | A_buf (dB) | -0.54 | -0.53 | -0.62 | -0.08 dB |
+  | swing (V peak differential) | 0.708 | 0.641 | 0.666 | |
+  | model / transistors (dB) | 23.41 / 23.22 | 22.44 / 22.34 | 19.99 / 19.80 | -3.42 dB |
+
+- Cause: at ff_hot the transconductor gives 23% less RF current per gate volt for the same core current
+  (gm/ID falls with temperature in moderate inversion, where the 40 fingers of 5 um run at ~5.5 uA/um),
+  the drain load is 14% low (res low, its temperature rise does not make it up), and the commutation is
+  0.76 of 2/pi against 0.80 at tt. ss_hot keeps its gain only through RL's res high (+1.42 dB of Z_if
+  against tt), which makes up most of its own Y_rf loss (-2.75 dB).
+- Fix: below (the gain per mA: the transconductor's density, a pfet bleed under a larger RL, and a
+  reference current that rises toward hot).
