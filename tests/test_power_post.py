@@ -19,10 +19,22 @@ F_LO = 2.44e9
 VDD = 1.8
 I_DC = 2.6e-3          # A: the mean supply current; p = 1.8 x 2.6 mA = 4.68 mW
 I_CORE = 2.0e-3        # A: through the two Ls resistors (0.92 ohm each), 1 mA a side
-R_LS = 0.92
+VTH, VDSAT = 0.70, 0.09   # V: the probe switch's threshold and the probe tail's Vdsat
 
 
-def _record(ngtime, swing):
+def _r_ls():
+    """Rsp of cells/nova_merge.spice, which the post script reads for the core current."""
+    for line in (ROOT / "cells" / "nova_merge.spice").read_text().splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "Rsp":
+            return float(w[3])
+    raise AssertionError("no Rsp line in nova_merge")
+
+
+R_LS = _r_ls()
+
+
+def _record(ngtime, swing, vth=VTH):
     """tp, tn swinging `swing` peak differential; the supply current (into the bench supply's + node,
     so negative) with a ripple at the LO and twice it; the die's vss 1 mV above the bench ground."""
     t = ngtime(100e-9, 5e-12, seed=51)
@@ -38,11 +50,13 @@ def _record(ngtime, swing):
     cols["v(xdut.vct)"] = vss + 1.0
     cols["v(xdut.xcore.ta)"] = vss + 0.3
     cols["v(xdut.xcore.tb)"] = vss + 0.3
+    cols["v(@m.xprs.msky130_fd_pr__nfet_01v8[vth])"] = np.full_like(t, vth)
+    cols["v(@m.xprt.msky130_fd_pr__nfet_01v8[vdsat])"] = np.full_like(t, VDSAT)
     return t, cols
 
 
-def _run(ngtime, tmp_path, swing):
-    t, cols = _record(ngtime, swing)
+def _run(ngtime, tmp_path, swing, vth=VTH):
+    t, cols = _record(ngtime, swing, vth)
     (tmp_path / "power.raw").write_bytes(raw_bytes(t, cols))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True,
@@ -62,6 +76,18 @@ def test_swing_0p5_gives_power(ngtime, tmp_path):
     assert abs(f["i_core_ma"] - I_CORE * 1e3) < 0.01 * I_CORE * 1e3
     assert abs(f["f_lo_mhz"] - F_LO / 1e6) < 0.1
     assert abs(f["swing_v"] - 0.5) < 0.005
+    # gate over drain at the peak: tn - da1 = -0.25 - 0.45 cos(w), 0.2 V at its largest
+    assert abs(f["gate_over_drain_v"] - 0.2) < 0.002
+    assert abs(f["sw_margin_v"] - (VTH - 0.1 - 0.2)) < 0.002
+    assert abs(f["tail_margin_v"] - (0.3 - VDSAT - 0.1)) < 0.002
+
+
+def test_switch_over_its_threshold_gives_a_negative_margin(ngtime, tmp_path):
+    """A threshold of 0.25 V with the gate 0.2 V over the drain leaves -0.05 V: printed, negative."""
+    r = _run(ngtime, tmp_path, 0.5, vth=0.25)
+    assert r.returncode == 0, r.stderr
+    f = _figures(r.stdout)
+    assert abs(f["sw_margin_v"] - (0.25 - 0.1 - 0.2)) < 0.002
 
 
 def test_swing_0p3_gives_no_figure(ngtime, tmp_path):

@@ -1,5 +1,6 @@
 """post/power: the power bench's post script, p_mw and i_ma over whole LO periods, and the headroom
-figures of the design review (DR3, DR4) over the same window.
+figures over the same window: drains, gate, tails, vct, the switches' gate over drain at the swing peak
+against their threshold (sw_margin_v), the tails against their Vdsat (tail_margin_v).
 """
 import os
 import sys
@@ -13,7 +14,20 @@ from meas.raw import read_raw          # noqa: E402
 from meas.tune import osc_freq         # noqa: E402
 
 T0, T1 = 50e-9, 100e-9
-R_LS = 0.92          # ohm, the series resistance of each Ls in cells/nova_merge.spice
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+VTH = "v(@m.xprs.msky130_fd_pr__nfet_01v8[vth])"         # the bench's probe switch finger
+VDSAT = "v(@m.xprt.msky130_fd_pr__nfet_01v8[vdsat])"     # the bench's probe tail finger
+
+
+def r_ls():
+    """The series resistance (ohm) of each Ls, Rsp in cells/nova_merge.spice (the core current is the DC
+    through it); an absent or unreadable line fails."""
+    with open(os.path.join(ROOT, "cells", "nova_merge.spice")) as fh:
+        for line in fh:
+            w = line.split()
+            if len(w) == 4 and w[0] == "Rsp" and w[2] == "vss":
+                return float(w[3])
+    raise ValueError("no line 'Rsp lsp vss R' in cells/nova_merge.spice")
 
 
 def main():
@@ -38,7 +52,7 @@ def main():
 
     # the headroom figures: means over the same window, voltages from the die's vss
     vss = mean("v(vss)")
-    fig["i_core_ma"] = 1e3 * (mean("v(xdut.lsp)") + mean("v(xdut.lsn)") - 2 * vss) / R_LS
+    fig["i_core_ma"] = 1e3 * (mean("v(xdut.lsp)") + mean("v(xdut.lsn)") - 2 * vss) / r_ls()
     fig["drain_v"] = np.mean([mean(f"v(xdut.{d})") for d in ("da1", "da2", "db1", "db2")]) - vss
     fig["gate_v"] = mean("v(xdut.gp)") - vss
     fig["tail_v"] = 0.5 * (mean("v(xdut.xcore.ta)") + mean("v(xdut.xcore.tb)")) - vss
@@ -50,6 +64,14 @@ def main():
     pairs = (("tn", "da1"), ("tp", "da2"), ("tp", "db1"), ("tn", "db2"))
     fig["gate_over_drain_v"] = max(float(np.max(p[f"v(xdut.{g})"][sel] - p[f"v(xdut.{d})"][sel]))
                                    for g, d in pairs)
+    fig["tail_min_v"] = min(float(np.min(p[f"v(xdut.xcore.{x})"][sel] - p["v(vss)"][sel])) for x in ("ta", "tb"))
+    # the headroom bounds (architecture, Budgets: headroom): a switch's gate over its drain at the swing
+    # peak within Vth - 0.1 V, Vth the probe switch finger's at its running body and drain bias; the tail
+    # at its probe finger's Vdsat + 0.1 V or more; each margin >= 0 is met
+    fig["vth_sw_v"] = mean(VTH)
+    fig["vdsat_tail_v"] = mean(VDSAT)
+    fig["sw_margin_v"] = fig["vth_sw_v"] - 0.1 - fig["gate_over_drain_v"]
+    fig["tail_margin_v"] = fig["tail_v"] - fig["vdsat_tail_v"] - 0.1
     v = (p["v(xdut.tp)"] - p["v(xdut.tn)"])[sel]
     fig["swing_v"] = 0.5 * float(np.max(v) - np.min(v))
     return fig
