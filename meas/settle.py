@@ -109,6 +109,50 @@ def final_swing(te, env, tail: float = 0.1, drift: float = 0.02, floor: float = 
     return mean
 
 
+# The start-up bench pauses its enable run (run 1) and stops it before the definition's 3 us once the rest
+# can no longer change the figure (benches/startup.spice says when and why). Its tail test has the length
+# of the definition's tail, 10% of a 3 us run.
+DEF_RUN = 3e-6            # the definition's run after enable (s)
+DEF_TAIL = 300e-9         # its last 10 % (s)
+
+
+def early_verdict(te, env, final: float, t_def: float, level: float = 0.02, drift: float = 0.02,
+                  frac: float = 0.9, span: float = DEF_TAIL) -> tuple[dict, list[str]]:
+    """Whether an envelope record that ends before the definition's run is over already shows its
+    final state, so that the rest of the run cannot change t90 or the final value.
+
+    Over the last `span` of the record (the last round(span / window) windows): the mean must lie
+    within `level` of `final` (the settled swing of the enabled run); the least-squares line's drift
+    over the tail, |slope| x (last centre - first centre) / mean as in final_swing, at most `drift`;
+    the same line carried on to t_def (3 us after enable) within `level` of `final`; and the last
+    window at or above frac x final. Returns the figures (mean, drift, carried) and the list of the
+    tests that fail (empty: decided). Raises ValueError on a record too short for the tail."""
+    te, env = _envelope_pair(te, env)
+    if not (np.isfinite(final) and final > 0):
+        raise ValueError(f"early_verdict: final swing must be positive, got {final}")
+    width = te[1] - te[0]
+    n = int(round(span / width))
+    if n < 4 or len(te) < n:
+        raise ValueError(f"early_verdict: {len(te)} windows of {width:.3g} s hold no tail of {span:.3g} s")
+    tt, ee = te[-n:], env[-n:]
+    mean = float(np.mean(ee))
+    slope = np.polyfit(tt - tt[0], ee, 1)[0]
+    rel = abs(slope) * (tt[-1] - tt[0]) / mean
+    carried = float(mean + slope * (t_def - np.mean(tt)))
+    why = []
+    if abs(mean / final - 1) > level:
+        why.append(f"the tail's mean {mean:.4g} V is not within {100 * level:g} % of the final swing "
+                   f"{final:.4g} V")
+    if rel > drift:
+        why.append(f"the tail drifts {100 * rel:.2f} % (limit {100 * drift:g} %)")
+    if abs(carried / final - 1) > level:
+        why.append(f"the tail's line reaches {carried:.4g} V at {t_def:.4g} s, not within {100 * level:g} % "
+                   f"of the final swing {final:.4g} V")
+    if ee[-1] < frac * final:
+        why.append(f"the last window {ee[-1]:.4g} V is under {frac:g} x the final swing")
+    return {"mean": mean, "drift": float(rel), "carried": carried}, why
+
+
 def _envelope_pair(te, env) -> tuple[np.ndarray, np.ndarray]:
     """Check an envelope: 1-D, equal lengths, at least two windows, finite, increasing time."""
     te = np.asarray(te, dtype=float)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from meas import NoFigure, envelope, final_swing, t90
+from meas.settle import early_verdict
 from meas.settle import WINDOW
 
 F_LO = 2.43e9
@@ -101,3 +102,58 @@ def test_undersampled_record():
     t = np.linspace(0, 100e-9, 200)                           # 2 samples a window
     with pytest.raises(ValueError):
         envelope(t, np.cos(2 * np.pi * F_LO * t))
+
+
+# early_verdict: the start-up bench's decision on an enable run stopped before 3 us, on plain envelopes
+# (4 ns windows, the last 75 of which are the 300 ns tail)
+_TE = 2e-9 + 4e-9 * np.arange(250)          # windows up to 1 us
+_T_DEF = 3.02e-6
+
+
+def test_early_verdict_settled():
+    figs, why = early_verdict(_TE, np.full(250, 0.55), 0.55, _T_DEF)
+    assert why == []
+    assert abs(figs["mean"] - 0.55) < 1e-12 and figs["drift"] < 1e-9
+    assert abs(figs["carried"] - 0.55) < 1e-9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_early_verdict_line_known_answer(sign):
+    """env = 1 + sign x 0.01 / us x (t - te[-1]): over the 75-window tail (296 ns between the first and
+    last centres) the drift is 0.296 % of a mean of 1 - sign x 0.148 %; carried to 3.02 us it reads
+    1 + sign x 0.01 x (3.02 - 0.998) = 1 +/- 2.02 %: just outside 2 % in both directions."""
+    env = 1 + sign * 0.01e6 * (_TE - _TE[-1])
+    figs, why = early_verdict(_TE, env, 1.0, _T_DEF)
+    assert abs(figs["mean"] - (1 - sign * 0.00148)) < 1e-9
+    assert abs(figs["drift"] - 0.00296 / (1 - sign * 0.00148)) < 1e-9
+    assert abs(figs["carried"] - (1 + sign * 0.01 * (3.02 - 0.998))) < 1e-9
+    assert len(why) == 1 and "line reaches" in why[0]
+    # half the slope carries to within 2 %: decided
+    assert early_verdict(_TE, 1 + sign * 0.005e6 * (_TE - _TE[-1]), 1.0, _T_DEF)[1] == []
+
+
+def test_early_verdict_level_both_sides():
+    """2.5 % above and below the final swing are both undecided; 1.5 % either side is decided."""
+    for level, ok in ((1.025, False), (0.975, False), (1.015, True), (0.985, True)):
+        why = early_verdict(_TE, np.full(250, level), 1.0, _T_DEF)[1]
+        assert (why == []) == ok, (level, why)
+
+
+def test_early_verdict_last_window_under_90():
+    env = np.full(250, 1.0)
+    env[-1] = 0.85
+    why = early_verdict(_TE, env, 1.0, _T_DEF)[1]
+    assert any("last window" in w for w in why)
+
+
+def test_early_verdict_bad_input():
+    with pytest.raises(ValueError):
+        early_verdict(_TE[:50], np.ones(50), 1.0, _T_DEF)        # no 300 ns tail
+    with pytest.raises(ValueError):
+        early_verdict(_TE, np.ones(250), 0.0, _T_DEF)            # no final swing
+    with pytest.raises(ValueError):
+        early_verdict(_TE, np.ones(249), 1.0, _T_DEF)            # lengths differ
+    env = np.ones(250)
+    env[10] = np.nan
+    with pytest.raises(ValueError):
+        early_verdict(_TE, env, 1.0, _T_DEF)
