@@ -1,10 +1,38 @@
 """==== cpu ================================================================================================
-The CPU of a sign-off run, bench by bench: each run folder's span (its first file to its last; one
-ngspice thread a run, so the span is its CPU time on an unloaded machine), summed over corners and
-samples. Prints one line a bench, then the faults' folders and the total.
+The cost of a sign-off run (or of a `signoff sim` folder), bench by bench: CPU-minutes and microseconds of
+simulated transient.
+
+CPU: each run folder's span (its first file to its last; one ngspice thread a run, so the span is its CPU
+time on an unloaded machine), summed over corners and samples.
+
+Transient: every ngspice deck of a run folder (*.sp: run.sp of a deck bench, the decks a command bench
+writes) names the raw files it writes (`write NAME.raw`); each transient plot in them counts its simulated
+span, last time point minus first. The raw files are read rather than the decks' stop times because a deck
+may loop over its tran (tune) or stop it early (startup), so its stop time is only a bound. A run folder
+with no deck, a deck that runs a tran but writes no raw file or no transient plot, and a named raw file that
+is missing or cannot be read are errors: nothing is counted as zero. Each is printed, and the tool exits 1.
+
+    python3 tools/cpu.py RUN_FOLDER [RUN_FOLDER ...]
+
+RUN_FOLDER is signoff's --out folder (build/signoff/nova for a whole run): spec/BENCH/RUN/ for the benches,
+faults/NAME/ (searched for decks at any depth) for the faults. Prints one line a bench, then the faults and
+the folder's total.
 """
 import os
+import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from meas.errors import RawError      # noqa: E402
+from meas.raw import read_raw_all     # noqa: E402
+
+WRITE = re.compile(r"^\s*write\s+(\S+\.raw)\b", re.M | re.I)
+TRAN = re.compile(r"^\s*\.?tran\s", re.M | re.I)
+
+
+class CpuError(Exception):
+    """A run folder whose transient cannot be counted."""
 
 
 def span(folder):
@@ -12,29 +40,112 @@ def span(folder):
     return (max(times) - min(times)) if times else 0.0
 
 
-def main(run):
+def decks(folder):
+    """The ngspice decks (*.sp) directly in a run folder, sorted."""
+    return sorted(os.path.join(folder, f) for f in os.listdir(folder)
+                  if f.endswith(".sp") and os.path.isfile(os.path.join(folder, f)))
+
+
+def transient_s(folder):
+    """Seconds of simulated transient in one run folder: the spans of the transient plots in the raw files
+    that its decks write. Raises CpuError when the folder holds no deck, when a deck with a tran names no
+    raw file or its raw files hold no transient plot, or when a named raw file is missing or unreadable."""
+    sps = decks(folder)
+    if not sps:
+        raise CpuError(f"{folder}: no deck (*.sp)")
+    total = 0.0
+    seen = set()
+    for sp in sps:
+        with open(sp, errors="replace") as fh:
+            text = fh.read()
+        raws = [os.path.join(folder, w) for w in dict.fromkeys(WRITE.findall(text))]
+        has_tran = TRAN.search(text) is not None
+        if has_tran and not raws:
+            raise CpuError(f"{sp}: runs a tran but writes no raw file")
+        tran_plots = 0
+        for raw in raws:
+            if not os.path.isfile(raw):
+                raise CpuError(f"{sp}: its raw file {os.path.basename(raw)} is missing")
+            try:
+                plots = read_raw_all(raw)
+            except RawError as exc:
+                raise CpuError(f"{sp}: {exc}") from None
+            for p in plots:
+                if p.plotname.lower().startswith("transient"):
+                    tran_plots += 1
+                    if raw not in seen:
+                        total += float(p.scale[-1] - p.scale[0])
+            seen.add(raw)
+        if has_tran and tran_plots == 0:
+            raise CpuError(f"{sp}: runs a tran but its raw files hold no transient plot")
+    return total
+
+
+def report(run, out=sys.stdout):
+    """Print the table of one run folder; returns the list of errors (empty: every figure counted)."""
     spec = os.path.join(run, "spec")
     if not os.path.isdir(spec):
-        sys.exit(f"cpu: no spec folder in {run}")
-    total = 0.0
+        return [f"{run}: no spec folder"]
+    errors = []
+    total_cpu = total_us = 0.0
+    print(f"{run}", file=out)
+    print(f"  {'bench':28s} {'runs':>4s} {'CPU-min':>8s} {'tran us':>8s}", file=out)
+
+    def count(folders):
+        us = 0.0
+        for f in folders:
+            try:
+                us += 1e6 * transient_s(f)
+            except CpuError as exc:
+                errors.append(str(exc))
+                return None
+        return us
+
     for bench in sorted(os.listdir(spec)):
         d = os.path.join(spec, bench)
         if not os.path.isdir(d):
             continue
-        runs = sorted(os.listdir(d))
-        s = sum(span(os.path.join(d, r)) for r in runs)
-        total += s
-        print(f"{bench:10s} {len(runs):3d} runs {s / 60:7.1f} CPU-min")
+        runs = [os.path.join(d, r) for r in sorted(os.listdir(d)) if os.path.isdir(os.path.join(d, r))]
+        cpu = sum(span(r) for r in runs)
+        us = count(runs)
+        total_cpu += cpu
+        total_us += us or 0.0
+        print(f"  {bench:28s} {len(runs):4d} {cpu / 60:8.1f} {_us(us)}", file=out)
     faults = os.path.join(run, "faults")
     if os.path.isdir(faults):
-        for f in sorted(os.listdir(faults)):
-            if not os.path.isdir(os.path.join(faults, f)):
+        for name in sorted(os.listdir(faults)):
+            f = os.path.join(faults, name)
+            if not os.path.isdir(f):
                 continue
-            s = span(os.path.join(faults, f))
-            total += s
-            print(f"fault {f:20s} {s / 60:7.1f} min (wall of the fault's runs)")
-    print(f"total {total / 60:.1f} CPU-min")
+            folders = sorted({os.path.dirname(os.path.join(r, x)) for r, _, xs in os.walk(f)
+                              for x in xs if x.endswith(".sp")})
+            if not folders:
+                errors.append(f"{f}: no deck (*.sp) at any depth")
+            cpu = span(f)
+            us = count(folders) if folders else None
+            total_cpu += cpu
+            total_us += us or 0.0
+            print(f"  {'fault ' + name:28s} {len(folders):4d} {cpu / 60:8.1f} {_us(us)}  (wall of its runs)",
+                  file=out)
+    print(f"  {'total':28s} {'':4s} {total_cpu / 60:8.1f} {total_us:8.2f}"
+          + ("  (transient incomplete: errors below)" if errors else ""), file=out)
+    return errors
+
+
+def _us(us):
+    return f"{'error':>8s}" if us is None else f"{us:8.2f}"
+
+
+def main(argv):
+    if not argv:
+        sys.exit("usage: python3 tools/cpu.py RUN_FOLDER [RUN_FOLDER ...]")
+    errors = []
+    for run in argv:
+        errors += report(run)
+    for e in errors:
+        print(f"cpu: error: {e}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    sys.exit(main(sys.argv[1:]))
