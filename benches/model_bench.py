@@ -29,6 +29,9 @@ I_MATCH = 0.01           # held states' mean core current within 1% of the runni
 L_HOLD = 1.0             # H: holds a node's DC and leaves it free at the IF and above
 L_SHORT = 1e-15          # H: the same hold as a short at every frequency
 I_VCT = 100e-6           # A into vct for its FM sensitivity
+I_VB = 3e-6              # A into each gate level vb<k> for its FM sensitivity (source resistance 3 to 12 kohm:
+                         # 8 to 36 mV)
+MIN_DV = 2e-3            # V: a sensitivity run must move its node at least this much
 T_RUN = conv.T_CONV      # the running state's window (the conversion window)
 T_DRIVEN = (20e-9, 250e-9)   # the driven commutation's window: over two IF periods, after the tail settles
 MIN_GAIN_DB = 22.0       # --blocks-only: the specification's gain limit
@@ -94,14 +97,20 @@ RUN_SAVE = ("save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(port_p) v(port_n) i(vi
             "l.xdut.lsn#branch v(xdut.xcore.ta) v(xdut.xcore.tb)")
 
 
-def running(code, vt, f_lo, convert, rf_amp=conv.RF_EMF, tag="conv"):
+def level_nodes(netlist_text):
+    """{section: the node of its gate level vb<k>} in the netlist simulated."""
+    return {k: node(netlist_text, f"vb{k}") for k in eq.SECTIONS}
+
+
+def running(code, vt, f_lo, convert, rf_amp=conv.RF_EMF, tag="conv", extra=()):
     """The conversion run (convert: 550 ns, the RF tone 10 MHz above the LO f_lo at EMF rf_amp a side) or
-    the tank transient alone (300 ns, RF at zero): the raw file's plot."""
+    the tank transient alone (300 ns, RF at zero): the raw file's plot; extra: more nodes to save."""
     if convert:
         t_end, amp, f_rf = T_RUN[1], rf_amp, f_lo + F_IF
     else:
         t_end, amp, f_rf = conv.T_LO[1], 0.0, 2.45e9
-    deck(tag, code, vt, control=f"{RUN_SAVE}\ntran 5p {t_end * 1e9:g}n 0 5p\nwrite model_{tag}.raw",
+    save = RUN_SAVE + "".join(f" v({n})" for n in extra)
+    deck(tag, code, vt, control=f"{save}\ntran 5p {t_end * 1e9:g}n 0 5p\nwrite model_{tag}.raw",
          rf_amp=amp, rf_f=f_rf, kick=1)
     return read_raw(os.path.join(conv.DIR, f"model_{tag}.raw"))
 
@@ -142,18 +151,49 @@ def running_state(p, t0, t1, f_rf=None):
     return st
 
 
-def vct_sensitivity(code, vt, st_f, st_vct):
-    """df/dvct from a run with I_VCT into vct, against the running record's LO over the same window."""
-    deck("vct", code, vt, elements=f"ivct 0 xdut.vct dc {I_VCT:.6g}",
-         control=f"save v(xdut.tp) v(xdut.tn) v(xdut.vct)\ntran 5p {conv.T_LO[1] * 1e9:g}n 0 5p\nwrite model_vct.raw",
-         kick=1)
-    p = read_raw(os.path.join(conv.DIR, "model_vct.raw"))
+def sensitivity_run(code, vt, name, n, i_inj, probes):
+    """A run with the DC current i_inj into node n (from the operating point, so every node starts where
+    the current sets it): its LO and the mean of each probe node over T_LO."""
+    deck(name, code, vt, elements=f"i{name} 0 {n} dc {i_inj:.6g}",
+         control=f"save v(xdut.tp) v(xdut.tn) " + " ".join(f"v({x})" for x in probes)
+                 + f"\ntran 5p {conv.T_LO[1] * 1e9:g}n 0 5p\nwrite model_{name}.raw", kick=1)
+    p = read_raw(os.path.join(conv.DIR, f"model_{name}.raw"))
     f = osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *conv.T_LO)
     w = (p.scale >= conv.T_LO[0]) & (p.scale <= conv.T_LO[1])
-    dv = float(np.mean(p["v(xdut.vct)"][w])) - st_vct
-    if abs(dv) < 2e-3:
+    return f, {x: float(np.mean(vector(p, f"v({x})", name)[w])) for x in probes}
+
+
+def vct_sensitivity(code, vt, st_f, st_vct):
+    """df/dvct from a run with I_VCT into vct, against the running record's LO and vct over the same
+    window T_LO: (df/dvct, dv)."""
+    f, v = sensitivity_run(code, vt, "vct", "xdut.vct", I_VCT, ["xdut.vct"])
+    dv = v["xdut.vct"] - st_vct
+    if abs(dv) < MIN_DV:
         raise ModelError(f"vct moved only {dv * 1e3:.2f} mV with {I_VCT * 1e6:g} uA: no sensitivity")
     return (f - st_f) / dv, dv
+
+
+def level_sensitivities(code, vt, st_f, levels, p_run):
+    """Each section's own df/dvb<k>: a run a level with I_VB into it, every level probed (the divider
+    moves the others too), against the conversion record p_run over T_LO; model.equations.level_partials
+    separates the sections."""
+    w = (p_run.scale >= conv.T_LO[0]) & (p_run.scale <= conv.T_LO[1])
+    v0 = {k: float(np.mean(vector(p_run, f"v({n})", "running state")[w])) for k, n in levels.items()}
+    dv, df = [], []
+    for k, n in levels.items():
+        f, v = sensitivity_run(code, vt, f"vb{k}", n, I_VB, list(levels.values()))
+        row = [v[levels[j]] - v0[j] for j in levels]
+        if abs(row[list(levels).index(k)]) < MIN_DV:
+            raise ModelError(f"{n} moved only {row[list(levels).index(k)] * 1e3:.2f} mV with "
+                             f"{I_VB * 1e6:g} uA: no sensitivity")
+        dv.append(row)
+        df.append(f - st_f)
+        log(f"model: {I_VB * 1e6:g} uA into vb{k}: levels " + ", ".join(f"{x * 1e3:+.1f}" for x in row)
+            + f" mV, LO {(f - st_f) / 1e6:+.3f} MHz")
+    try:
+        return eq.level_partials(dv, df)
+    except ValueError as exc:
+        raise ModelError(str(exc)) from None
 
 
 # ---- held states: the tank, the drains and the gate bias held by the bench's own sources
@@ -348,17 +388,18 @@ def tank(code, vt, st):
     return eq.tank_q(p.scale.real, p["v(xdut.tp)"] - p["v(xdut.tn)"])
 
 
-def fm_noise(code, vt, st, vg, k_v, k_ct, netlist_text):
-    """Noise densities at 1 MHz of the nodes that move the tank capacitance, with the tank held
-    differentially (0 V across it; its common mode free): each node alone, and the frequency noise of all
-    of them with their correlation (a noiseless behavioural source K . v)."""
-    vgp, vgn, vvb = (node(netlist_text, n) for n in ("vgp", "vgn", "vvb"))
-    terms = {"vtune": ("vtune", k_v), "vgp": (vgp, -k_v / 2), "vgn": (vgn, -k_v / 2), "vvb": (vvb, -k_v),
-             "vct": ("xdut.vct", k_ct)}
+def fm_noise(code, vt, st, vg, k_v, k_levels, k_ct, netlist_text):
+    """Noise densities at 1 MHz of the nodes that move the tank capacitance (model.equations:
+    fm_sensitivities), with the tank held differentially (0 V across it; its common mode free): each node
+    alone, and the frequency noise of the nodes that set the capacitance themselves with their correlation
+    (a chain of VCVS for K . v: a behavioural source is noiseless in .noise)."""
+    ks = eq.fm_sensitivities(k_v, k_levels, k_ct)
+    terms = {t: ("xdut.vct" if t == "vct" else node(netlist_text, t), k) for t, k in ks.items()}
     chain, prev = [], "0"
-    for i, t in enumerate(("vtune", "vgp", "vgn", "vct")):
+    direct = eq.direct_nodes()
+    for i, t in enumerate(direct):
         n, k = terms[t]
-        nxt = "nfm" if t == "vct" else f"nfm{i}"
+        nxt = "nfm" if i == len(direct) - 1 else f"nfm{i}"
         chain.append(f"efm{i} {nxt} {prev} {n} 0 {k:.6g}")
         prev = nxt
     el = (f"vhd xdut.tp xdut.tn dc 0\nvhg xdut.xbias.xopen.vgt 0 dc {vg:.6g}\n"
@@ -456,12 +497,14 @@ def main():
     except (NoFigure, NoTone) as exc:
         log(f"note: model: {exc}")
         return 0
-    p = running(code, vt, f_conf, convert=not blocks_only)
+    levels = level_nodes(netlist_text)
+    p = running(code, vt, f_conf, convert=not blocks_only, extra=levels.values())
     figs = {}
     if blocks_only:                      # the tank transient alone: the model at the nominal IF
         st = running_state(p, *conv.T_LO)
         f_if, f_rf = F_IF, st["f_lo"] + F_IF
         k_ct = 0.0                       # (no phase noise is printed in this mode)
+        k_levels = {k: 0.0 for k in eq.SECTIONS}
     else:
         r = conv.evaluate("model", p, f_conf + F_IF)
         if r is None:
@@ -473,12 +516,13 @@ def main():
                     if_mhz=r["if_mhz"])
         st_lo = running_state(p, *conv.T_LO)
         k_ct, _ = vct_sensitivity(code, vt, st_lo["f_lo"], st_lo["vct"])
+        k_levels = level_sensitivities(code, vt, st_lo["f_lo"], levels, p)
     theta, _ = eq.cycle_states(st["swing"], N_STATES)
     vg, i_held, gm_cell = gate_bias(code, vt, st, theta)
     theta, res = held_states(code, vt, st, f_rf, f_if, vg)
     drv = driven(code, vt, st, vg, f_rf)
     tq = tank(code, vt, st)
-    fm, s_fm = fm_noise(code, vt, st, vg, k_v, k_ct, netlist_text)
+    fm, s_fm = fm_noise(code, vt, st, vg, k_v, k_levels, k_ct, netlist_text)
     prm = params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tq, fm, s_fm, temp, a_vt)
     out = evaluate(prm, corner)
     figs.update(code=code, vtune=vt, f_rf_mhz=f_rf / 1e6, i_run_ma=1e3 * prm.i_run, i_held_ma=1e3 * prm.i_held,
@@ -487,7 +531,9 @@ def main():
     if blocks_only:
         figs.update({k: out[k] for k in gain_keys})
     else:
-        figs.update(k_v_mhz_per_v=k_v / 1e6, k_ct_mhz_per_v=k_ct / 1e6, q_tank=prm.q_tank,
+        figs.update(k_v_mhz_per_v=k_v / 1e6, k_ct_mhz_per_v=k_ct / 1e6,
+                    **{f"k_vb{k}_mhz_per_v": v / 1e6 for k, v in k_levels.items()},
+                    k_level_balance=eq.level_balance(k_v, k_levels), q_tank=prm.q_tank,
                     rp_tank_ohm=prm.rp_tank, noise_factor=prm.noise_factor, **out)
         figs["gain_err_db"] = eq.gain_err_db(out["model_gain_db"], figs["transistor_gain_db"])
     for k, v in figs.items():

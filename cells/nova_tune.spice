@@ -1,79 +1,114 @@
 * ==== nova_tune ===================================================================================
-* the tuning of nova-merge's shared tank: a pfet_01v8 varactor pair, a fixed accumulation capacitance
-* and a 2-bit binary switched MIM bank set by the static pins b0, b1
+* the tuning of nova-merge's shared tank: three pfet_01v8 varactor sections a side on stepped gate
+* biases, vtune's on-chip RC, a fixed accumulation capacitance and a 2-bit binary switched MIM bank set by
+* the static pins b0, b1
 * ==================================================================================================
 
 * tp tn: the tank; b0 b1: the band code, CMOS levels (b1 the MSB; code 0 = highest band)
 .subckt nova_tune tp tn vtune b0 b1 vdd vss
 
-* ---- varactors
-* a pfet_01v8 with source, drain and n-well at vtune (well = vtune), its gate AC-coupled to the tank and
-* biased at vvb ~0.72 vdd through Rb, so that over vtune = 0 .. vdd it runs from accumulation (vtune = 0,
-* gate 1.3 V above the well: C high, f lowest) into depletion (vtune = vdd, well ~0.5 V above the gate,
-* C low, f highest) and never reaches inversion; with the gate straight on the tank (DC = vct, ~1 V) the
-* device inverts above vtune ~1.3 V and C rises again: f(vdd) would fall back (Design failures: varactor
-* gate on the tank)
-* L = 0.5 um: channel resistance small against the MIM in series at 2.44 GHz; W = 140 um (14 x 10 um):
-* ~0.57 pF in accumulation, ~0.16 pF at the edge of inversion (each code spans the tuning budget, band +
-* code step + 2 x 20 MHz, at every corner); junctions: the formula of tools/junctions.py
-XMvp vtune vgp vtune vtune sky130_fd_pr__pfet_01v8        w=10 l=0.5  nf=1 m=14 mult=14 ad=1.45 as=1.657 pd=10.29 ps=11.76
-XMvn vtune vgn vtune vtune sky130_fd_pr__pfet_01v8        w=10 l=0.5  nf=1 m=14 mult=14 ad=1.45 as=1.657 pd=10.29 ps=11.76
-* Cc: (30 um)^2 MIM, 1.8 pF, 3.7 x the varactor's largest C (the MIM's +/-14% corner moves the series
-* branch by <= 3%); top plate on the tank, bottom plate on the varactor gate
-XCcp tp    vgp             sky130_fd_pr__cap_mim_m3_1     w=30 l=30
-XCcn tn    vgn             sky130_fd_pr__cap_mim_m3_1     w=30 l=30
-* Rb: ~12.2 kohm (res_high_po 0.35 um, l = 11.5 um): a load of ~38 kohm across the tank through Cc (~3% of
-* its Q); Rb (Cc + Cvar) ~28 ns, so each gate settles from the swing's rectified shift before the LO is
-* confirmed (design review C4)
-XRbp vgp   vvb vss         sky130_fd_pr__res_high_po_0p35      l=11.5
-XRbn vgn   vvb vss         sky130_fd_pr__res_high_po_0p35      l=11.5
+* ---- vtune's on-chip filter
+* the varactors' wells sit on vtf, behind Rvt (80 kohm: res_high_po 0.35 um, l = 71.4 um, drawn as three
+* sections) and Cvt (4 x (30 um)^2 MIM, 7.2 pF, top plate on vtf): the pole is 1 / (2 pi 80k 7.2p) = 276 kHz
+* from an ideal source, 246 kHz with the benches' 10 kohm source, so that at 1 MHz the wells see the
+* sources' 4kT R 4.1 x (12 dB) down, ~4kT 5.1 kohm (architecture, Budgets: tuning; design review G-c);
+* the pin is static, and every bench starts from the operating point, so the pole costs no settling
+XRvt  vtune vtf vss   sky130_fd_pr__res_high_po_0p35 l=71.4
+XCvt1 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
+XCvt2 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
+XCvt3 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
+XCvt4 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
 
-* ---- varactor gate bias vvb
-* vvb = vdd 18k / (7k + 18k) = 0.72 vdd: 72 uA, res_high_po 0.35 um (l = 6.3 and 17.35 um); its source
-* resistance (~5 kohm) is of the order of the two Rb in parallel, so the varactor gates' common mode, which
-* the swing's rectification moves, settles in ~(5k + 6.1k) x 4.6 pF ~50 ns (traced at ff_cold: ~45 ns, the
-* reason conv confirms the LO at 250 ns; design review C4; with a 56k / 144k divider it took ~220 ns and
-* the LO still moved 0.8 MHz inside the conversion window)
-XRvt  vdd vvb vss     sky130_fd_pr__res_high_po_0p35      l=6.3
-XRvb  vvb vbt vss     sky130_fd_pr__res_high_po_0p35      l=17.35
+* ---- varactors: three sections a side on stepped gate biases
+* each a pfet_01v8 with its n-well at vtf and its source and drain at vss, its gate AC-coupled to the tank
+* by Cc and biased at its section's level vb1 < vb2 < vb3 through Rb; C falls as vtune rises over the gate
+* (accumulation, gate above the well: C high, f low; depletion, well above the gate: C low, f high). With
+* the source and drain at vss the channel cannot invert (the pfet would need its gate under -|Vth|), so C
+* falls monotonically over the whole of 0..vdd, and a section may sit at any gate level; with them at the
+* well (the first design) a gate held low inverted as vtune rose and C rose again (Design failures:
+* varactor gate on the tank inverted). One section's C-V turns over ~0.6 V of (well - gate), ~1 V with the
+* gate's share of the swing: the three levels, 0.20, 0.58 and 0.94 vdd, spread the turns over 0..vdd,
+* so K_v is near the span over vdd instead of peaking at 2 x it (design review R3, G-c)
+* L = 0.5 um, W = 10 um fingers: ~43 fF a finger in accumulation, 7 fF in depletion at 2.44 GHz; sections
+* of 5, 4 and 5 fingers (the middle one smaller: it overlaps both neighbours' turns): each code spans the
+* band + 30 MHz + a code step over 0..1.62 V (architecture, Budgets: tuning)
+* Cc: ~3 x the section's largest C (18, 16, 18 um MIM: 0.65, 0.51, 0.65 pF), as the first design's 1.8 pF
+* was to its varactor, so the series branch keeps its tuning ratio; top plate on the tank
+* Rb: l = 35.1 um (3 sections, ~41 kohm as extracted): the three of a side in parallel load the tank as
+* the first design's one 13.4 kohm did (a section's Rb ~3 x, through the same Cc / (Cc + Cv)); each gate
+* settles through Rb (Cc + Cv) in ~30 ns, before the LO is confirmed (design review C4)
+XMv1p vss   vg1p  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
+XMv1n vss   vg1n  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
+XMv2p vss   vg2p  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
+XMv2n vss   vg2n  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
+XMv3p vss   vg3p  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
+XMv3n vss   vg3n  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
+XCc1p tp    vg1p      sky130_fd_pr__cap_mim_m3_1     w=18 l=18
+XCc1n tn    vg1n      sky130_fd_pr__cap_mim_m3_1     w=18 l=18
+XCc2p tp    vg2p      sky130_fd_pr__cap_mim_m3_1     w=16 l=16
+XCc2n tn    vg2n      sky130_fd_pr__cap_mim_m3_1     w=16 l=16
+XCc3p tp    vg3p      sky130_fd_pr__cap_mim_m3_1     w=18 l=18
+XCc3n tn    vg3n      sky130_fd_pr__cap_mim_m3_1     w=18 l=18
+XRb1p vg1p  vb1   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+XRb1n vg1n  vb1   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+XRb2p vg2p  vb2   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+XRb2n vg2n  vb2   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+XRb3p vg3p  vb3   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+XRb3n vg3n  vb3   vss sky130_fd_pr__res_high_po_0p35 l=35.1
+
+* ---- the gate levels vb1, vb2, vb3
+* one divider, vdd 2.8k / 18.2k / 19.0k / 9.8k to vbt (res_high_po 0.35 um, l = 2, 15.82, 16.55, 8.28 um; the
+* enable switch's ~0.2 kohm under it): vb3 = 0.944, vb2 = 0.58, vb1 = 0.20 vdd at 36 uA (half the first
+* design's 72 uA); source resistance 2.6, 12.2 and 8.0 kohm, each level decoupled by Cb (~1 pF,
+* more than its two gates' Cc + Cv) so that it settles in ~25 ns from the charge that the swing's
+* rectification moves through Rb (design review C4)
+XRd3  vdd   vb3   vss sky130_fd_pr__res_high_po_0p35 l=2
+XRd2  vb3   vb2   vss sky130_fd_pr__res_high_po_0p35 l=15.82
+XRd1  vb2   vb1   vss sky130_fd_pr__res_high_po_0p35 l=16.55
+XRd0  vb1   vbt   vss sky130_fd_pr__res_high_po_0p35 l=8.28
+* Cb: accumulation pfet_01v8 gates, source, drain and well at vss, 6 x 10 um x 2 um, ~1 pF (vb1 at 0.32 V,
+* the lowest level, still ~0.75 of Cox); the three in one row of the core's width
+XMb1  vss   vb1   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 ad=1.45 as=1.933 pd=10.29 ps=13.72
+XMb2  vss   vb2   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 ad=1.45 as=1.933 pd=10.29 ps=13.72
+XMb3  vss   vb3   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 ad=1.45 as=1.933 pd=10.29 ps=13.72
 * divider enable: MNen closes the divider only while the tank is biased, so that en low draws no current
 * (architecture, bias: en low = no current); its gate ven is the tank's common mode, vct (0 with en low,
 * ~1 V running), picked off tp and tn by two 100 kohm (res_high_po 0.35 um, l = 100 um; 200 kohm across
 * the tank, 0.5% of its Q; the LO cancels at ven)
-XRenp tp  ven vss     sky130_fd_pr__res_high_po_0p35      l=100
-XRenn tn  ven vss     sky130_fd_pr__res_high_po_0p35      l=100
-* 2 x 5 um / 0.5 um: Ron ~0.4 kohm at Vgs ~1 V, 2% of Rvb
-XMen  vbt ven vss vss sky130_fd_pr__nfet_01v8        w=5  l=0.5   nf=1 m=2 mult=2 ad=0.725 as=1.45 pd=5.29  ps=10.58
-* vvb decoupling: nfet gate capacitance, 20 um x 2 um, ~0.35 pF (inverted at 1.3 V)
-XMvvb vss vvb vss vss sky130_fd_pr__nfet_01v8        w=10 l=2     nf=1 m=2 mult=2 ad=1.45  as=2.9  pd=10.29 ps=20.58
+XRenp tp    ven   vss sky130_fd_pr__res_high_po_0p35 l=100
+XRenn tn    ven   vss sky130_fd_pr__res_high_po_0p35 l=100
+* 4 x 5 um / 0.5 um: Ron ~0.2 kohm at Vgs ~1 V, 2% of Rd0
+XMen  vbt   ven   vss vss sky130_fd_pr__nfet_01v8   w=5  l=0.5 nf=1 m=4 mult=4 ad=0.725 as=1.087 pd=5.29 ps=7.935
 
 * ---- fixed tank capacitance
 * accumulation pfet_01v8 gates on the tank, source, drain and well at vss: the gate sits ~1 V above the
 * well, in accumulation over the whole LO swing, so it is a near-constant device capacitance (design
 * review DR1: no MIM in the fixed tank)
-* W = 40 um (4 x 10 um), L = 0.5 um: ~0.17 pF a node, sized with the drawn tank's own capacitance: 5 fingers
-* a side put the extracted core's codes 30 MHz low at ss_hot (core_cover); 4 centre them
-XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
-XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
+* fingers of 10 um x 0.5 um, ~43 fF each: the knob that centres the codes on the drawn tank (one finger a
+* side moves the codes ~20 MHz); 5 a side put the band mid-range in code 1 at tt on the extracted core
+XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=3 mult=3 ad=1.933 as=1.933 pd=13.72 ps=13.72
+XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=3 mult=3 ad=1.933 as=1.933 pd=13.72 ps=13.72
 
 * ---- band bank
 * MIM from each tank node to a switch node; bit k switches 2^k units: an nfet between the two switch nodes
 * (differential, half its Ron a side) and two small nfet pull-downs; when the bit is off, pfet pull-ups
 * hold the switch nodes at vdd so that the off switch's junctions are reverse biased over the swing
-* unit: (7.2 um)^2 MIM, 0.104 pF; a unit switched on adds ~0.09 pF to a node (~3.5% in f)
+* unit: (6 um)^2 MIM, 0.072 pF; a unit switched on adds ~0.065 pF to a node (~2% in f, ~50 MHz): the
+* step is at most the span less the band + 30 MHz, so that two neighbouring codes cover every corner's
+* band position between them (architecture, Budgets: tuning)
 * bit 0: one unit a side
-XC0p  tp  x0p         sky130_fd_pr__cap_mim_m3_1 w=7.2  l=7.2
-XC0n  tn  x0n         sky130_fd_pr__cap_mim_m3_1 w=7.2  l=7.2
-* switch: W = 20 um (Ron ~25 ohm, 12 ohm a side: Q of the switched unit ~50 at 2.44 GHz)
-XMs0  x0p g0  x0n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=4 mult=4 ad=0.725 as=1.087  pd=5.29 ps=7.935
+XC0p  tp  x0p         sky130_fd_pr__cap_mim_m3_1 w=6    l=6
+XC0n  tn  x0n         sky130_fd_pr__cap_mim_m3_1 w=6    l=6
+* switch: W = 15 um (Ron ~33 ohm, 17 ohm a side: Q of the switched unit ~50 at 2.44 GHz, as before)
+XMs0  x0p g0  x0n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=3 mult=3 ad=0.9667 as=0.9667 pd=7.053 ps=7.053
 XMd0p x0p g0  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMd0n x0n g0  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMu0p x0p g0  vdd vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5  nf=1            ad=0.29  as=0.29   pd=2.58 ps=2.58
 XMu0n x0n g0  vdd vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5  nf=1            ad=0.29  as=0.29   pd=2.58 ps=2.58
 * bit 1: two units a side (one MIM of twice the area)
-XC1p  tp  x1p         sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-XC1n  tn  x1n         sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-XMs1  x1p g1  x1n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=8 mult=8 ad=0.725 as=0.9062 pd=5.29 ps=6.612
+XC1p  tp  x1p         sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
+XC1n  tn  x1n         sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
+XMs1  x1p g1  x1n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=6 mult=6 ad=0.725 as=0.9667 pd=5.29 ps=7.053
 XMd1p x1p g1  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMd1n x1n g1  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMu1p x1p g1  vdd vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5  nf=1            ad=0.29  as=0.29   pd=2.58 ps=2.58

@@ -753,22 +753,65 @@ def res_sections(l, longest=30.0):
 ROW_GAP = 2500            # between bands (nwell.2a 1.27 between wells of two nets, capm.2b_a 1.2)
 MIM_EDGE = 2000           # a MIM plate's distance from the channel (capm.2b_a from the lines' met3 pads)
 
-ORDER = {   # channel lines from the core outward: (net, width nm); wide lines for the tank and drains
-    "L": [("tp", 3000), ("da1", 2000), ("db2", 2000), ("vgp", 1000), ("x1p", 1000), ("x0p", 1000),
-          ("sp", 2000), ("vtune", 1000), ("vvb", 1000), ("ven", 1000), ("g0", 1000), ("g1", 1000),
-          ("c0", 1000), ("b0", 1000), ("vdd", 1500), ("vss", 2000), ("inp", 2000), ("gp", 2000)],
-    "R": [("tn", 3000), ("da2", 2000), ("db1", 2000), ("vgn", 1000), ("x1n", 1000), ("x0n", 1000),
-          ("sn", 2000), ("vvb", 1000), ("ven", 1000), ("vbt", 1000), ("g0", 1000), ("g1", 1000),
-          ("c1", 1000), ("b1", 1000), ("vdd", 1500), ("vss", 2000), ("inn", 2000), ("gn", 2000)],
+ORDER = {   # channel lines from the core outward: (net, width nm); wide lines for the tank and drains; vtf
+            # outermost on the left, where vtune's filter capacitor meets it from outside the channel
+    "L": [("tp", 3000), ("da1", 2000), ("db2", 2000), ("vg1p", 1000), ("vg2p", 1000), ("vg3p", 1000),
+          ("x1p", 1000), ("x0p", 1000), ("sp", 2000), ("vtune", 1000), ("vb1", 1000), ("vb2", 1000),
+          ("vb3", 1000), ("ven", 1000), ("g0", 1000), ("g1", 1000), ("c0", 1000), ("b0", 1000), ("vdd", 1500),
+          ("vss", 2000), ("inp", 2000), ("gp", 2000), ("vtf", 1000)],
+    "R": [("tn", 3000), ("da2", 2000), ("db1", 2000), ("vg1n", 1000), ("vg2n", 1000), ("vg3n", 1000),
+          ("x1n", 1000), ("x0n", 1000), ("sn", 2000), ("vb1", 1000), ("vb2", 1000), ("vb3", 1000),
+          ("ven", 1000), ("vbt", 1000), ("g0", 1000), ("g1", 1000), ("c1", 1000), ("b1", 1000), ("vdd", 1500),
+          ("vss", 2000), ("inn", 2000), ("gn", 2000)],
 }
+SECTIONS = (1, 2, 3)      # the varactor sections of nova_tune, one gate level each
 PORTS = "inp inn gp gn sp sn tp tn da1 da2 db1 db2 vtune b0 b1 vdd vss".split()
+
+
+def res_band(cell, rt, S, used, groups, xc, y):
+    """One band of resistors: groups = {'L' or 'R': [(instance, net of its lower end, net of its upper
+    end)]}, each group from its side's channel inward. A resistor's lower end joins its side's channel on a
+    met1 spur below the band, its upper end on one above, each on a level of its own a resistor (lower
+    below, higher above for the inner ones), so that each spur passes the outer ones' ends. The band's
+    lower edge is y (nm); returns the y above it for the next band."""
+    n = max(len(g) for g in groups.values())
+    jog = [1000 + k * 1100 for k in range(n)]
+    y_res = y + jog[-1] + SPUR_W
+    drawn = {}
+    for sd, group in groups.items():
+        x = -xc + 1500 if sd == "L" else xc - 1500
+        for k, (name, a, b_) in enumerate(group):
+            used.add(name)
+            l = S[name]["l"]
+            wr = float(S[name]["model"].rsplit("_", 1)[1].replace("p", "."))
+            draw = lambda c, l=l, a=a, b_=b_, wr=wr: res_hpo(c, 0, 0, wr, l, a, b_, sections=res_sections(l))
+            if sd == "L":
+                pins, bb = place(cell, draw, x0=x, y0=y_res)
+                x = bb[2] + 3000
+            else:
+                pins, bb = place(cell, draw, x1=x, y0=y_res)
+                x = bb[0] - 3000
+            if (sd == "L" and bb[2] > -1000) or (sd == "R" and bb[0] < 1000):
+                raise ValueError(f"resistor group {sd} does not fit its half of the core")
+            drawn[name] = (sd, k, a, b_, pins, bb)
+    y_top_res = max(v[5][3] for v in drawn.values())
+    for name, (sd, k, a, b_, pins, bb) in drawn.items():
+        for net, level in ((a, y_res - jog[k]), (b_, y_top_res + jog[k])):
+            (_, h), = pins.at[net]
+            pad = grow(h, (SPUR_W - (h[2] - h[0])) // 2, 0)
+            y0, y1 = level - SPUR_W // 2, level + SPUR_W // 2
+            stub = (pad[0], min(pad[1], y0), pad[2], max(pad[3], y1))
+            rt._draw("met1", stub, net)
+            rt.spur(net, sd, "met1", y0, y1, stub[2] if sd == "L" else stub[0])
+    return y_top_res + jog[-1] + SPUR_W + ROW_GAP
 
 
 def core_cell(folder=CELLS):
     """nova_core, bottom to top: the transconductor row, the switch row, the Ccpl array, the fixed
-    capacitance and varactor rows, Cc and the bank's MIMs, the resistors, the vvb decoupling and
-    divider switch, the bank's switches, pull-downs, pull-ups and code inverters; the two channels;
-    the Cdc blocks outside them. Returns (cell, router)."""
+    capacitance and varactor rows, the sections' Cc and the bank's MIMs, the resistors in two bands, the
+    gate levels' decoupling and the divider switch, the bank's switches, pull-downs, pull-ups and code
+    inverters; the two channels; the Cdc blocks and vtune's filter capacitor outside them. Returns
+    (cell, router)."""
     S = schematic_sizes(folder)
     used = set()
 
@@ -791,7 +834,7 @@ def core_cell(folder=CELLS):
             raise ValueError(f"{name}: the core draws square MIMs")
         return nm(S[name]["w"])
 
-    cc_w = side("XCcp")
+    cc_w = max(side(f"XCc{k}p") for k in SECTIONS)
     xc = max(30000, cc_w + 2 * CAPM_M3_ENC + MIM_EDGE + M3_PLATE_SPACE // 2)
     cell = gdstk.Cell("nova_core")
     rt = Router(cell, xc, ORDER)
@@ -859,14 +902,21 @@ def core_cell(folder=CELLS):
     _, b = row_c(row("p", {"F": dev("XMfp", "vss", "tp", "vss"), "G": dev("XMfn", "vss", "tn", "vss")},
                      "dFGGFd" if nf % 2 == 0 else "dFGd", "vss"), {"tp": "L", "tn": "R", "vss": "LR"}, y)
     y = b[3] + ROW_GAP
-    # varactors: Mvp, Mvn in a well on vtune, PNNP
-    nf = int(S["XMvp"]["m"])
-    _, b = row_c(row("p", {"P": dev("XMvp", "vtune", "vgp", "vtune"), "N": dev("XMvn", "vtune", "vgn", "vtune")},
-                     "dPNNPd" if nf % 2 == 0 else "dPNd", "vtune"), {"vgp": "L", "vgn": "R", "vtune": "L"}, y)
+    # varactors: the three sections' Mv<k>p, Mv<k>n in one well on vtf, source and drain on vss, mirrored
+    # about the tank axis (3p 2p 1p 1n 2n 3n), one unit a device
+    var = {}
+    for k in SECTIONS:
+        var[f"{k}p"] = dev(f"XMv{k}p", "vss", f"vg{k}p", "vss")
+        var[f"{k}n"] = dev(f"XMv{k}n", "vss", f"vg{k}n", "vss")
+    letters = dict(zip(["3p", "2p", "1p", "1n", "2n", "3n"], "ABCDEF"))
+    sides = {f"vg{k}p": "L" for k in SECTIONS}
+    sides.update({f"vg{k}n": "R" for k in SECTIONS})
+    sides.update({"vss": "LR", "vtf": "L"})
+    _, b = row_c(row("p", {letters[u]: v for u, v in var.items()}, "dABCDEFd", "vtf"), sides, y)
     y = b[3] + ROW_GAP
-    # Cc (tank to varactor gate), then the bank's MIMs of bit 1 and bit 0, one of each a side
-    for cp, cn, bots in (("XCcp", "XCcn", ("vgp", "vgn")), ("XC1p", "XC1n", ("x1p", "x1n")),
-                         ("XC0p", "XC0n", ("x0p", "x0n"))):
+    # each section's Cc (tank to gate), then the bank's MIMs of bit 1 and bit 0, one of each a side
+    for cp, cn, bots in [(f"XCc{k}p", f"XCc{k}n", (f"vg{k}p", f"vg{k}n")) for k in SECTIONS] + [
+            ("XC1p", "XC1n", ("x1p", "x1n")), ("XC0p", "XC0n", ("x0p", "x0n"))]:
         c = side(cp)
         if side(cn) != c:
             raise ValueError(f"{cp} and {cn} differ")
@@ -878,47 +928,24 @@ def core_cell(folder=CELLS):
         mim_tabs(rt, d, "R", "tn", bots[1], tw)
         y = y0 + c + CAPM_M3_ENC + ROW_GAP
 
-    # resistors in two groups, each from the channel inward, every end to its own side's channel: its
-    # bottom end on a met1 spur below the band, its top end above it, on a level of its own a resistor
-    # (lower below, higher above for the inner ones), so that each spur passes the outer ones' ends
-    groups = {"L": [("XRbp", "vgp", "vvb"), ("XRenp", "tp", "ven"), ("XRvt", "vdd", "vvb")],
-              "R": [("XRbn", "vgn", "vvb"), ("XRenn", "tn", "ven"), ("XRvb", "vvb", "vbt")]}
-    jog = [1000 + k * 1100 for k in range(3)]
-    y_res = y + jog[-1] + SPUR_W
-    drawn = {}
-    for sd, group in groups.items():
-        x = -xc + 1500 if sd == "L" else xc - 1500
-        for k, (name, a, b_) in enumerate(group):
-            used.add(name)
-            l = S[name]["l"]
-            wr = float(S[name]["model"].rsplit("_", 1)[1].replace("p", "."))
-            draw = lambda c, l=l, a=a, b_=b_, wr=wr: res_hpo(c, 0, 0, wr, l, a, b_, sections=res_sections(l))
-            if sd == "L":
-                pins, bb = place(cell, draw, x0=x, y0=y_res)
-                x = bb[2] + 3000
-            else:
-                pins, bb = place(cell, draw, x1=x, y0=y_res)
-                x = bb[0] - 3000
-            drawn[name] = (sd, k, a, b_, pins, bb)
-    y_top_res = max(v[5][3] for v in drawn.values())
-    for name, (sd, k, a, b_, pins, bb) in drawn.items():
-        for net, level in ((a, y_res - jog[k]), (b_, y_top_res + jog[k])):
-            (_, h), = pins.at[net]
-            pad = grow(h, (SPUR_W - (h[2] - h[0])) // 2, 0)
-            y0, y1 = level - SPUR_W // 2, level + SPUR_W // 2
-            stub = (pad[0], min(pad[1], y0), pad[2], max(pad[3], y1))
-            rt._draw("met1", stub, net)
-            rt.spur(net, sd, "met1", y0, y1, stub[2] if sd == "L" else stub[0])
-    y = y_top_res + jog[-1] + SPUR_W + ROW_GAP
-    # vvb decoupling Mvvb, and the divider's enable switch Men
-    _, b = row_c(row("n", {"V": dev("XMvvb", "vss", "vvb", "vss")}, "dVd", dummy_nf=1),
-                 {"vvb": "LR", "vss": "LR"}, y)
+    # resistors in two bands of two groups, each group from the channel inward, every end to its own side's
+    # channel: its bottom end on a met1 spur below the band, its top end above it, on a level of its own a
+    # resistor (lower below, higher above for the inner ones), so that each spur passes the outer ones' ends
+    bands = [{"L": [(f"XRb{k}p", f"vg{k}p", f"vb{k}") for k in SECTIONS] + [("XRd3", "vdd", "vb3")],
+              "R": [(f"XRb{k}n", f"vg{k}n", f"vb{k}") for k in SECTIONS] + [("XRd2", "vb3", "vb2")]},
+             {"L": [("XRenp", "tp", "ven"), ("XRd1", "vb2", "vb1"), ("XRvt", "vtune", "vtf")],
+              "R": [("XRenn", "tn", "ven"), ("XRd0", "vb1", "vbt")]}]
+    for groups in bands:
+        y = res_band(cell, rt, S, used, groups, xc, y)
+    # the gate levels' decoupling Mb<k> in one row, and the divider's enable switch Men
+    _, b = row_c(row("p", {"ABC"[k - 1]: dev(f"XMb{k}", "vss", f"vb{k}", "vss") for k in SECTIONS}, "dABCd", "vss",
+                     dummy_nf=1), {**{f"vb{k}": "LR" for k in SECTIONS}, "vss": "LR"}, y)
     y = b[3] + ROW_GAP
     _, b = row_c(row("n", {"E": dev("XMen", "vbt", "ven", "vss")}, "dEd"),
                  {"vbt": "R", "ven": "LR", "vss": "LR"}, y)
     y = b[3] + ROW_GAP
-    # band switches Ms1 and Ms0 in one row, ABBA
-    _, b = row_c(row("n", {"A": dev("XMs1", "x1p", "g1", "x1n"), "B": dev("XMs0", "x0p", "g0", "x0n")}, "dABBAd"),
+    # band switches Ms1 and Ms0 in one row, ABA
+    _, b = row_c(row("n", {"A": dev("XMs1", "x1p", "g1", "x1n"), "B": dev("XMs0", "x0p", "g0", "x0n")}, "dABAd"),
                  {"x1p": "L", "x0p": "L", "x1n": "R", "x0n": "R", "g0": "LR", "g1": "LR", "vss": "LR"}, y)
     y = b[3] + ROW_GAP
     # pull-downs Md, a row a side
@@ -966,8 +993,23 @@ def core_cell(folder=CELLS):
         sgn = -100 if sd == "L" else 100
         rt.spur(bot_net, sd, "met3", lo["plate"][1], lo["plate"][1] + 4000, lo["plate"][edge] + sgn)
         rt.spur(top_net, sd, "met4", hi["m4"][3] - 4000, hi["m4"][3], hi["m4"][edge] + sgn)
+        if sd == "L":
+            cdc_top = bb[3]
 
-    used.update(("XCa2", "XCb1", "XCb2", "XC1n", "XC0n", "XCcn") + tuple(k for k in S if k.startswith("XCdc")))
+    # vtune's filter capacitor Cvt: four in parallel, 2 x 2 outside the left channel above Cdc, its top
+    # plates on vtf (the outermost line, which it meets first: its line starts at this spur, above Cdc's)
+    # and its bottom plates on vss
+    vw = side("XCvt1")
+    if sorted(k for k in S if k.startswith("XCvt")) != [f"XCvt{i}" for i in range(1, 5)]:
+        raise ValueError("the core draws Cvt as four MIMs")
+    span = 2 * (vw + 2 * CAPM_M3_ENC) + M3_PLATE_SPACE
+    X = rt.outer["L"] - 2500 - span + CAPM_M3_ENC
+    ds, bb = mim_2x2(cell, X, cdc_top + ROW_GAP + CAPM_M3_ENC, vw, vw, 4000)
+    rt.spur("vss", "L", "met3", ds[1]["plate"][1], ds[1]["plate"][1] + 4000, ds[1]["plate"][2] - 100)
+    rt.spur("vtf", "L", "met4", ds[3]["m4"][3] - 4000, ds[3]["m4"][3], ds[3]["m4"][2] - 100)
+
+    used.update(("XCa2", "XCb1", "XCb2", "XC1n", "XC0n") + tuple(f"XCc{k}n" for k in SECTIONS)
+                + tuple(k for k in S if k.startswith(("XCdc", "XCvt"))))
     if set(S) - used:
         raise SystemExit(f"the schematic has devices that the core does not draw: {sorted(set(S) - used)}")
     lines = rt.finish()

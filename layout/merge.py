@@ -22,14 +22,26 @@ from collections import OrderedDict
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
+
+
+def number(v):
+    """A SPICE number: plain, or with a scale suffix (Magic writes a perimeter over 1000 um as 1.83938k)."""
+    m = NUMBER.match(v)
+    if not m:
+        raise ValueError(f"not a number: {v!r}")
+    return float(m.group(1)) * (SCALE[m.group(2).lower()] if m.group(2) else 1.0)
+
+
 def params(words):
-    """name=value words -> dict of floats (Magic writes plain numbers)."""
+    """name=value words -> dict of floats."""
     out = {}
     for w in words:
         k, sep, v = w.partition("=")
         if not sep:
             raise ValueError(f"not a parameter: {w!r}")
-        out[k.lower()] = float(v)
+        out[k.lower()] = number(v)
     return out
 
 

@@ -97,6 +97,60 @@ def dbc_sum(*terms: float) -> float:
     return db10(sum(10.0 ** (t / 10.0) for t in terms))
 
 
+# The nodes that move the tank capacitance (nova_tune): the varactors' wells on the filtered vtune node
+# vtf, each section's two gates vg<k>p and vg<k>n, each section's gate level vb<k> (it reaches both gates
+# through their Rb), and the tank's common mode vct. A section's C depends on (gate - well) alone.
+
+SECTIONS = (1, 2, 3)
+
+
+def gate_nodes(k: int) -> tuple[str, str]:
+    return f"vg{k}p", f"vg{k}n"
+
+
+def fm_sensitivities(k_well: float, k_levels: dict, k_ct: float) -> dict:
+    """Each node's df/dv (Hz/V): the well K_v (df/dvtune: vtf carries vtune's DC), each level vb<k> its
+    measured s_k, each of its two gates s_k / 2 (the two halves of the tank alike), and vct K_ct."""
+    if set(k_levels) != set(SECTIONS):
+        raise ValueError(f"need the levels of sections {SECTIONS}, got {sorted(k_levels)}")
+    out = {"vtf": float(k_well)}
+    for k in SECTIONS:
+        for g in gate_nodes(k):
+            out[g] = 0.5 * float(k_levels[k])
+        out[f"vb{k}"] = float(k_levels[k])
+    out["vct"] = float(k_ct)
+    return out
+
+
+def direct_nodes() -> list[str]:
+    """The nodes whose voltage sets the capacitance itself (the total FM is K . v over these; a level
+    vb<k> acts through its gates and would count twice)."""
+    return ["vtf"] + [g for k in SECTIONS for g in gate_nodes(k)] + ["vct"]
+
+
+def level_partials(dv, df) -> dict:
+    """Each level's own df/dvb<k> (Hz/V) from one run a level with a current into it: dv[r][j] the move of
+    level j in run r (the divider couples them: a current into one level moves its neighbours too), df[r]
+    the LO's move in run r; df = dv . s solved for s."""
+    dv = np.asarray(dv, dtype=float)
+    df = np.asarray(df, dtype=float)
+    n = len(SECTIONS)
+    if dv.shape != (n, n) or df.shape != (n,):
+        raise ValueError(f"need {n} runs of {n} levels, got dv {dv.shape}, df {df.shape}")
+    if not (np.all(np.isfinite(dv)) and np.all(np.isfinite(df))):
+        raise ValueError("level sensitivity runs: non-finite moves")
+    if abs(np.linalg.det(dv)) < 1e-12 * np.prod(np.abs(np.diag(dv))) or np.linalg.cond(dv) > 1e6:
+        raise ValueError("level sensitivity runs: the levels' moves do not separate the sections")
+    s = np.linalg.solve(dv, df)
+    return {k: float(s[i]) for i, k in enumerate(SECTIONS)}
+
+
+def level_balance(k_well: float, k_levels: dict) -> float:
+    """(K_v + sum_k s_k) / K_v: a section's C depends on (gate - well), so moving every gate level with the
+    well leaves f unchanged and sum_k s_k = -K_v; the relative misfit of the measured sensitivities."""
+    return (float(k_well) + sum(float(v) for v in k_levels.values())) / float(k_well)
+
+
 def tank_q(f, z) -> tuple[float, float, float]:
     """Resonance of a tank impedance sweep: (f0 where the phase crosses zero, Q = (f0 / 2) |d phase / df|,
     R_p = |Z(f0)|)."""

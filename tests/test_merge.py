@@ -69,3 +69,22 @@ def test_no_mosfet_fails():
 def test_finger_with_m_fails():
     with pytest.raises(ValueError):
         _merge()([".subckt c a b g\n", "X0 a g b b sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2\n", ".ends c\n"])
+
+
+def test_scaled_numbers_read():
+    """Magic writes a perimeter over 1000 um with a scale suffix: 1.83938k is 1839.38."""
+    mod_merge = _merge()
+    lines = [".subckt c a g vss\n",
+             "X0 a g vss vss sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=259.2 ps=1.83938k w=10 l=2\n",
+             "X1 vss g a vss sky130_fd_pr__pfet_01v8 ad=0 pd=0 as=0 ps=0 w=10 l=2\n", ".ends c\n"]
+    out, fingers, devices = mod_merge(lines)
+    _, p = _inst(out, "X0")
+    assert (fingers, devices) == (2, 1)
+    assert float(p["ps"]) == pytest.approx(1839.38 / 2)      # vss: 1839.38 + 0 over 2 fingers
+    assert float(p["pd"]) == pytest.approx(10.29 / 2)
+
+
+@pytest.mark.parametrize("bad", ["ps=1.8x", "ps=", "ps=k"])
+def test_garbled_number_fails(bad):
+    with pytest.raises(ValueError):
+        _merge()([".subckt c a g\n", f"X0 a g a a sky130_fd_pr__nfet_01v8 w=5 l=0.15 {bad}\n", ".ends c\n"])

@@ -113,6 +113,55 @@ def test_fm_terms_add_to_the_review_total():
     assert eq.dbc_sum(-111.3, -110.5, -110.5, -111.7, -111.0) == pytest.approx(-104.0, abs=0.1)
 
 
+def test_fm_sensitivities_of_the_sections():
+    """Each gate carries half of its level's sensitivity; the well K_v, vct K_ct as given."""
+    k = eq.fm_sensitivities(160e6, {1: -60e6, 2: -80e6, 3: -20e6}, -30e6)
+    assert k["vtf"] == 160e6 and k["vct"] == -30e6
+    assert (k["vg1p"], k["vg1n"], k["vb1"]) == (-30e6, -30e6, -60e6)
+    assert (k["vg2p"], k["vg2n"], k["vb2"]) == (-40e6, -40e6, -80e6)
+    assert (k["vg3p"], k["vg3n"], k["vb3"]) == (-10e6, -10e6, -20e6)
+    assert len(k) == 11
+
+
+def test_fm_sensitivities_need_every_section():
+    with pytest.raises(ValueError):
+        eq.fm_sensitivities(160e6, {1: -60e6, 2: -80e6}, 0.0)
+
+
+def test_direct_nodes_leave_the_levels_out():
+    """The total FM is K . v over the nodes that set C themselves: a level acts through its two gates."""
+    d = eq.direct_nodes()
+    assert d == ["vtf", "vg1p", "vg1n", "vg2p", "vg2n", "vg3p", "vg3n", "vct"]
+    assert not any(n.startswith("vb") for n in d)
+
+
+def test_level_partials_separate_coupled_levels():
+    """Three runs, each level's current moving its neighbours too: s solved from df = dv . s."""
+    s_true = np.array([-60e6, -110e6, -25e6])
+    dv = np.array([[39e-3, 21e-3, 3e-3], [21e-3, 58e-3, 9e-3], [3e-3, 9e-3, 14e-3]])
+    got = eq.level_partials(dv, dv @ s_true)
+    assert [got[k] for k in (1, 2, 3)] == pytest.approx(list(s_true), rel=1e-9)
+    # each run's LO move over its own level alone would read the coupled sums, ~2 x too high here
+    naive = (dv @ s_true) / np.diag(dv)
+    assert min(naive / s_true) > 1.2
+
+
+def test_level_partials_refuse_levels_that_do_not_separate():
+    with pytest.raises(ValueError):
+        eq.level_partials([[1e-2, 1e-2, 0], [1e-2, 1e-2, 0], [0, 0, 1e-2]], [1e5, 1e5, 1e5])
+    with pytest.raises(ValueError):
+        eq.level_partials([[1e-2, 0], [0, 1e-2]], [1e5, 1e5])
+    with pytest.raises(ValueError):
+        eq.level_partials(np.eye(3) * 1e-2, [1e5, float("nan"), 1e5])
+
+
+def test_level_balance_sign():
+    """Levels that sum to -K_v balance to 0; a swapped sign reads 2 off, and the misfit keeps its sign."""
+    assert eq.level_balance(160e6, {1: -60e6, 2: -80e6, 3: -20e6}) == pytest.approx(0.0, abs=1e-12)
+    assert eq.level_balance(160e6, {1: 60e6, 2: 80e6, 3: 20e6}) == pytest.approx(2.0)
+    assert eq.level_balance(160e6, {1: -70e6, 2: -90e6, 3: -32e6}) == pytest.approx(-0.2)
+
+
 def test_leeson_hand_case():
     # F 2, 300 K, 0.8 V peak into 1 kohm (0.32 mW), 2.44 GHz, Q 8, 1 MHz: 5.177e-17 x 23257 -> -119.19
     got = eq.leeson_dbc(2.44e9, 8.0, 0.8, 1000.0, 2.0, 300.0, 1e6)
