@@ -920,7 +920,7 @@ def core_cell(folder=CELLS):
         c = side(cp)
         if side(cn) != c:
             raise ValueError(f"{cp} and {cn} differ")
-        tw = min(6000, c // 3)
+        tw = min(6000, snap(c // 3))
         y0 = y + CAPM_M3_ENC
         d = mim_body(cell, -xc + MIM_EDGE + CAPM_M3_ENC, y0, c, c)
         mim_tabs(rt, d, "L", "tp", bots[0], tw)

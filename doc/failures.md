@@ -345,3 +345,47 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   against tt), which makes up most of its own Y_rf loss (-2.75 dB).
 - Fix: below (the gain per mA: the transconductor's density, a pfet bleed under a larger RL, and a
   reference current that rises toward hot).
+
+## One varactor pair on one gate level: K_v 350 to 420 MHz/V at the band centre
+- Seen: the tune curve of code 0 at tt (extracted core, commit b6d9ff3) rose 16, 58, 159 and 39 MHz over
+  the four quarters of vtune: K_v 371 MHz/V at vtune 0.9 to 1.2 V, 30 at the ends; codes 1 to 3 sat below
+  the band, so only code 0 was used (design review R3). The model bench's FM terms at tt: vtune -108.3,
+  each Rb -110.5, vvb -110.0 dBc/Hz; pn_1m -102.9.
+- Cause: the pfet's C turns over within ~0.6 V of (well - gate); with one gate level the whole span sits in
+  that part of vtune. Stepping the gate levels was not possible with the source and drain at the well: a
+  gate held low inverts the channel as vtune rises and C rises again (an AC sweep of one 10 x 0.5 um
+  finger with its gate at 0.3 V: 31.7 fF at vtune 0, 10.8 fF at 0.7 V, 38.7 fF at 1.8 V).
+- Attempts (scratch runs of a 40 ns tuning curve, seven vtune points a code): 1. the kit's accumulation
+  varactor cap_var_lvt (n+ contacts beside each finger): its model reads Q 4 to 6 at 2.44 GHz in the
+  middle of its turn at l = 0.5 um (15 to 19 at l = 0.18 um), against the tank's Q of 10: dropped;
+  2. the pfet with its source and drain at vss and its well at vtune: the channel cannot invert (its gate
+  never goes under -|Vth|), C falls from 42.9 to 7.2 fF over (gate - well) = 1.3 to -1.5 V without turning
+  back (same sweep), so three sections on gate levels 0.25 / 0.6 / 0.95 vdd could spread the turns; on the
+  schematic 3 fingers a section spanned 326 MHz with K_v 130 to 207 MHz/V at tt (code 0);
+  3. on the extracted core (the first design's extraction with the new varactor part as a netlist),
+  5 / 4 / 5 fingers a section on 0.20 / 0.58 / 0.97 vdd: K_v 140 to 181 MHz/V at tt, 150 to 200 at ss_hot;
+  4. the core drawn (layout/core.py) and extracted: the codes sat 60 MHz lower and spanned ~40 MHz less
+  than in 3 (each gate node carries ~60 fF of its own wiring beside its varactor, which adds to the
+  varactor's least C), tune_cover -2.7 MHz at ss_hot.
+- Fix: the sections of attempt 3 as drawn, with the fixed capacitance at 3 fingers a side (was 4) and the
+  bank's unit 6 um (was 7.2) so that the code step (~50 MHz) is under the span less the band + 30 MHz:
+  scratch runs of the curve on the extracted core put code 1 at 2305 to 2561 MHz at tt (K_v 126 to 165
+  MHz/V), cover 53.0 (tt), 38.8 (ss_hot), 34.5 (ff_hot), 54.1 (ss_cold) and 41.5 MHz (ff_cold) (the
+  sign-off's tune bench: README). The varactor's body (well) resistance is in no figure: the kit's BSIM
+  pfet has none (as for the first design, whose tuning also ran through the body's charge).
+
+## Level sensitivities read twice too high
+- Seen: the model bench's first level sensitivities (5 uA into each gate level, the LO against the
+  running record) read -121, -135 and -107 MHz/V at tt, whose sum is 2.2 x -K_v (165 MHz/V) although a
+  section's C depends on (gate - well) alone, so the sum must be -K_v (scratch run, extracted core with
+  the new varactor part as a netlist).
+- Cause: the three levels share one divider: a current into one level moves its neighbours too (5 uA
+  into vb2: +21, +58, +9 mV on vb1, vb2, vb3), and each run's LO move counted them all.
+- Fix: every run probes every level, and the three runs' moves are solved for each level's own df/dvb
+  (model.equations.level_partials); the bench prints the sum against -K_v (k_level_balance): -0.16 with
+  5 uA, -0.06 with 3 uA at tt on the drawn core (`signoff sim` model, scratch).
+
+## Magic wrote a perimeter with a scale suffix
+- Seen: layout/merge.py stopped on "ps=1.83938k" in the extraction of the gate levels' decoupling row.
+- Cause: Magic writes numbers over 1000 with SPICE's k suffix; the merge read plain numbers only.
+- Fix: the merge reads SPICE's scale suffixes (tests/test_merge.py).
