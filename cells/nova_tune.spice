@@ -8,12 +8,14 @@
 .subckt nova_tune tp tn vtune b0 b1 vdd vss
 
 * ---- vtune's on-chip filter
-* the varactors' wells sit on vtf, behind Rvt (80 kohm: res_high_po 0.35 um, l = 71.4 um, drawn as three
-* sections) and Cvt (4 x (30 um)^2 MIM, 7.2 pF, top plate on vtf): the pole is 1 / (2 pi 80k 7.2p) = 276 kHz
-* from an ideal source, 246 kHz with the benches' 10 kohm source, so that at 1 MHz the wells see the
-* sources' 4kT R 4.1 x (12 dB) down, ~4kT 5.1 kohm (architecture, Budgets: tuning; design review G-c);
-* the pin is static, and every bench starts from the operating point, so the pole costs no settling
-XRvt  vtune vtf vss   sky130_fd_pr__res_high_po_0p35 l=71.4
+* the varactors' wells sit on vtf, behind Rvt (2.8 kohm: res_high_po 0.35 um, l = 2 um) and Cvt (4 x (30 um)^2
+* MIM, 7.2 pF, top plate on vtf): the pole is 1 / (2 pi 2.8k 7.2p) = 7.9 MHz from an ideal source,
+* 1.73 MHz with the benches' 10 kohm source (12.8 kohm x 7.2 pF = 92 ns). Its time constant is bounded by
+* the wells' DC current once the LO runs: with 80 kohm (pole 246 kHz with 10 kohm, FM of vtf -121.3
+* dBc/Hz at tt) vtf slid 9 mV over 50 to 500 ns and the LO 2 MHz with it, so conv's band centre at tt
+* gave no figure (Design failures: vtune's filter held the LO moving); at 1 MHz the wells still see the
+* source's 4kT R ~0.75 x
+XRvt  vtune vtf vss   sky130_fd_pr__res_high_po_0p35 l=2
 XCvt1 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
 XCvt2 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
 XCvt3 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30

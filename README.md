@@ -39,7 +39,7 @@ the RF parts add as g v (2s - 1).
 |---|---|---|
 | rfp, rfn | in | differential RF, matched to 50 ohm a side at the package's outer end |
 | outp, outn | out | differential IF (10 MHz), AC-coupled source followers, for 2 pF a side |
-| vtune | in | varactor tuning voltage, 0 to vdd (through 10 kohm in the benches) |
+| vtune | in | varactor tuning voltage, 0 to vdd (through 10 kohm in the benches); an on-chip RC (80 kohm, 7.2 pF, pole 276 kHz) feeds the varactors' wells |
 | b0, b1 | in | band code, static CMOS levels (b1 the MSB; code 0 is the highest band) |
 | en | in | enable, CMOS level; low: no current but leakage |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -57,6 +57,13 @@ alone in the same clone took 22 min 45 s wall and 122.6 CPU-minutes with the sam
 bench by bench, is in doc/design_review.rst. On a 2-core machine these CPU-minutes come to about
 an hour (an estimate, not a run). The extracted core is Magic's extraction with each device's fingers
 merged into the schematic's finger form (layout/merge.py). Each figure is the worst over the row's points.
+
+The tank's tuning changed after this run (nova_tune: three varactor sections a side on stepped gate
+levels, vtune's on-chip RC, a smaller bank step; Design failures: one varactor pair on one gate level):
+`signoff run signoff/core.toml` on it gave SIGNOFF PASS (DRC, LVS, F3 caught) with core_cover 53.0 (tt),
+54.1 (ss_cold), 38.8 (ss_hot), 41.5 (ff_cold) and 34.5 MHz (ff_hot); its other rows' figures below are of
+the design before it until the whole sign-off is rerun. The datasheet's section 5 gives the new tuning
+curves and the model bench's FM terms from scratch runs.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -127,10 +134,12 @@ off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ![nova_core](doc/layout.png)
 
-nova_core, 213.6 x 294.8 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
+nova_core, 250.0 x 365.6 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
 middle, tp's devices on the left and tn's mirrored on the right; the transconductors interdigitated
 ABBAABBA with end dummies, the four switches in one common-centroid row, the four Ccpl as a 2 x 2
-common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met4 line.
+common-centroid MIM array, the varactor sections mirrored in one row (3p 2p 1p 1n 2n 3n), Cdc as a 2 x 2
+array a side and vtune's filter capacitor as a 2 x 2 array outside the left channel; every net on its
+own met4 line.
 
 ## Layout of the repository
 

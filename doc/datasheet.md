@@ -45,7 +45,7 @@ The pins of the top cell nova_merge are these.
 |---|---|---|
 | rfp, rfn | input | differential RF, 50 ohm a side at the package's outer end (100 ohm differential) |
 | outp, outn | output | differential IF (10 MHz), AC-coupled pfet source followers, for 2 pF a side |
-| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench) |
+| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench); on chip it reaches the varactors' wells through an RC low-pass of 80 kohm and 7.2 pF: pole 276 kHz from an ideal source, 246 kHz from 10 kohm |
 | b1, b0 | input | band code, static CMOS levels (b1 the MSB); code 0 (b1 b0 = 00) is the highest band |
 | en | input | enable, CMOS level; low: the block draws no current but leakage |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -133,6 +133,40 @@ The model's linearity (make linearity, results/linearity_tt.txt) is not confirme
 transconductor gives IIP3 -6.2 dBm and gains +0.03 dB at -30 dBm, where the transistors' conversion
 gains +0.50 dB; above ~-25 dBm the RF pulls the LO. No compression point or IIP3 is given for the front
 end.
+
+### Tuning and phase noise after the stepped varactor sections
+
+The tank's tuning was redesigned after the sign-off above (commits after b6d9ff3, nova_tune: three pfet
+varactor sections a side on gate levels 0.20, 0.58 and 0.94 vdd, the source and drain at vss; vtune's
+on-chip RC; a smaller bank step). The tables above are of the design before it; these figures are of
+scratch runs and of `signoff run signoff/core.toml` on the drawn core, not of a whole sign-off.
+
+| code | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| 0 (f at vtune 0 / vdd) | 2355 / 2628 | 2322 / 2574 | 2337 / 2599 | 2378 / 2635 | 2385 / 2635 | MHz |
+| 1 | 2305 / 2561 | 2266 / 2504 | 2279 / 2523 | 2335 / 2577 | 2341 / 2577 | MHz |
+| 2 | 2253 / 2492 | 2210 / 2434 | 2221 / 2446 | 2289 / 2518 | 2294 / 2516 | MHz |
+| 3 | 2216 / 2443 | 2169 / 2381 | 2179 / 2390 | 2258 / 2476 | 2262 / 2474 | MHz |
+| tuning cover (core_cover) | 53.0 | 54.1 | 38.8 | 41.5 | 34.5 | MHz |
+
+From the tune bench of `signoff run signoff/core.toml` (extracted core, SIGNOFF PASS, 40 ns runs from the
+operating point). At tt the band sits mid-range in code 1 (2442 MHz at vtune ~0.97 V). K_v over the
+quarters of vtune at tt, code 1 (a scratch tuning curve, seven points): 126, 125, 140, 147, 165, 150
+MHz/V (was 28 to 371 MHz/V).
+
+| model bench, band centre (scratch runs, extracted core) | tt | ss_hot | ff_hot | unit |
+|---|---|---|---|---|
+| code, vtune | 0, 0.69 | 0, 0.72 | 0, 0.42 | , V |
+| K_v; level sensitivities vb1 / vb2 / vb3 | 149; -42 / -94 / -22 | 172; -26 / -117 / -33 | 148; -50 / -81 / -18 | MHz/V |
+| sum of the levels against -K_v (k_level_balance) | -0.06 | -0.02 | -0.004 | |
+| K_vct | -18 | -38 | -47 | MHz/V |
+| FM of vtf (filtered vtune) | -121.3 | -120.3 | -119.3 | dBc/Hz |
+| FM of each gate vg1 / vg2 / vg3 (p and n alike) | -127.4 / -120.2 / -133.5 | -130.0 / -116.6 / -128.5 | -125.4 / -120.9 / -135.1 | dBc/Hz |
+| FM of the levels vb1 / vb2 / vb3 | -129.1 / -120.5 / -139.2 | -131.7 / -116.8 / -134.2 | -126.9 / -121.2 / -140.7 | dBc/Hz |
+| FM of vct | -125.5 | -117.7 | -116.7 | dBc/Hz |
+| Leeson / all FM terms with their correlation | -110.7 / -113.2 | -109.9 / -109.3 | -110.2 / -111.7 | dBc/Hz |
+| pn_1m | -108.8 | -106.6 | -107.9 | dBc/Hz |
+| gain_err_db | 0.18 | 0.06 | 0.18 | dB |
 
 ## 6. Typical performance curves
 
