@@ -39,7 +39,7 @@ the RF parts add as g v (2s - 1).
 |---|---|---|
 | rfp, rfn | in | differential RF, matched to 50 ohm a side at the package's outer end |
 | outp, outn | out | differential IF (10 MHz), AC-coupled source followers, for 2 pF a side |
-| vtune | in | varactor tuning voltage, 0 to vdd (through 10 kohm in the benches); an on-chip RC (80 kohm, 7.2 pF, pole 276 kHz) feeds the varactors' wells |
+| vtune | in | varactor tuning voltage, 0 to vdd (through 10 kohm in the benches); an on-chip RC (2.8 kohm, 7.2 pF: pole 7.9 MHz, 1.73 MHz with a 10 kohm source) feeds the varactors' wells |
 | b0, b1 | in | band code, static CMOS levels (b1 the MSB; code 0 is the highest band) |
 | en | in | enable, CMOS level; low: no current but leakage |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -60,8 +60,8 @@ merged into the schematic's finger form (layout/merge.py). Each figure is the wo
 
 The tank's tuning changed after this run (nova_tune: three varactor sections a side on stepped gate
 levels, vtune's on-chip RC, a smaller bank step; Design failures: one varactor pair on one gate level):
-`signoff run signoff/core.toml` on it gave SIGNOFF PASS (DRC, LVS, F3 caught) with core_cover 53.0 (tt),
-54.1 (ss_cold), 38.8 (ss_hot), 41.5 (ff_cold) and 34.5 MHz (ff_hot); its other rows' figures below are of
+`signoff run signoff/core.toml` on it gave SIGNOFF PASS (DRC, LVS, F3 caught) with core_cover 53.2 (tt),
+54.0 (ss_cold), 38.6 (ss_hot), 41.3 (ff_cold) and 34.4 MHz (ff_hot); its other rows' figures below are of
 the design before it until the whole sign-off is rerun. The datasheet's section 5 gives the new tuning
 curves and the model bench's FM terms from scratch runs.
 

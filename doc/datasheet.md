@@ -45,7 +45,7 @@ The pins of the top cell nova_merge are these.
 |---|---|---|
 | rfp, rfn | input | differential RF, 50 ohm a side at the package's outer end (100 ohm differential) |
 | outp, outn | output | differential IF (10 MHz), AC-coupled pfet source followers, for 2 pF a side |
-| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench); on chip it reaches the varactors' wells through an RC low-pass of 80 kohm and 7.2 pF: pole 276 kHz from an ideal source, 246 kHz from 10 kohm |
+| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench); on chip it reaches the varactors' wells through an RC low-pass of 2.8 kohm and 7.2 pF: pole 7.9 MHz from an ideal source, 1.73 MHz from 10 kohm |
 | b1, b0 | input | band code, static CMOS levels (b1 the MSB); code 0 (b1 b0 = 00) is the highest band |
 | en | input | enable, CMOS level; low: the block draws no current but leakage |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -143,11 +143,12 @@ scratch runs and of `signoff run signoff/core.toml` on the drawn core, not of a 
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| 0 (f at vtune 0 / vdd) | 2355 / 2628 | 2322 / 2574 | 2337 / 2599 | 2378 / 2635 | 2385 / 2635 | MHz |
-| 1 | 2305 / 2561 | 2266 / 2504 | 2279 / 2523 | 2335 / 2577 | 2341 / 2577 | MHz |
-| 2 | 2253 / 2492 | 2210 / 2434 | 2221 / 2446 | 2289 / 2518 | 2294 / 2516 | MHz |
+| 0 (f at vtune 0 / vdd) | 2356 / 2628 | 2322 / 2574 | 2337 / 2599 | 2378 / 2635 | 2385 / 2635 | MHz |
+| 1 | 2305 / 2561 | 2267 / 2504 | 2280 / 2523 | 2335 / 2577 | 2342 / 2578 | MHz |
+| 2 | 2253 / 2492 | 2211 / 2434 | 2221 / 2446 | 2289 / 2518 | 2294 / 2516 | MHz |
 | 3 | 2216 / 2443 | 2169 / 2381 | 2179 / 2390 | 2258 / 2476 | 2262 / 2474 | MHz |
-| tuning cover (core_cover) | 53.0 | 54.1 | 38.8 | 41.5 | 34.5 | MHz |
+| tuning cover (core_cover) | 53.2 | 54.0 | 38.6 | 41.3 | 34.4 | MHz |
+| least swing (40 ns runs) | 0.78 | 0.72 | 0.62 | 1.09 | 0.76 | V |
 
 From the tune bench of `signoff run signoff/core.toml` (extracted core, SIGNOFF PASS, 40 ns runs from the
 operating point). At tt the band sits mid-range in code 1 (2442 MHz at vtune ~0.97 V). K_v over the

@@ -389,3 +389,17 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Seen: layout/merge.py stopped on "ps=1.83938k" in the extraction of the gate levels' decoupling row.
 - Cause: Magic writes numbers over 1000 with SPICE's k suffix; the merge read plain numbers only.
 - Fix: the merge reads SPICE's scale suffixes (tests/test_merge.py).
+
+## vtune's filter held the LO moving (conv at tt, band centre)
+- Seen: with Rvt 80 kohm and Cvt 7.2 pF (pole 246 kHz with the 10 kohm source; FM of vtf -121.3 dBc/Hz at
+  tt), conv at tt on the extracted core gave no figure at the band centre: the LO moved -0.611 MHz between
+  the window's halves and the IF came out at 10.56 MHz (`signoff sim` conv, scratch); the low and high
+  points drifted -0.37 and -0.29 MHz, and ff_cold's -0.18 to -0.31 MHz. A 550 ns trace at tt, code 1,
+  vtune 1.0 V: vtf 1.0011 V at the operating point, 0.9995 at 100 ns, 0.9920 at 500 ns, still falling,
+  and the LO 2432.6 -> 2431.4 MHz with it; vb1..vb3 and the gates settled within 100 ns.
+- Cause: once the LO runs, the wells draw a DC current (not run down; the gates' tunnelling current,
+  which the op already shows as 14 nA out of vtf into the pin, changes with the swing), and vtf moves to
+  a new level I R through a 650 ns time constant, so the LO slides through the whole window.
+- Fix: Rvt 2.8 kohm (l = 2 um): 12.8 kohm x 7.2 pF = 92 ns with the benches' source, and a tenth of the
+  level shift; the pole is 1.73 MHz with 10 kohm (7.9 MHz from an ideal source), so at 1 MHz the RC
+  leaves the source's noise ~0.75 x instead of 0.23 x. The lower FM comes from the flatter C-V instead.
