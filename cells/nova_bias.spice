@@ -43,7 +43,7 @@ XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1        
 * ---- nova_bias_open: the whole of nova_bias, with the reference loop's two ends bo and bi as ports
 * en: enable (CMOS level); gp gn: the transconductor gates (through 18 kohm each); vct: the tank's centre
 * tap; vbp: the buffer's current-source gate; tp tn: the tank nodes (the replica switch pair's gates)
-.subckt nova_bias_open en gp gn vct vbp vdd vss bo bi tp tn
+.subckt nova_bias_open en gp gn vct vbp vdd vss bo bi tp tn vbl
 
 * ---- enable inverter
 * static CMOS, minimum sizes; draws nothing when settled
@@ -58,7 +58,7 @@ Xref en enb bo bi a c vdd vss nova_bias_ref
 * a tail under a switch pair, 5 um fingers as in the cells
 * MPrep: 4.5 Iu (9 fingers: 2.25 Iu a tail finger, which puts ss_hot's running core at 1.75 mA and tt's at
 * 2.16 mA; 10 fingers took ff_cold's switch gates 0.62 V over their drains)
-XMPrep vgt c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=9 mult=9 ad=0.8056 as=0.8056 pd=5.878 ps=5.878
+XMPrep vgt c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
 * MRsp, MRsn: a switch finger each, its gate on a tank node (tp, tn) like the cell's pair; with the LO
 * running the pair's common source follows the swing's peaks as the cells' tails do; a replica switch at
 * vct let the running core draw up to 51% more than its operating point at ff_cold (Design failures: the
@@ -91,7 +91,7 @@ XMPct   vct c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=16 mul
 XMCs    vct vct cr  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=4  mult=4  ad=0.725 as=1.087  pd=5.29 ps=7.935
 * Rct: res_high_po 0.35 um, l = 1.2 um: ~1.9 kohm; Ic Rct = 8 Iu Rct = 8 (Rct / Rr) Vgs(M1) ~0.16 V is a
 * scaled device voltage, not a current times a poly resistor: it falls at hot with Vgs(M1) (review C3)
-XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=1.2
+XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=0.8
 * vct decoupling >= 5 pF: 2 x (36 um)^2 MIM, 5.2 pF, top plate on vct: the tank's centre tap at 2 f_LO
 XCvct1  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
 XCvct2  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
@@ -104,6 +104,11 @@ XMNoffc vct enb vss vss sky130_fd_pr__nfet_01v8        w=1  l=0.15 nf=1         
 XMNb   vbp a   vss vss sky130_fd_pr__nfet_01v8_lvt w=2  l=1 nf=1 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748
 * MPbuf: one diode pfet_01v8, 12 um / 1 um (the buffer's contract)
 XMPbuf vbp vbp vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 nf=1            ad=3.48  as=3.48  pd=24.58 ps=24.58
+
+* ---- bleed gate (scratch)
+XMNbl vbl a   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMPbl vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCbl  vbl vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---- wire loads until drawn
 * wire-load estimate: vgt wire 20 fF and XCvgt's top-plate fringe 5 fF (its bottom plate is on vss)
@@ -124,6 +129,6 @@ Cwc   c   vss 10f
 .ends nova_bias_open
 
 * ---- nova_bias: the whole block, its reference loop closed at b (benches/biasloop.spice opens it there)
-.subckt nova_bias en gp gn vct vbp vdd vss tp tn
-Xopen en gp gn vct vbp vdd vss b b tp tn nova_bias_open
+.subckt nova_bias en gp gn vct vbp vdd vss tp tn vbl
+Xopen en gp gn vct vbp vdd vss b b tp tn vbl nova_bias_open
 .ends nova_bias

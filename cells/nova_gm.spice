@@ -34,7 +34,7 @@ XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * one instance a side, so that A and B draw mismatch independently
 * junctions (tools/junctions.py), wf = W / nf, the drain on the inner stripes: ad = int((nf+1)/2) wf 0.29,
 * as = int((nf+2)/2) wf 0.29, pd = 2 int((nf+1)/2) (wf + 0.29), ps = 2 int((nf+2)/2) (wf + 0.29)
-XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=40 mult=40 ad=0.725 as=0.7612 pd=5.29 ps=5.554
-XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=40 mult=40 ad=0.725 as=0.7612 pd=5.29 ps=5.554
+XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
+XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
 
 .ends nova_gm

@@ -19,8 +19,8 @@
 .subckt nova_merge rfp rfn outp outn vtune b0 b1 en vdd vss tn_sig=0 tn_ts=1 tn_kick=0
 
 Xcore inp inn gp   gn   sp  sn  tp  tn  da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
-Xcomb da1 da2 db1  db2  ifp ifn vdd vss                                     nova_combiner
-Xbias en  gp  gn   vct  vbp vdd vss tp  tn                                  nova_bias
+Xcomb da1 da2 db1  db2  ifp ifn vbl vdd vss                                     nova_combiner
+Xbias en  gp  gn   vct  vbp vdd vss tp  tn vbl                                 nova_bias
 Xbuf  ifp ifn outp outn vbp vdd vss                                         nova_ifbuf
 
 * ---- wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
@@ -48,24 +48,24 @@ Cwvt  vtune vss 20f
 * band; set from short transients of the extracted core with Lg stepped and then from conv at ss_hot,
 * ff_cold and tt (Design failures: the input match on the extracted core; gain under 22 dB on the extracted
 * core); Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side
-Lgp rfp lgp 10.4n
-Rgp lgp rgp 15.9
-Lgn rfn lgn 10.4n
-Rgn lgn rgn 15.9
+Lgp rfp lgp 15.5n
+Rgp lgp rgp 23.8
+Lgn rfn lgn 15.5n
+Rgn lgn rgn 23.8
 
 * ---- transconductor gate resistance
 * an estimate: the kit's models and a C-only extraction carry none; a 5 um finger of 0.15 um poly
 * (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its share of the gate bars' licons
 * (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; 40 fingers a side
-Rggp rgp inp 4.8
-Rggn rgn inn 4.8
+Rggp rgp inp 8.0
+Rggn rgn inn 8.0
 
 * ---- degeneration inductors Ls
 * 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz
-Lsp sp  lsp 0.6n
-Rsp lsp vss 0.92
-Lsn sn  lsn 0.6n
-Rsn lsn vss 0.92
+Lsp sp  lsp 0.38n
+Rsp lsp vss 0.58
+Lsn sn  lsn 0.38n
+Rsn lsn vss 0.58
 
 * ---- tank inductor 2L, centre tap vct
 * 7 nH differential: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the differential inductance is
