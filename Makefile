@@ -14,7 +14,7 @@
 
 PY ?= python3
 CFG := signoff/nova.toml
-BENCHES := tune conv loft startup power margin biasloop
+BENCHES := tune conv loft startup power margin biasloop ptatloop
 CORNERS := tt ss_cold ss_hot ff_cold
 
 .PHONY: tt test pytest signoff review corners gmid kick pending

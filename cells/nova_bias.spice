@@ -1,13 +1,15 @@
 * ==== nova_bias ===================================================================================
-* the bias of nova-merge: one self-biased V/R reference with start-up and enable, a replica of one cell
-* that biases the transconductor gates, the tank's centre tap vct and the buffer's gate vbp
+* the bias of nova-merge: two references with start-up and enable (a V/R loop and a PTAT loop), the unit
+* current Iu that they make together, a replica of one cell that biases the transconductor gates, the
+* tank's centre tap vct, the buffer's gate vbp and the drain bleed's gate vbl
 * ==================================================================================================
 
 * ---- nova_bias_ref: the reference loop, with start-up and disable
-* a threshold-referenced loop: Iu = Vgs(M1) / Rr, M1's gate-source voltage across the poly resistor Rr, so
-* the unit current follows 1/R of the same res_high_po as the drain loads RL (the drains' drop I RL holds
-* over the corners) and rises toward cold with Vgs (architecture, Budgets: core current over PVT; design
-* review C1, F-c, F-d); the loop (M1 common source into b, M2 following b onto a) is a feedback amplifier
+* a threshold-referenced loop: V = Vgs(M1) / Rr, M1's gate-source voltage across the poly resistor Rr, so
+* V follows 1/R of the same res_high_po as the drain loads RL and rises toward cold with Vgs (+8% at
+* -40 C, -10% at 105 C against 27 C at tt 1.8 V); in nova_bias_open it is the unit current's floor toward
+* cold (design review C1, F-c, F-d); the loop (M1 common source into b, M2 following b onto a) is a
+* feedback amplifier
 * bo (M1's drain) and bi (M2's gate): the loop's two ends, joined in nova_bias so that the stability bench
 * (benches/biasloop.spice) can break it there; c: the pfet mirror's gate; a = Vgs(M1)
 .subckt nova_bias_ref en enb bo bi a c vdd vss
@@ -18,12 +20,12 @@
 XM1     bo a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=2 mult=2 ad=0.29   as=0.58   pd=2.29 ps=4.58
 * M2: the follower that puts b - Vgs(M2) on a; same size as M1
 XM2     c  bi  a   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=2 mult=2 ad=0.29   as=0.58   pd=2.29 ps=4.58
-* Rr: res_high_po 0.35 um, l = 56.5 um: 717 ohm heads + 996 ohm/um = ~57.0 kohm, Iu = 0.61 V / 57 k = 10.6 uA
+* Rr: res_high_po 0.35 um, l = 56.5 um: 717 ohm heads + 996 ohm/um = ~57.0 kohm, V = 0.61 V / 57 k = 10.6 uA
 XRr     a  vss vss     sky130_fd_pr__res_high_po_0p35        l=56.5
 * mirror unit: pfet_01v8_lvt, one 5 um finger, L = 1 um, at 5 uA (1 uA/um): |Vgs| ~0.65 V at tt, ~0.83 V at
-* ss -40 C, which leaves M2 ~0.1 V of Vds at 1.62 V there; MPd the diode (2 fingers, Iu), MPb feeds M1
-XMPd    c  c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.088  pd=5.29 ps=7.935
-XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.088  pd=5.29 ps=7.935
+* ss -40 C, which leaves M2 ~0.1 V of Vds at 1.62 V there; MPd the diode (2 fingers, V), MPb feeds M1
+XMPd    c  c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29 ps=10.58
+XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29 ps=10.58
 * Cb: the dominant pole on b, 16 x 16 um MIM (0.5 pF), top plate on b
 XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
 * Cc: the mirror gate held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on c
@@ -40,25 +42,116 @@ XMNoffs s  enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1        
 XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 .ends nova_bias_ref
 
-* ---- nova_bias_open: the whole of nova_bias, with the reference loop's two ends bo and bi as ports
+* ---- nova_bias_ptat: the PTAT reference loop, with start-up and disable
+* the V/R loop's form with its resistor replaced by a diode K = 8 times wider than M1a and a resistor Rp in
+* series: M1a (gate a) and M1b (gate and drain a, source r) carry the same current P, so
+* Vgs(M1a) = Vgs(M1b) + P Rp, and P = dVgs / Rp: n kT/q ln 8 / Rp in weak inversion, with a part in
+* moderate inversion that follows sqrt(P / mu); P rises toward hot (+18% from 27 to 105 C, -16% at -40 C,
+* at tt 1.8 V) and follows ~1/R^1.3 of the same res_high_po as the drain loads over the res corner (-12% at
+* ss, +17% at ff, 27 C; architecture, Budgets: core current over PVT; design review R1, G-a); the loop (M1a
+* common source into b, M2 following b onto a, the diode and Rp under a, the pfet mirror back to b) is a
+* feedback amplifier: its DC loop gain is (gm(M1a) - gm(M1b) / (1 + gm(M1b) Rp)) times b's impedance,
+* positive (negative feedback), ~28 dB
+* bo (M1a's drain) and bi (M2's gate): the loop's two ends, joined in nova_bias so that the stability bench
+* (benches/ptatloop.spice) can break it there; c: the pfet mirror's gate; a: M1a's gate, the P copies' gate
+.subckt nova_bias_ptat en enb bo bi a c vdd vss
+* M1a: nfet_01v8_lvt, 4 fingers of 2 um / 1 um (the V/R loop's M1 finger) at P (~0.73 uA a finger at tt,
+* moderate inversion); its copies in nova_bias_open (gate a2 there) carry P / 4 a finger; with L = 2 um
+* (and its copies) P rose only +14% from 27 to 105 C (scratch run at tt)
+XM1a    bo a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
+* M1b: the same finger, 8 x M1a's fingers (K = 8: ln K = 2.08, so a 5% error in the mirror's ratio moves P
+* by ~2.5%)
+XM1b    a  a   r   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=32 mult=32 ad=0.29 as=0.3081 pd=2.29 ps=2.433
+* Rp: res_high_po 0.35 um, l = 23 um: 717 ohm heads + 996 ohm/um = ~23.6 kohm, P ~2.9 uA at tt 27 C
+XRp     r  vss vss     sky130_fd_pr__res_high_po_0p35        l=23
+* M2: the follower that puts b - Vgs(M2) on a; 4 fingers, so that b stays low (~1.1 V) and the mirror's
+* output MPb keeps its Vds at 1.62 V
+XM2     c  bi  a   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29 ps=3.435
+* mirror: pfet_01v8_lvt, 2 fingers of 5 um / 2 um each side (MPd the diode, MPb feeds M1a): L = 2 um
+* halves the ratio's change with the supply against 1 um (MPb's Vds follows vdd, MPd's does not: with
+* 1 um P rose 5% from 1.62 to 1.8 V, a scratch run at tt)
+XMPd    c  c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=2    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29 ps=10.58
+XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=2    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29 ps=10.58
+* Cb: the dominant pole on b, 16 x 16 um MIM (0.5 pF), top plate on b
+XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
+* Cc: the mirror gate held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on c
+XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
+* start-up as in nova_bias_ref: weak MPs pulls s high while a is low, MNs pulls c down while s is high;
+* MNsd senses a, which sits lower here (0.44 V at ff 105 C to 0.54 V at ss -40 C): 8 um / 0.5 um (2 um left
+* s at 0.86 V at tt -40 C, and MNs then added its current to the loop's, a scratch run)
+XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=8    l=0.5  nf=1            ad=2.32   as=2.32   pd=16.58 ps=16.58
+XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* disable: c to vdd, s and b to vss
+XMPoff  c  en  vdd vdd sky130_fd_pr__pfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMNoffs s  enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
+.ends nova_bias_ptat
+
+* ---- nova_bias_open: the whole of nova_bias, with each reference loop's two ends as ports
 * en: enable (CMOS level); gp gn: the transconductor gates (through 18 kohm each); vct: the tank's centre
-* tap; vbp: the buffer's current-source gate; tp tn: the tank nodes (the replica switch pair's gates)
-.subckt nova_bias_open en gp gn vct vbp vdd vss bo bi tp tn
+* tap; vbp: the buffer's current-source gate; vbl: the drain bleed's gate; tp tn: the tank nodes (the
+* replica switch pair's gates); bo bi: the V/R loop's ends; bo2 bi2: the PTAT loop's ends
+.subckt nova_bias_open en gp gn vct vbp vbl vdd vss bo bi bo2 bi2 tp tn
 
 * ---- enable inverter
 * static CMOS, minimum sizes; draws nothing when settled
 XMPi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMNi enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- reference
-* its loop's two ends bo and bi are ports of nova_bias_open, joined in nova_bias
-Xref en enb bo bi a c vdd vss nova_bias_ref
+* ---- references
+* V: the V/R loop, V = Vgs(M1) / Rr (~10.6 uA at tt 27 C), falls toward hot; its nodes a (M1's gate) and c
+* (its mirror's gate, V / 2 a 5 um finger)
+Xref  en enb bo  bi  a  c  vdd vss nova_bias_ref
+* P: the PTAT loop, P = dVgs / Rp (~2.9 uA at tt 27 C), rises toward hot; a2: its M1a's gate (P / 4 a 2 um
+* finger); c2: its mirror's gate (P / 2 a 5 um / 2 um finger)
+Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
+
+* ---- the unit current Iu: the PTAT part above a V/R floor
+* a plain sum of the two parts rises linearly with temperature: +15% at 105 C would put it 13% down at
+* -40 C (P -16% there, V +8%; operating points at tt 1.8 V, scratch runs). So the PTAT part alone sets Iu
+* from room temperature up, and the V/R part is a floor that takes over toward cold:
+*   Iu = kP P / 4 + 2 max(0, V / 2 - kX P / 4)
+* (the larger of kP P / 4 and V when kX = kP / 2). Knobs, finger counts: kP (MNp) sets Iu at room
+* temperature and above; kX (MNpx) sets where the floor takes over, and with it Iu toward cold. First cut
+* kP = 18, kX = 10: Iu 11.7 uA at tt 27 C 1.8 V, +22% at 105 C 1.62 V, -3% at -40 C 1.8 V; kP = 16,
+* kX = 9: 10.8 uA, +19% at 105 C 1.8 V, +4% at -40 C; kP = 14, kX = 8: 10.5 uA, +8%, +6% (operating
+* points of nova_bias, scratch runs at tt): a lower kP moves the crossing up and lowers the rise toward hot
+* MNp: kP = 18 fingers of M1a's finger, gate a2, into the unit's diode MPu through the cascode MNc
+XMNp   y   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=18 mult=18 ad=0.29   as=0.3222 pd=2.29  ps=2.544
+* the floor's excess, compared at half scale at x: MPvx sources V / 2 (one finger from c), MNpx sinks
+* kX P / 4 (kX = 10 fingers, gate a2), and the diode MNx takes what the floor has over it (x falls to
+* ~0.06 to 0.3 V and MNx is off when the PTAT part is the larger); MNxo (2 x MNx) copies twice MNx's
+* current into the unit; 2 um / 2 um fingers, so that MNxo at y (~0.57 V) copies MNx at x (~0.55 V)
+XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=10 mult=10 ad=0.29   as=0.348  pd=2.29  ps=2.748
+XMNx   x   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNxo  y   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
+* MNc: the cascode of the unit's sinks MNp and MNxo, 8 fingers of 2 um / 1 um (lvt), gate at vcas (1.14
+* to 1.28 V): their drains y sit at 0.54 to 0.59 V whatever the supply, while cu follows vdd - |Vgs(MPu)|
+* (0.80 V at ss -40 C 1.62 V to 1.46 V at ff 105 C 1.98 V); without it Iu moved 5% from 1.62 to 1.8 V
+* (a scratch run at tt), with it 2.5%
+XMNc   cu  vcas y   vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=8  mult=8  ad=0.29   as=0.3625 pd=2.29  ps=2.862
+* vcas: P / 2 (one finger from c2) through two stacked diodes MNk1, MNk2 (lvt, 2 um / 2 um)
+XMPk   vcas c2  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=2    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMNk1  vcas vcas k  vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNk2  k    k   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+* MPu: the unit's diode, pfet_01v8_lvt, 2 fingers of 5 um / 1 um carrying Iu (Iu / 2 a finger, as the V/R
+* loop's mirror): every output below mirrors from cu, so a second replica (the quadrature pair of cells)
+* is a second copy of these outputs and leaves both loops as they are
+XMPu   cu  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29  ps=10.58
+* Ccu: cu held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on cu
+XCcu   cu  vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
+* disable: cu to vdd, x to vss
+XMPoffu cu  en  vdd vdd sky130_fd_pr__pfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNoffx x   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---- replica of one cell
 * a tail under a switch pair, 5 um fingers as in the cells
-* MPrep: 4.5 Iu (9 fingers: 2.25 Iu a tail finger, which puts ss_hot's running core at 1.75 mA and tt's at
-* 2.16 mA; 10 fingers took ff_cold's switch gates 0.62 V over their drains)
-XMPrep vgt c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=9 mult=9 ad=0.8056 as=0.8056 pd=5.878 ps=5.878
+* MPrep: 4 Iu (8 fingers from cu, 49 uA at tt: 2 Iu a tail finger); with 9 fingers from the V/R loop's c
+* (V alone, 4.5 V) the running core read 2.16 mA at tt, 1.75 mA at ss_hot, 2.79 mA at ff_cold, and 10
+* fingers took ff_cold's switch gates 0.62 V over their drains
+XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=8 mult=8 ad=0.725 as=0.9062 pd=5.29 ps=6.612
 * MRsp, MRsn: a switch finger each, its gate on a tank node (tp, tn) like the cell's pair; with the LO
 * running the pair's common source follows the swing's peaks as the cells' tails do; a replica switch at
 * vct let the running core draw up to 51% more than its operating point at ff_cold (Design failures: the
@@ -68,7 +161,7 @@ XMRsp  vgt tp  rt  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1          
 XMRsn  vgt tn  rt  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1            ad=1.45   as=1.45   pd=10.58 ps=10.58
 * MRt: two tail fingers (5 um, 0.15 um) driven by the pair's common source, its gate tied to the pair's
 * drains (a wide-swing composite diode), so it conducts at the tail's true Vds: vct - Vgs(switch) at the
-* operating point, and with the LO running the current stays at 40 x 2.25 Iu ~0.95 mA a tail
+* operating point, and with the LO running the current stays at ~40 x 2 Iu, ~1.05 mA a tail at tt
 XMRt   rt  vgt vss vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29  ps=10.58
 * vgt decoupling, 25 x 25 um MIM (1.25 pF), top plate on vgt: the composite diode's pole, and the RF that
 * leaks back through the gate resistors
@@ -81,16 +174,18 @@ XCvgt  vgt vss         sky130_fd_pr__cap_mim_m3_1     w=25 l=25
 XRgp   vgt gp  vss     sky130_fd_pr__res_high_po_0p35      l=17.3
 XRgn   vgt gn  vss     sky130_fd_pr__res_high_po_0p35      l=17.3
 
-* ---- centre tap vct = Vgs(MCs) + 8 Iu Rct
-* the 85 uA keeps vct's source resistance (Rct + 1 / gm(MCs), ~2.5 kohm) short against Cvct and the tank:
+* ---- centre tap vct = Vgs(MCs) + 7 Iu Rct
+* the ~85 uA keeps vct's source resistance (Rct + 1 / gm(MCs), ~2.5 kohm) short against Cvct and the tank:
 * vct had settled ~125 ns after the oscillator started in a 300 ns trace at ff_cold (design review C4)
-* MPct: 8 Iu (16 fingers)
-XMPct   vct c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=16 mult=16 ad=0.725 as=0.8156 pd=5.29 ps=5.951
+* MPct: 7 Iu (14 fingers from cu, 84 uA at tt; 16 fingers from c before)
+XMPct   vct cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=14 mult=14 ad=0.725 as=0.8286 pd=5.29 ps=6.046
 * MCs: a diode switch replica, 4 switch fingers at 4 uA/um (the switch runs at ~5 uA/um at balance), so
 * vct follows the switch Vgs
 XMCs    vct vct cr  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=4  mult=4  ad=0.725 as=1.087  pd=5.29 ps=7.935
-* Rct: res_high_po 0.35 um, l = 1.2 um: ~1.9 kohm; Ic Rct = 8 Iu Rct = 8 (Rct / Rr) Vgs(M1) ~0.16 V is a
-* scaled device voltage, not a current times a poly resistor: it falls at hot with Vgs(M1) (review C3)
+* Rct: res_high_po 0.35 um, l = 1.2 um: ~1.9 kohm; Ic Rct = 7 Iu Rct ~0.16 V, a scaled device voltage, not
+* a current times a poly resistor: with Iu from the PTAT part it is 7 (kP / 4) (Rct / Rp) dVgs, which rises
+* toward hot with the core current, as the switch Vgs and the tail's Vdsat do (review C3 asked it to fall
+* with Vgs(M1) when the core current fell at hot)
 XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=1.2
 * vct decoupling >= 5 pF: 2 x (36 um)^2 MIM, 5.2 pF, top plate on vct: the tank's centre tap at 2 f_LO
 XCvct1  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
@@ -104,6 +199,22 @@ XMNoffc vct enb vss vss sky130_fd_pr__nfet_01v8        w=1  l=0.15 nf=1         
 XMNb   vbp a   vss vss sky130_fd_pr__nfet_01v8_lvt w=2  l=1 nf=1 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748
 * MPbuf: one diode pfet_01v8, 12 um / 1 um (the buffer's contract)
 XMPbuf vbp vbp vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 nf=1            ad=3.48  as=3.48  pd=24.58 ps=24.58
+
+* ---- drain bleed gate vbl
+* vbl: the gate-drain node of MPbl, one diode-connected pfet_01v8 finger of 5 um / 1 um (source and n-well
+* at vdd) carrying Iu: a bleed pfet of the same finger with its gate on vbl carries Iu (at its own Vds), and
+* follows the core current, which comes from the same unit; MPl copies Iu / 2 from cu into the diode MNl,
+* and MNbl (2 fingers) sinks Iu from MPbl (12.3 uA at tt, 5% over Iu: MPl's Vds is larger than MPu's);
+* the fingers of MPbl and MNbl are the knob for a diode of more fingers
+XMPl   nl  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMNl   nl  nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNbl  vbl nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
+XMPbl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8        w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
+* Cbl: vbl held to vdd, 12 x 12 um MIM (0.3 pF), top plate on vbl
+XCbl   vbl vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
+* disable: vbl to vdd (the bleed off), nl to vss
+XMPoffl vbl en  vdd vdd sky130_fd_pr__pfet_01v8       w=1  l=0.15 nf=1              ad=0.29  as=0.29   pd=2.58 ps=2.58
+XMNoffl nl  enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29  as=0.29   pd=2.58 ps=2.58
 
 * ---- wire loads until drawn
 * wire-load estimate: vgt wire 20 fF and XCvgt's top-plate fringe 5 fF (its bottom plate is on vss)
@@ -120,10 +231,17 @@ Cwvbp vbp vss 20f
 Cwa   a   vss 10f
 * wire-load estimate: reference nodes a and c
 Cwc   c   vss 10f
+* wire-load estimate: the PTAT reference's nodes a2 and c2, and the unit's cu
+Cwa2  a2  vss 10f
+Cwc2  c2  vss 10f
+Cwcu  cu  vss 10f
+* wire-load estimate: vbl wire to the combiner's bleed
+Cwvbl vbl vss 20f
 
 .ends nova_bias_open
 
-* ---- nova_bias: the whole block, its reference loop closed at b (benches/biasloop.spice opens it there)
-.subckt nova_bias en gp gn vct vbp vdd vss tp tn
-Xopen en gp gn vct vbp vdd vss b b tp tn nova_bias_open
+* ---- nova_bias: the whole block, its reference loops closed at b and b2 (benches/biasloop.spice and
+* benches/ptatloop.spice open them there)
+.subckt nova_bias en gp gn vct vbp vdd vss tp tn vbl
+Xopen en gp gn vct vbp vbl vdd vss b b b2 b2 tp tn nova_bias_open
 .ends nova_bias

@@ -20,7 +20,7 @@
 
 Xcore inp inn gp   gn   sp  sn  tp  tn  da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
 Xcomb da1 da2 db1  db2  ifp ifn vdd vss                                     nova_combiner
-Xbias en  gp  gn   vct  vbp vdd vss tp  tn                                  nova_bias
+Xbias en  gp  gn   vct  vbp vdd vss tp  tn  vbl                             nova_bias
 Xbuf  ifp ifn outp outn vbp vdd vss                                         nova_ifbuf
 
 * ---- wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)

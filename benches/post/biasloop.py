@@ -1,5 +1,8 @@
-"""post/biasloop: the biasloop bench's post script, the bias reference's loop gain, crossover and phase
-margin (t_dc_db, f_c_mhz, pm_deg).
+"""post/biasloop: the post script of the bias loops' benches (biasloop: the V/R loop, ptatloop: the PTAT
+loop), the loop gain, crossover and phase margin (t_dc_db, f_c_mhz, pm_deg).
+
+Usage: python3 benches/post/biasloop.py NODE, NODE the reference's gate node in the operating point's raw
+file (xb.a for the V/R loop, xb.a2 for the PTAT loop), printed as a_v.
 """
 import os
 import sys
@@ -11,7 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from meas.cli import run_post               # noqa: E402
 from meas.raw import read_raw               # noqa: E402
 
-A_MIN = 0.3     # V: below it the reference has not started (a = Vgs(M1), ~0.55 to 0.66 V running)
+A_MIN = 0.3     # V: below it the reference has not started (a = Vgs(M1), ~0.55 to 0.66 V running; a2 =
+                # Vgs(M1a), ~0.44 to 0.55 V)
 
 
 def loop_margin(f, t):
@@ -34,12 +38,16 @@ def loop_margin(f, t):
     return 20 * np.log10(mag[0]), 10 ** x, 180 + np.degrees(p)      # t_dc_db: |T| at the lowest frequency
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        raise ValueError(f"usage: biasloop.py NODE (the reference's gate node, e.g. xb.a), got {argv}")
+    node = argv[0]
     d = os.environ["SIGNOFF_DIR"]
-    op = read_raw(os.path.join(d, "biasop.raw"))               # the operating point: a
-    a = float(np.real(op["v(xb.a)"][0]))
+    op = read_raw(os.path.join(d, "biasop.raw"))               # the operating point: the gate node
+    a = float(np.real(op[f"v({node})"][0]))
     if a < A_MIN:                                               # the reference is off: no figure
-        raise ValueError(f"the reference is off at the operating point: a = {a:.4g} V")
+        raise ValueError(f"the reference is off at the operating point: {node} = {a:.4g} V")
     # AC: v(bo) and v(bi), with 1 V injected in series between them; T(f) = -v(bo) / v(bi)
     ac = read_raw(os.path.join(d, "biasloop.raw"))
     f = np.real(ac.scale)
