@@ -142,9 +142,11 @@ XMNk2  k    k   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1         
 XMPu   cu  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29  ps=10.58
 * Ccu: cu held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on cu
 XCcu   cu  vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
-* disable: cu to vdd, x to vss
+* disable: cu to vdd; x, y and vcas to vss (with en low no device else holds y and vcas)
 XMPoffu cu  en  vdd vdd sky130_fd_pr__pfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNoffx x   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNoffy y   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNoffk vcas enb vss vss sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---- replica of one cell
 * a tail under a switch pair, 5 um fingers as in the cells

@@ -345,3 +345,56 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   against tt), which makes up most of its own Y_rf loss (-2.75 dB).
 - Fix: below (the gain per mA: the transconductor's density, a pfet bleed under a larger RL, and a
   reference current that rises toward hot).
+
+## A plain sum of a V/R and a PTAT part cannot rise toward hot and hold toward cold
+- Seen: the operating points of nova_bias's two references at tt, 1.8 V (schematic, scratch runs): the
+  V/R part V = Vgs(M1) / Rr +8% at -40 C and -10% at 105 C against 27 C, the PTAT part P = dVgs / Rp -16%
+  and +18%. A sum a V + b P that rises +15% at 105 C needs ~89% of P at 27 C and then lies 13% down at
+  -40 C, against the first cut's aim of +15 to +25% hot and no more than ~10% down cold.
+- Cause: both parts are near linear in temperature, so any sum of them is too; the aim asks for a curve
+  that is flat toward cold and steep toward hot.
+- Fix: the unit is the PTAT part above a V/R floor, Iu = kP P / 4 + 2 max(0, V / 2 - kX P / 4), the
+  excess of the floor taken by a diode at a compare node (`cells/nova_bias.spice`): tt 1.8 V -3% at
+  -40 C, +24% at 105 C; +22% at 105 C 1.62 V (scratch operating points, schematic).
+
+## The PTAT loop's start-up kept pulling at -40 C
+- Seen: with the V/R loop's start-up copied as it is (sense MNsd 2 um / 0.5 um), the start-up node s of
+  the PTAT loop sat at 0.86 V at tt -40 C (0.61 V at ss, 0.95 V at ff) after start, so MNs kept sinking
+  current from the mirror gate, and a probe copy of the PTAT mirror read 7.0 uA where the released loop
+  gives 6.1 uA (scratch operating points of an earlier sizing).
+- Cause: the PTAT loop's gate node a sits ~60 to 80 mV lower than the V/R loop's (0.44 to 0.54 V over
+  the corners), too little for the 2 um sense against MPs at cold.
+- Fix: MNsd 8 um / 0.5 um: s at 0.01 to 0.04 V at the corners and temperatures run, except at 1.98 V
+  and -40 C (0.14 V at ff, 0.29 V at tt), where MNs, a standard nfet, passes 0.02 and 1.6 pA.
+
+## The unit current followed the supply
+- Seen: Iu rose 6.5% from 1.62 to 1.8 V at tt 27 C (the PTAT mirror at L = 1 um, the unit's sinks on
+  cu), and 5% with the mirror and the sinks at L = 2 um, against 0.8% for the V/R loop's own current
+  (scratch operating points, schematic).
+- Cause: MPb's Vds follows vdd and MPd's does not, which moves the loop's ratio and with it dVgs; and
+  the unit's nfet sinks sat on cu, which follows vdd - |Vgs(MPu)|, while the device they copy sits at
+  ~1.1 V.
+- Fix: the PTAT mirror at L = 2 um, and one cascode MNc (gate at two stacked diodes, ~1.2 V) above the
+  sinks, whose drains then sit at 0.54 to 0.59 V at every corner: 2.5% from 1.62 to 1.8 V.
+- Also seen: with M1a, M1b and their copies at L = 2 um, P rose only +14% from 27 to 105 C (+18% at
+  L = 1 um); the cause was not run down. They stay at 1 um.
+
+## The floor's compare read the floor high
+- Seen: with the floor compared at half scale (V / 2 against kP / 2 fingers of P / 4), the floor still
+  fed ~1 uA into the unit at tt 27 C, so the crossing sat near room temperature and not below it
+  (scratch operating point).
+- Cause: the compare's devices do not sit at the Vds of the devices they copy: MPvx at |Vds| ~1.3 V
+  against the V/R diode's ~0.65 V, MNpx at x ~0.5 V against M1a's ~1.1 V, so the floor reads ~10 to 15%
+  high against the PTAT part.
+- Fix: the compare's PTAT side is its own knob kX (10 fingers, not kP / 2 = 9): the floor feeds 0.006 uA
+  at tt 27 C and takes over below ~0 C.
+
+## A short start-up transient stopped at 30 ps at ss_hot
+- Seen: a scratch transient of the whole circuit (extracted core; en low for 20 ns, then up; the tank's
+  noise on at 10 ps samples, as in the start-up bench) stopped at ss_hot with "Timestep too small; time =
+  3e-11 ... trouble with node ven#branch" after a change of MNc's source junction alone; the run before
+  the change had passed.
+- Cause: not found. With en low nothing but off devices held the cascode's nodes y and vcas; whether
+  that made the transient's first steps fragile was not shown.
+- Fix: y and vcas pulled to vss while en is low (MNoffy, MNoffk in `cells/nova_bias.spice`); the same
+  transient then ran at ss_hot, and at the other four corners.
