@@ -15,13 +15,8 @@
 
 PY ?= python3
 CFG := signoff/nova.toml
-<<<<<<< HEAD
-BENCHES := tune conv loft startup power margin biasloop
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-=======
 BENCHES := tune conv loft startup power margin biasloop ptatloop
-CORNERS := tt ss_cold ss_hot ff_cold
->>>>>>> wt-bias
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: tt test pytest signoff review corners gmid kick pending
 

@@ -118,13 +118,13 @@ Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
 * kX = 9: 10.8 uA, +19% at 105 C 1.8 V, +4% at -40 C; kP = 14, kX = 8: 10.5 uA, +8%, +6% (operating
 * points of nova_bias, scratch runs at tt): a lower kP moves the crossing up and lowers the rise toward hot
 * MNp: kP = 18 fingers of M1a's finger, gate a2, into the unit's diode MPu through the cascode MNc
-XMNp   y   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=14 mult=14 ad=0.29   as=0.3314 pd=2.29  ps=2.617
+XMNp   y   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 ad=0.58   as=0.58 pd=4.58  ps=4.58
 * the floor's excess, compared at half scale at x: MPvx sources V / 2 (one finger from c), MNpx sinks
 * kX P / 4 (kX = 10 fingers, gate a2), and the diode MNx takes what the floor has over it (x falls to
 * ~0.06 to 0.3 V and MNx is off when the PTAT part is the larger); MNxo (2 x MNx) copies twice MNx's
 * current into the unit; 2 um / 2 um fingers, so that MNxo at y (~0.57 V) copies MNx at x (~0.55 V)
 XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=8 mult=8 ad=0.29   as=0.3625 pd=2.29  ps=2.862
+XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 ad=0.58   as=0.58 pd=4.58  ps=4.58
 XMNx   x   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMNxo  y   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
 * MNc: the cascode of the unit's sinks MNp and MNxo, 8 fingers of 2 um / 1 um (lvt), gate at vcas (1.14
@@ -188,7 +188,7 @@ XMCs    vct vct cr  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=4  mul
 * a current times a poly resistor: with Iu from the PTAT part it is 7 (kP / 4) (Rct / Rp) dVgs, which rises
 * toward hot with the core current, as the switch Vgs and the tail's Vdsat do (review C3 asked it to fall
 * with Vgs(M1) when the core current fell at hot)
-XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=0.8
+XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=1.0
 * vct decoupling >= 5 pF: 2 x (36 um)^2 MIM, 5.2 pF, top plate on vct: the tank's centre tap at 2 f_LO
 XCvct1  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
 XCvct2  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
@@ -211,7 +211,7 @@ XMPbuf vbp vbp vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 nf=1            ad=3
 XMPl   nl  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMNl   nl  nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMNbl  vbl nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
-XMPbl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8        w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMPbl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8        w=2  l=3    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 * Cbl: vbl held to vdd, 12 x 12 um MIM (0.3 pF), top plate on vbl
 XCbl   vbl vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
 * disable: vbl to vdd (the bleed off), nl to vss

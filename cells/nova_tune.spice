@@ -53,8 +53,8 @@ XMvvb vss vvb vss vss sky130_fd_pr__nfet_01v8        w=10 l=2     nf=1 m=2 mult=
 * review DR1: no MIM in the fixed tank)
 * W = 40 um (4 x 10 um), L = 0.5 um: ~0.17 pF a node, sized with the drawn tank's own capacitance: 5 fingers
 * a side put the extracted core's codes 30 MHz low at ss_hot (core_cover); 4 centre them
-XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
-XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
+XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=2 mult=2 ad=1.45 as=2.9 pd=10.29 ps=20.58
 
 * ---- band bank
 * MIM from each tank node to a switch node; bit k switches 2^k units: an nfet between the two switch nodes
