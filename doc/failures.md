@@ -392,9 +392,28 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 ## A short start-up transient stopped at 30 ps at ss_hot
 - Seen: a scratch transient of the whole circuit (extracted core; en low for 20 ns, then up; the tank's
   noise on at 10 ps samples, as in the start-up bench) stopped at ss_hot with "Timestep too small; time =
-  3e-11 ... trouble with node ven#branch" after a change of MNc's source junction alone; the run before
-  the change had passed.
+  3e-11 ... trouble with node ven#branch" after a change of junction parameters alone (MNc's source, and
+  the V/R mirror's sources, which sit on their well); the run before the change had passed.
 - Cause: not found. With en low nothing but off devices held the cascode's nodes y and vcas; whether
   that made the transient's first steps fragile was not shown.
 - Fix: y and vcas pulled to vss while en is low (MNoffy, MNoffk in `cells/nova_bias.spice`); the same
   transient then ran at ss_hot, and at the other four corners.
+
+## The first cut's rise toward hot spends the switch headroom at the hot corners
+- Seen: power bench on the extracted core (scratch runs, code 2, vtune vdd / 2), the first cut (kP = 18,
+  kX = 10) against the V/R reference before it: running core 2.10 / 2.16 mA at tt, 1.69 / 2.00 at
+  ss_cold, 2.16 / 1.75 at ss_hot, 2.56 / 2.80 at ff_cold, 2.89 / 2.20 at ff_hot, 2.47 / 1.91 at tt 105 C
+  1.62 V, 2.18 / 2.41 at tt -40 C 1.98 V. A switch gate rises 0.77 V over its drain at ss_hot (was 0.45),
+  0.86 V at ff_hot (0.45) and 0.82 V at tt 105 C 1.62 V (0.43), against the budget of ~Vth - 0.1 V; the
+  least drain 0.49, 0.44 and 0.46 V. It falls to 0.41 V at ss_cold (0.65) and 0.36 V at ff_cold (0.51).
+  The start-up bench's final swing at ss_cold (code 3, vtune 0) is 0.459 V (0.54 V before), over the
+  0.45 V budget by 9 mV.
+- Cause: Iu rises +21 to +22% from 27 to 105 C at each process corner (its aim), and the drains' drop
+  I RL rises with it, while the V/R current fell ~10% there; toward cold Iu holds (-3 to -5%) where the
+  V/R current rose ~8%.
+- Attempt: MPct back on the V/R loop's c (16 fingers), so that vct falls at hot: vct 57 mV lower at
+  ss_hot and 88 mV lower at ff_hot, the gate over the drain 0.74 and 0.82 V: the drop, not vct, sets it.
+- Not fixed here: the blend is the integrator's knob against the gain and the headroom (architecture,
+  Budgets: core current over PVT; design review G-a): kP = 16, kX = 9 (+19% at 105 C, 1.8 V) or kP = 14,
+  kX = 8 (+8%) at tt, each with MPrep and MPct set again for tt's currents; kX = 9 with kP = 18 gives the
+  floor more reach toward cold (Iu +8% at ss_cold) and the rise at ss only +14%.
