@@ -107,27 +107,31 @@ Xref  en enb bo  bi  a  c  vdd vss nova_bias_ref
 * finger); c2: its mirror's gate (P / 2 a 5 um / 2 um finger)
 Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
 
-* ---- the unit current Iu: the PTAT part above a V/R floor
-* a plain sum of the two parts rises linearly with temperature: +15% at 105 C would put it 13% down at
-* -40 C (P -16% there, V +8%; operating points at tt 1.8 V, scratch runs). So the PTAT part alone sets Iu
-* from room temperature up, and the V/R part is a floor that takes over toward cold:
-*   Iu = kP P / 4 + 2 max(0, V / 2 - kX P / 4)
-* (the larger of kP P / 4 and V when kX = kP / 2). Knobs, finger counts: kP (MNp) sets Iu at room
-* temperature and above; kX (MNpx) sets where the floor takes over, and with it Iu toward cold. First cut
-* kP = 18, kX = 10: Iu 11.7 uA at tt 27 C 1.8 V, +22% at 105 C 1.62 V, -3% at -40 C 1.8 V; kP = 16,
-* kX = 9: 10.8 uA, +19% at 105 C 1.8 V, +4% at -40 C; kP = 14, kX = 8: 10.5 uA, +8%, +6% (operating
-* points of nova_bias, scratch runs at tt): a lower kP moves the crossing up and lowers the rise toward hot
-* MNp: kP = 18 fingers of M1a's finger, gate a2, into the unit's diode MPu through the cascode MNc
-XMNp   y   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 ad=0.58   as=0.58 pd=4.58  ps=4.58
-* the floor's excess, compared at half scale at x: MPvx sources V / 2 (one finger from c), MNpx sinks
-* kX P / 4 (kX = 10 fingers, gate a2), and the diode MNx takes what the floor has over it (x falls to
-* ~0.06 to 0.3 V and MNx is off when the PTAT part is the larger); MNxo (2 x MNx) copies twice MNx's
-* current into the unit; 2 um / 2 um fingers, so that MNxo at y (~0.57 V) copies MNx at x (~0.55 V)
+* ---- the unit current Iu: the smaller of the V/R part and the PTAT part
+*   Iu = V - 2 max(0, V / 2 - kX P / 4) = min(V, kX P / 2)  (V, P: the two loops' currents)
+* From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C, as far as ff_hot's headroom
+* lets the core current go: a current that rose toward hot put the switch gates 0.8 V over their drains,
+* Design failures: the core current that rose toward hot); toward cold the PTAT part (-16% from 27 to
+* -40 C) takes over from the V/R part (+8%), so that the cold current, and with it the drains' drop at
+* ss_cold, falls to what the settled swing needs. Knob: kX (MNpx fingers) sets the temperature where the
+* PTAT part takes over
+* the V/R part's excess over the PTAT part, compared at half scale at x: MPvx sources V / 2 (one finger
+* from c), MNpx sinks kX P / 4 (kX = 10 fingers of M1a's finger, gate a2: ~10% over V / 2 at tt 27 C, so
+* that the PTAT part takes over below ~0 C), and the diode MNx takes the excess E (x falls to ~0.1 V and
+* MNx is off while the PTAT part is the larger)
 XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 ad=0.58   as=0.58 pd=4.58  ps=4.58
+XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=11 mult=11 ad=0.3164 as=0.3164 pd=2.497 ps=2.497
 XMNx   x   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMNxo  y   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
-* MNc: the cascode of the unit's sinks MNp and MNxo, 8 fingers of 2 um / 1 um (lvt), gate at vcas (1.14
+* the unit at z: MPvz sources V (two fingers from c, as the loop's own diode), MNxo takes 2 E (twice MNx)
+* away, and the diode MNz carries the rest, Iu = V - 2 E; the V/R part is copied from c only (a copy on
+* M1's gate a read 20% low: M1 runs at ~1.2 V of Vds, a copy at 0.6 V, a scratch operating point)
+XMPvz  z   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29  ps=10.58
+XMNxo  z   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
+XMNz   z   z   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29  ps=3.435
+* MNzo: a copy of MNz, the unit's sink under the cascode (z ~0.55 V and y ~0.58 V: the copy sees its
+* diode's Vds)
+XMNzo  y   z   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29  ps=3.435
+* MNc: the cascode of the unit's sink MNzo, 8 fingers of 2 um / 1 um (lvt), gate at vcas (1.14
 * to 1.28 V): their drains y sit at 0.54 to 0.59 V whatever the supply, while cu follows vdd - |Vgs(MPu)|
 * (0.80 V at ss -40 C 1.62 V to 1.46 V at ff 105 C 1.98 V); without it Iu moved 5% from 1.62 to 1.8 V
 * (a scratch run at tt), with it 2.5%
@@ -142,9 +146,10 @@ XMNk2  k    k   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1         
 XMPu   cu  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29  ps=10.58
 * Ccu: cu held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on cu
 XCcu   cu  vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
-* disable: cu to vdd; x, y and vcas to vss (with en low no device else holds y and vcas)
+* disable: cu to vdd; x, z, y and vcas to vss (with en low no device else holds y and vcas)
 XMPoffu cu  en  vdd vdd sky130_fd_pr__pfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNoffx x   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNoffz z   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNoffy y   enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNoffk vcas enb vss vss sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1              ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -153,7 +158,7 @@ XMNoffk vcas enb vss vss sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1          
 * MPrep: 4 Iu (8 fingers from cu, 49 uA at tt: 2 Iu a tail finger); with 9 fingers from the V/R loop's c
 * (V alone, 4.5 V) the running core read 2.16 mA at tt, 1.75 mA at ss_hot, 2.79 mA at ff_cold, and 10
 * fingers took ff_cold's switch gates 0.62 V over their drains
-XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=12 mult=12 ad=0.725 as=0.8458 pd=5.29 ps=6.172
+XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=11 mult=11 ad=0.7909 as=0.7909 pd=5.771 ps=5.771
 * MRsp, MRsn: a switch finger each, its gate on a tank node (tp, tn) like the cell's pair; with the LO
 * running the pair's common source follows the swing's peaks as the cells' tails do; a replica switch at
 * vct let the running core draw up to 51% more than its operating point at ff_cold (Design failures: the

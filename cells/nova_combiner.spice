@@ -2,20 +2,28 @@
 * the drain loads and the RC low-pass IF combiner of nova-merge
 * ==================================================================================================
 
-* da1 da2 db1 db2: the switch drains; ifp ifn: the IF nodes
+* da1 da2 db1 db2: the switch drains; ifp ifn: the IF nodes; vbl: the bleed's gate (nova_bias: a diode
+* finger of the bleed's size carrying the unit current Iu)
 .subckt nova_combiner da1 da2 db1 db2 ifp ifn vbl vdd vss
 
 * ---- drain loads RL
-* RL from each switch drain to vdd sets the IF gain (v_if = (2/pi) gm_port v_rf RL a drain)
-* RL = 1.15 kohm: res_high_po (325 ohm/sq body, heads 345.8 ohm um / (w + 0.156)), w = 2.85 um, l = 8.85 um
-* (115 ohm heads + 1038 ohm body); 0.54 mA average, 0.62 V drop at tt; 5% over 1.1 kohm for 0.3 dB of gain
-* at ss_hot, paid in switch headroom (0.51 V gate over drain at ff_cold, power bench on the extracted core)
-XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=23.8
-XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=23.8
-XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=23.8
-XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=23.8
+* RL from each switch drain to vdd sets the IF gain (the drains' IF current times RL)
+* RL = 2.8 kohm: res_high_po (325 ohm/sq body, heads 345.8 ohm um / (w + 0.156)), w = 2.85 um, l = 23 um;
+* with the bleed below carrying about half of each drain's DC, the drop is ~0.6 V at tt with 2.4 x the IF
+* load of RL alone; the drop is set by the switch headroom at ff_hot (power bench: gate over drain within
+* the switch threshold less 0.1 V)
+XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=23.0
+XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=23.0
+XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=23.0
+XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=23.0
 
-* ---- bleed (scratch)
+* ---- bleed
+* a pfet current source on each drain carrying ~0.5 of its DC, so that RL can be ~2 x larger at the same
+* drop (architecture, Budgets: drain load); 24 fingers of the vbl diode's finger, each ~Iu, so that the
+* bleed follows the core current, which comes from the same unit; 2 um / 3 um fingers: a long channel for
+* output resistance (~50 kohm a drain against RL's 2.8 kohm) and a small drain (each drain's capacitance
+* moves the LO through Ccpl); its noise, referred to the input through the conversion, is ~1 ohm against
+* the 50 ohm source; |Vds| = the drop (~0.6 V) against a Vdsat of ~0.35 V; n-wells on vdd
 XMla1 da1 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
 XMla2 da2 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
 XMlb1 db1 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
@@ -33,9 +41,9 @@ XRa2 da2 ifn vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XRb2 db2 ifn vss sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * ---- low-pass C
-* with the two R in parallel and RL: corner 1 / (2 pi (R + RL)/2 C) ~55 MHz (>= 50 MHz budget, IF loss
-* < 0.2 dB at 10 MHz), ~31 dB of extra LO rejection at 2.44 GHz for what the cells leave
-* C = (20 um)^2 MIM, 0.8 pF a node, bottom plate to vss (its parasitic then shorts to ground)
+* with the two R in parallel and RL: corner 1 / (2 pi (R + RL) / 2 C) ~65 MHz with the node's ~0.6 pF in all
+* (>= 50 MHz budget, IF loss ~0.1 dB at 10 MHz), ~31 dB of extra LO rejection at 2.44 GHz for what the
+* cells leave; C = (16 um)^2 MIM, 0.51 pF a node, bottom plate to vss (its parasitic then shorts to ground)
 XCifp ifp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCifn ifn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

@@ -9,7 +9,7 @@
 .subckt nova_gm inp inn gp gn sp sn ta tb vss
 
 * ---- DC blocks Cdc
-* 4 x (16 um)^2 MIM = 2.1 pF a side, ~5 x the gate node's ~0.4 pF (device, wires); its reactance at
+* 4 x (16 um)^2 MIM = 2.1 pF a side, ~7 x the gate node's ~0.3 pF (device, wires); its reactance at
 * 2.44 GHz (31 ohm) is part of the series input loop, which Lg resonates (Lg + package resonate with the
 * gate capacitance at 2.44 GHz)
 * small enough that the gate resistors can be ~18 kohm (a light shunt on the gate node) with the gate's DC
@@ -27,13 +27,13 @@ XCdcn3 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- tails
-* W = 200 um (40 fingers of 5 um, L = 0.15 um) at 1.1 mA: 5.5 uA/um, gm/ID = 15, gm ~16.5 mS, Cgg ~0.27 pF,
-* fT ~9.7 GHz (gm/ID tables of tools/gmid, nfet_01v8, tt 27 C, Vds 0.3 V); the port-side transconductance
-* when matched is (fT / f) / 50 ohm = ~80 mS a side (the gain budget)
+* W = 120 um (24 fingers of 5 um, L = 0.15 um) at ~0.83 mA a side at tt: ~7 uA/um, gm/ID ~15, fT ~14 GHz
+* (gm/ID tables of tools/gmid, nfet_01v8, tt 27 C, Vds 0.3 V): the density that gives the most RF current
+* per mA through the matched input, where the input's fixed capacitance (pad, DC blocks' plates, wires)
+* keeps the port-to-gate gain from following the device's own Cgg (Design failures: the gain per mA)
 * the input capacitance is the device's own Cgs (the fet corners barely move it); there is no MIM Cex
 * one instance a side, so that A and B draw mismatch independently
-* junctions (tools/junctions.py), wf = W / nf, the drain on the inner stripes: ad = int((nf+1)/2) wf 0.29,
-* as = int((nf+2)/2) wf 0.29, pd = 2 int((nf+1)/2) (wf + 0.29), ps = 2 int((nf+2)/2) (wf + 0.29)
+* junctions: tools/junctions.py (finger form, the drain on the inner stripes)
 XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
 XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
 

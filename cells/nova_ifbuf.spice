@@ -9,14 +9,14 @@
 .subckt nova_ifbuf ifp ifn outp outn vbp vdd vss
 
 * ---- AC coupling Cac
-* corner 1 / (2 pi Rg (Cac + Cgate)) = 0.62 MHz at tt, <= 1 MHz with res and cap low at ff -40 C (R -18%,
-* C -12%); Cac 20 x 20 um: 2 fF/um2 x 20.15^2 = 0.81 pF, the smallest that keeps the divider
-* Cac / (Cac + ~35 fF gate node) at ~0.96 with Rg 300 kohm
-* bottom plate (second terminal) on the ifp side: its ~13 fF lands on the IF node, which already holds 0.5
-* to 1 pF and a 2.5 kohm source (a 1 to 3% change, taken up in the combiner's C), instead of on the
-* high-impedance gate node, where it would cost gain in the divider and let substrate noise in
-XCacp gp ifp     sky130_fd_pr__cap_mim_m3_1     w=20 l=20
-XCacn gn ifn     sky130_fd_pr__cap_mim_m3_1     w=20 l=20
+* Cac 28 x 28 um: 2 fF/um2 x 28.15^2 = 1.58 pF, so that the divider Cac / (Cac + ~35 fF gate node) is ~0.98
+* (0.81 pF gave 0.96: 0.2 dB of the conversion gain, model bench at ff_hot); corner 1 / (2 pi Rg (Cac +
+* Cgate)) ~0.33 MHz at tt, <= 1 MHz at every corner (R -18%, C -12% at ff -40 C)
+* bottom plate (second terminal) on the ifp side: its ~20 fF lands on the IF node, which already holds
+* ~0.6 pF and a ~3.9 kohm source (taken up in the combiner's C), instead of on the high-impedance gate
+* node, where it would cost gain in the divider and let substrate noise in
+XCacp gp ifp     sky130_fd_pr__cap_mim_m3_1     w=28 l=28
+XCacn gn ifn     sky130_fd_pr__cap_mim_m3_1     w=28 l=28
 * Rg: gate DC at 0 V; res_high_po 0.35 um, l = 300 um: 717 ohm heads + 996 ohm/um body = ~300 kohm (a
 * serpentine), ~10 fF of poly-to-substrate split between its ends; its noise at 10 MHz is ~sqrt(4kTR) fc/f:
 * 4.4 nV/rtHz at the output a side in .noise at tt (the 2.5 kohm source: 5.9); at a fixed corner it falls
@@ -56,10 +56,10 @@ XMcsn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 m=10 mult=10 ad=1.7
 Cwip ifp  vss 20f
 * wire-load estimate: ifp, ifn wires
 Cwin ifn  vss 20f
-* wire-load estimate: XCacp bottom plate, 1% of 0.81 pF + 5 fF fringe
-Cwbp ifp  vss 13f
-* wire-load estimate: XCacn bottom plate, 1% of 0.81 pF + 5 fF fringe
-Cwbn ifn  vss 13f
+* wire-load estimate: XCacp bottom plate, 1% of 1.58 pF + 5 fF fringe
+Cwbp ifp  vss 21f
+* wire-load estimate: XCacn bottom plate, 1% of 1.58 pF + 5 fF fringe
+Cwbn ifn  vss 21f
 * wire-load estimate: follower gate wires
 Cwgp gp   vss 20f
 * wire-load estimate: follower gate wires

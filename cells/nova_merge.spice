@@ -43,11 +43,11 @@ Cwvt  vtune vss 20f
 
 * ---- lumped input inductors Lg
 * every lumped inductor here (outside the drawn core): series L and R = 2 pi 2.44 GHz L / 10
-* 10.4 nH a side (R 15.9 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes the
-* transconductor's gate node on the extracted core (device, its wires, the DC blocks' bottom plates) to the
-* band; set from short transients of the extracted core with Lg stepped and then from conv at ss_hot,
-* ff_cold and tt (Design failures: the input match on the extracted core; gain under 22 dB on the extracted
-* core); Re(Zin) = wT Ls + R(Lg) + the gate resistance, ~40 to 45 ohm a side
+* 15.5 nH a side (R 23.8 ohm): with the 1 nH package, the pad, Ls and the 2.1 pF DC block it tunes the
+* 24-finger transconductor's gate node on the extracted core (~0.3 pF: device, its wires, the DC blocks'
+* bottom plates) to the band centre: 1 / (w^2 17 nH) = 0.25 pF in series with the DC block;
+* Re(Zin) = wT Ls + R(Lg) + the gate resistance + R(Ls) = ~17 + 23.8 + 8 + 0.6 ohm a side; S11 -25 to
+* -45 dB at the band centre at the five corners (model bench, extracted core)
 Lgp rfp lgp 15.5n
 Rgp lgp rgp 23.8
 Lgn rfn lgn 15.5n
@@ -56,12 +56,13 @@ Rgn lgn rgn 23.8
 * ---- transconductor gate resistance
 * an estimate: the kit's models and a C-only extraction carry none; a 5 um finger of 0.15 um poly
 * (48.2 ohm/sq) contacted at both ends: 48.2 x 33.3 / 12 = 134 ohm; its share of the gate bars' licons
-* (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; 40 fingers a side
+* (145 ohm each, ~2.6 a finger over both bars): ~56 ohm; (134 + 56) / 24 fingers a side
 Rggp rgp inp 8.0
 Rggn rgn inn 8.0
 
 * ---- degeneration inductors Ls
-* 0.6 nH a side (R 0.9 ohm): wT Ls ~ 30 ohm with wT ~ 2 pi 9 GHz
+* 0.38 nH a side (R 0.58 ohm): wT Ls ~17 ohm with the effective wT = gm / Cgate ~ 2 pi 7 GHz (gm ~13 mS
+* over the gate node's ~0.3 pF), the rest of Re(Zin) from Lg's loss and the gate resistance
 Lsp sp  lsp 0.38n
 Rsp lsp vss 0.58
 Lsn sn  lsn 0.38n
