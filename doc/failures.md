@@ -417,3 +417,54 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   Budgets: core current over PVT; design review G-a): kP = 16, kX = 9 (+19% at 105 C, 1.8 V) or kP = 14,
   kX = 8 (+8%) at tt, each with MPrep and MPct set again for tt's currents; kX = 9 with kP = 18 gives the
   floor more reach toward cold (Iu +8% at ss_cold) and the rise at ss only +14%.
+
+## The gain per mA: transconductor density, the drain bleed, and the limit at ff_hot
+- Seen (before): 19.54 dB at ff_hot, 22.34 dB at ss_hot (Where the gain goes at hot, above).
+- Runs: the model bench's band-centre conversion and its terms, and the power bench's headroom figures, on
+  the extracted core (scratch `signoff sim ... model` and `... power` runs in a scratch copy of the
+  project; the tank's fixed capacitance cut from 4 to 2 fingers a side in the later ones, so that the
+  codes still held the band centre once the bleed's drain capacitance had pulled the LO down ~50 MHz).
+- Attempts, in order (transistors' gain at the band centre):
+  1. A pfet bleed of ~30% under RL 1.64 kohm (40-finger transconductor): tt 25.23 dB (+2.0 dB), but the
+     swing rose and the commutation fell (0.49 against 0.51): the switch gates 0.55 V over their drains
+     at tt and 0.69 V at ff_cold.
+  2. The transconductor at 24 fingers of 5 um (~7 uA/um), Lg 15.5 nH, Ls 0.38 nH, gate resistance 8 ohm,
+     the replica's mirror 11 fingers, RL 1.85 kohm with the bleed: tt 25.44 dB at 1.56 mA (was 23.22 dB
+     at 2.04 mA), ff_hot 21.96 dB, ss_hot 24.44 dB, S11 -30 to -34 dB. A_in rose 1.4 dB while the device's
+     Cgg fell 40%: the input's fixed capacitance (the pad's 0.15 pF, the DC blocks' plates, the wires)
+     keeps the port-to-gate gain from following the device; fewer fingers lower gm/ID and gain nothing.
+     ss_hot's swing at code 3, vtune 0 fell to 0.39 V: too little current there.
+  3. The bleed at ~45% (21 fingers of 5 um / 2 um), RL 2.69 kohm, the replica's mirror 12 fingers: tt
+     27.95 dB, ff_hot 23.88 dB at 1.76 mA; switch margin 0.053 V at ff_hot, 0.000 V at ss_cold.
+  4. RL 2.9 kohm, bleed 24 fingers of 2 um / 3 um: ff_hot 23.53 dB at 1.72 mA (margin -0.004 V); with the
+     replica's mirror at 11 fingers (-7.5% current) the margin rose to +0.15 V but the gain fell to
+     23.25 dB: at ff_hot the gain follows the current while the headroom falls with it. 16-finger switches
+     in place of 20: 23.58 dB against 23.51 dB, no gain.
+  5. Iu = min(V/R, PTAT) (Design failures: a current that rises toward hot, below), RL 2.8 kohm, the
+     buffer's Cac 1.58 pF: tt 26.84, ss_cold 28.84, ss_hot 26.59, ff_hot 23.58 dB (switch margin at
+     ff_hot 0.003 V, least swing at code 3, vtune 0: 0.465 V at ss_hot and ss_cold).
+- Cause of the limit: at ff_hot the switch margin is V_D - a - (vct - Vth) - 0.1 V, and both the drains'
+  drop and the swing a grow with the core current, which the V/R reference sets ~1.29 x ss_hot's (res low
+  against res high), while ss_hot's least swing sets the current at all corners. The drain's IF load
+  saturates too: with RL above ~2.7 kohm the mean conductance of the switches at the crossings (both on)
+  loads the drains, and Z_if stays ~0.9 kohm at ff_hot.
+- Kept: attempt 5 (the cells' comments give the sizes).
+
+## A current that rises toward hot spends ff_hot's headroom
+- Seen: the reference's first cut (Iu rising +22% from 27 to 105 C, The first cut's rise toward hot,
+  above), and a flatter blend (kP = 14, kX = 8: +8% hot, +6% cold) with the gain changes above: ff_hot's
+  running core 2.21 mA against ss_hot's 1.63 mA, the switch gates 0.79 V over their drains at ff_hot
+  (margin -0.21 V) (power bench, extracted core, scratch runs). The PTAT part follows the res corner as
+  ~1/R^1.25, against 1/R for the V/R part, so it raises ff_hot's current against ss_hot's still more.
+- Cause: the current that ss_hot's least swing needs (~1.4 mA) comes with ~1.3 x that at ff_hot (res low),
+  and any rise toward hot adds to it there, where the headroom is the least of the five corners; what the
+  V/R reference gets wrong is the cold end instead: ss_cold's current stood ~12% over ss_hot's and its
+  drains' drop took the switch margin to 0.00 V.
+- Attempts: 1. the first cut (above); 2. kP = 14, kX = 8 (above); 3. Iu = min(V/R, PTAT) by two sinks in
+  series: the sink in triode degenerates the other in moderate inversion, Iu 40% low (ff_cold 1.23 mA,
+  no oscillation at tt); 4. min() by subtracting twice the excess of V over the PTAT part, with V copied on
+  M1's gate: that copy read 20% low (M1 runs at ~1.2 V of Vds, the copy at 0.6 V).
+- Fix: Iu = V - 2 max(0, V / 2 - kX P / 4), every copy of V from the V/R loop's pfet mirror, the excess
+  taken away at a diode z (`cells/nova_bias.spice`): Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt,
+  9.2 / 10.1 / 9.5 uA at ss (operating points of nova_bias, schematic, scratch runs); the core current
+  then falls toward cold and holds toward hot as the V/R part does.
