@@ -7,8 +7,8 @@
 * ---- nova_bias_ref: the reference loop, with start-up and disable
 * a threshold-referenced loop: V = Vgs(M1) / Rr, M1's gate-source voltage across the poly resistor Rr, so
 * V follows 1/R of the same res_high_po as the drain loads RL and rises toward cold with Vgs (+8% at
-* -40 C, -10% at 105 C against 27 C at tt 1.8 V); in nova_bias_open it is the unit current's floor toward
-* cold (design review C1, F-c, F-d); the loop (M1 common source into b, M2 following b onto a) is a
+* -40 C, -10% at 105 C against 27 C at tt 1.8 V); in nova_bias_open it sets the unit current from room
+* temperature up (design review C1, F-c, F-d); the loop (M1 common source into b, M2 following b onto a) is a
 * feedback amplifier
 * bo (M1's drain) and bi (M2's gate): the loop's two ends, joined in nova_bias so that the stability bench
 * (benches/biasloop.spice) can break it there; c: the pfet mirror's gate; a = Vgs(M1)
@@ -109,15 +109,14 @@ Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
 
 * ---- the unit current Iu: the smaller of the V/R part and the PTAT part
 *   Iu = V - 2 max(0, V / 2 - kX P / 4) = min(V, kX P / 2)  (V, P: the two loops' currents)
-* From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C, as far as ff_hot's headroom
-* lets the core current go: a current that rose toward hot put the switch gates 0.8 V over their drains,
-* Design failures: the core current that rose toward hot); toward cold the PTAT part (-16% from 27 to
-* -40 C) takes over from the V/R part (+8%), so that the cold current, and with it the drains' drop at
-* ss_cold, falls to what the settled swing needs. Knob: kX (MNpx fingers) sets the temperature where the
-* PTAT part takes over
+* From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C: a current that rose toward
+* hot put ff_hot's switch gates 0.8 V over their drains, Design failures: a current that rises toward hot
+* spends ff_hot's headroom); toward cold the PTAT part (-16% from 27 to -40 C) takes over from the V/R part
+* (+8%), so that the cold current, and with it the drains' drop at ss_cold, falls to what the settled swing
+* needs. Knob: kX (MNpx fingers) sets the temperature where the PTAT part takes over
 * the V/R part's excess over the PTAT part, compared at half scale at x: MPvx sources V / 2 (one finger
-* from c), MNpx sinks kX P / 4 (kX = 10 fingers of M1a's finger, gate a2: ~10% over V / 2 at tt 27 C, so
-* that the PTAT part takes over below ~0 C), and the diode MNx takes the excess E (x falls to ~0.1 V and
+* from c), MNpx sinks kX P / 4 (kX = 11 fingers of M1a's finger, gate a2: ~20% over V / 2 at tt 27 C, so
+* that the PTAT part takes over below ~0 C; Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt), and the diode MNx takes the excess E (x falls to ~0.1 V and
 * MNx is off while the PTAT part is the larger)
 XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=11 mult=11 ad=0.3164 as=0.3164 pd=2.497 ps=2.497
