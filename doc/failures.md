@@ -403,3 +403,125 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Fix: Rvt 2.8 kohm (l = 2 um): 12.8 kohm x 7.2 pF = 92 ns with the benches' source, and a tenth of the
   level shift; the pole is 1.73 MHz with 10 kohm (7.9 MHz from an ideal source), so at 1 MHz the RC
   leaves the source's noise ~0.75 x instead of 0.23 x. The lower FM comes from the flatter C-V instead.
+## A plain sum of a V/R and a PTAT part cannot rise toward hot and hold toward cold
+- Seen: the operating points of nova_bias's two references at tt, 1.8 V (schematic, scratch runs): the
+  V/R part V = Vgs(M1) / Rr +8% at -40 C and -10% at 105 C against 27 C, the PTAT part P = dVgs / Rp -16%
+  and +18%. A sum a V + b P that rises +15% at 105 C needs ~89% of P at 27 C and then lies 13% down at
+  -40 C, against the first cut's aim of +15 to +25% hot and no more than ~10% down cold.
+- Cause: both parts are near linear in temperature, so any sum of them is too; the aim asks for a curve
+  that is flat toward cold and steep toward hot.
+- Fix: the unit is the PTAT part above a V/R floor, Iu = kP P / 4 + 2 max(0, V / 2 - kX P / 4), the
+  excess of the floor taken by a diode at a compare node (`cells/nova_bias.spice`): tt 1.8 V -3% at
+  -40 C, +24% at 105 C; +22% at 105 C 1.62 V (scratch operating points, schematic).
+
+## The PTAT loop's start-up kept pulling at -40 C
+- Seen: with the V/R loop's start-up copied as it is (sense MNsd 2 um / 0.5 um), the start-up node s of
+  the PTAT loop sat at 0.86 V at tt -40 C (0.61 V at ss, 0.95 V at ff) after start, so MNs kept sinking
+  current from the mirror gate, and a probe copy of the PTAT mirror read 7.0 uA where the released loop
+  gives 6.1 uA (scratch operating points of an earlier sizing).
+- Cause: the PTAT loop's gate node a sits ~60 to 80 mV lower than the V/R loop's (0.44 to 0.54 V over
+  the corners), too little for the 2 um sense against MPs at cold.
+- Fix: MNsd 8 um / 0.5 um: s at 0.01 to 0.04 V at the corners and temperatures run, except at 1.98 V
+  and -40 C (0.14 V at ff, 0.29 V at tt), where MNs, a standard nfet, passes 0.02 and 1.6 pA.
+
+## The unit current followed the supply
+- Seen: Iu rose 6.5% from 1.62 to 1.8 V at tt 27 C (the PTAT mirror at L = 1 um, the unit's sinks on
+  cu), and 5% with the mirror and the sinks at L = 2 um, against 0.8% for the V/R loop's own current
+  (scratch operating points, schematic).
+- Cause: MPb's Vds follows vdd and MPd's does not, which moves the loop's ratio and with it dVgs; and
+  the unit's nfet sinks sat on cu, which follows vdd - |Vgs(MPu)|, while the device they copy sits at
+  ~1.1 V.
+- Fix: the PTAT mirror at L = 2 um, and one cascode MNc (gate at two stacked diodes, ~1.2 V) above the
+  sinks, whose drains then sit at 0.54 to 0.59 V at every corner: 2.5% from 1.62 to 1.8 V.
+- Also seen: with M1a, M1b and their copies at L = 2 um, P rose only +14% from 27 to 105 C (+18% at
+  L = 1 um); the cause was not run down. They stay at 1 um.
+
+## The floor's compare read the floor high
+- Seen: with the floor compared at half scale (V / 2 against kP / 2 fingers of P / 4), the floor still
+  fed ~1 uA into the unit at tt 27 C, so the crossing sat near room temperature and not below it
+  (scratch operating point).
+- Cause: the compare's devices do not sit at the Vds of the devices they copy: MPvx at |Vds| ~1.3 V
+  against the V/R diode's ~0.65 V, MNpx at x ~0.5 V against M1a's ~1.1 V, so the floor reads ~10 to 15%
+  high against the PTAT part.
+- Fix: the compare's PTAT side is its own knob kX (10 fingers, not kP / 2 = 9): the floor feeds 0.006 uA
+  at tt 27 C and takes over below ~0 C.
+
+## A short start-up transient stopped at 30 ps at ss_hot
+- Seen: a scratch transient of the whole circuit (extracted core; en low for 20 ns, then up; the tank's
+  noise on at 10 ps samples, as in the start-up bench) stopped at ss_hot with "Timestep too small; time =
+  3e-11 ... trouble with node ven#branch" after a change of junction parameters alone (MNc's source, and
+  the V/R mirror's sources, which sit on their well); the run before the change had passed.
+- Cause: not found. With en low nothing but off devices held the cascode's nodes y and vcas; whether
+  that made the transient's first steps fragile was not shown.
+- Fix: y and vcas pulled to vss while en is low (MNoffy, MNoffk in `cells/nova_bias.spice`); the same
+  transient then ran at ss_hot, and at the other four corners.
+
+## The first cut's rise toward hot spends the switch headroom at the hot corners
+- Seen: power bench on the extracted core (scratch runs, code 2, vtune vdd / 2), the first cut (kP = 18,
+  kX = 10) against the V/R reference before it: running core 2.10 / 2.16 mA at tt, 1.69 / 2.00 at
+  ss_cold, 2.16 / 1.75 at ss_hot, 2.56 / 2.80 at ff_cold, 2.89 / 2.20 at ff_hot, 2.47 / 1.91 at tt 105 C
+  1.62 V, 2.18 / 2.41 at tt -40 C 1.98 V. A switch gate rises 0.77 V over its drain at ss_hot (was 0.45),
+  0.86 V at ff_hot (0.45) and 0.82 V at tt 105 C 1.62 V (0.43), against the budget of ~Vth - 0.1 V; the
+  least drain 0.49, 0.44 and 0.46 V. It falls to 0.41 V at ss_cold (0.65) and 0.36 V at ff_cold (0.51).
+  The start-up bench's final swing at ss_cold (code 3, vtune 0) is 0.459 V (0.54 V before), over the
+  0.45 V budget by 9 mV.
+- Cause: Iu rises +21 to +22% from 27 to 105 C at each process corner (its aim), and the drains' drop
+  I RL rises with it, while the V/R current fell ~10% there; toward cold Iu holds (-3 to -5%) where the
+  V/R current rose ~8%.
+- Attempt: MPct back on the V/R loop's c (16 fingers), so that vct falls at hot: vct 57 mV lower at
+  ss_hot and 88 mV lower at ff_hot, the gate over the drain 0.74 and 0.82 V: the drop, not vct, sets it.
+- Not fixed here: the blend is the integrator's knob against the gain and the headroom (architecture,
+  Budgets: core current over PVT; design review G-a): kP = 16, kX = 9 (+19% at 105 C, 1.8 V) or kP = 14,
+  kX = 8 (+8%) at tt, each with MPrep and MPct set again for tt's currents; kX = 9 with kP = 18 gives the
+  floor more reach toward cold (Iu +8% at ss_cold) and the rise at ss only +14%.
+
+## The gain per mA: transconductor density, the drain bleed, and the limit at ff_hot
+- Seen (before): 19.54 dB at ff_hot, 22.34 dB at ss_hot (Where the gain goes at hot, above).
+- Runs: the model bench's band-centre conversion and its terms, and the power bench's headroom figures, on
+  the extracted core (scratch `signoff sim ... model` and `... power` runs in a scratch copy of the
+  project; the tank's fixed capacitance cut from 4 to 2 fingers a side in the later ones, so that the
+  codes still held the band centre once the bleed's drain capacitance had pulled the LO down ~50 MHz).
+- Attempts, in order (transistors' gain at the band centre):
+  1. A pfet bleed of ~30% under RL 1.64 kohm (40-finger transconductor): tt 25.23 dB (+2.0 dB), but the
+     swing rose and the commutation fell (0.49 against 0.51): the switch gates 0.55 V over their drains
+     at tt and 0.69 V at ff_cold.
+  2. The transconductor at 24 fingers of 5 um (~7 uA/um), Lg 15.5 nH, Ls 0.38 nH, gate resistance 8 ohm,
+     the replica's mirror 11 fingers, RL 1.85 kohm with the bleed: tt 25.44 dB at 1.56 mA (was 23.22 dB
+     at 2.04 mA), ff_hot 21.96 dB, ss_hot 24.44 dB, S11 -30 to -34 dB. A_in rose 1.4 dB while the device's
+     Cgg fell 40%: the input's fixed capacitance (the pad's 0.15 pF, the DC blocks' plates, the wires)
+     keeps the port-to-gate gain from following the device; fewer fingers lower gm/ID and gain nothing.
+     ss_hot's swing at code 3, vtune 0 fell to 0.39 V: too little current there.
+  3. The bleed at ~45% (21 fingers of 5 um / 2 um), RL 2.69 kohm, the replica's mirror 12 fingers: tt
+     27.95 dB, ff_hot 23.88 dB at 1.76 mA; switch margin 0.053 V at ff_hot, 0.000 V at ss_cold.
+  4. RL 2.9 kohm, bleed 24 fingers of 2 um / 3 um: ff_hot 23.53 dB at 1.72 mA (margin -0.004 V); with the
+     replica's mirror at 11 fingers (-7.5% current) the margin rose to +0.15 V but the gain fell to
+     23.25 dB: at ff_hot the gain follows the current while the headroom falls with it. 16-finger switches
+     in place of 20: 23.58 dB against 23.51 dB, no gain.
+  5. Iu = min(V/R, PTAT) (Design failures: a current that rises toward hot, below), RL 2.8 kohm, the
+     buffer's Cac 1.58 pF: tt 26.84, ss_cold 28.84, ss_hot 26.59, ff_hot 23.58 dB (switch margin at
+     ff_hot 0.003 V, least swing at code 3, vtune 0: 0.465 V at ss_hot and ss_cold).
+- Cause of the limit: at ff_hot the switch margin is V_D - a - (vct - Vth) - 0.1 V, and both the drains'
+  drop and the swing a grow with the core current, which the V/R reference sets ~1.29 x ss_hot's (res low
+  against res high), while ss_hot's least swing sets the current at all corners. The drain's IF load
+  saturates too: with RL above ~2.7 kohm the mean conductance of the switches at the crossings (both on)
+  loads the drains, and Z_if stays ~0.9 kohm at ff_hot.
+- Kept: attempt 5 (the cells' comments give the sizes).
+
+## A current that rises toward hot spends ff_hot's headroom
+- Seen: the reference's first cut (Iu rising +22% from 27 to 105 C, The first cut's rise toward hot,
+  above), and a flatter blend (kP = 14, kX = 8: +8% hot, +6% cold) with the gain changes above: ff_hot's
+  running core 2.21 mA against ss_hot's 1.63 mA, the switch gates 0.79 V over their drains at ff_hot
+  (margin -0.21 V) (power bench, extracted core, scratch runs). The PTAT part follows the res corner as
+  ~1/R^1.25, against 1/R for the V/R part, so it raises ff_hot's current against ss_hot's still more.
+- Cause: the current that ss_hot's least swing needs (~1.4 mA) comes with ~1.3 x that at ff_hot (res low),
+  and any rise toward hot adds to it there, where the headroom is the least of the five corners; what the
+  V/R reference gets wrong is the cold end instead: ss_cold's current stood ~12% over ss_hot's and its
+  drains' drop took the switch margin to 0.00 V.
+- Attempts: 1. the first cut (above); 2. kP = 14, kX = 8 (above); 3. Iu = min(V/R, PTAT) by two sinks in
+  series: the sink in triode degenerates the other in moderate inversion, Iu 40% low (ff_cold 1.23 mA,
+  no oscillation at tt); 4. min() by subtracting twice the excess of V over the PTAT part, with V copied on
+  M1's gate: that copy read 20% low (M1 runs at ~1.2 V of Vds, the copy at 0.6 V).
+- Fix: Iu = V - 2 max(0, V / 2 - kX P / 4), every copy of V from the V/R loop's pfet mirror, the excess
+  taken away at a diode z (`cells/nova_bias.spice`): Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt,
+  9.2 / 10.1 / 9.5 uA at ss (operating points of nova_bias, schematic, scratch runs); the core current
+  then falls toward cold and holds toward hot as the V/R part does.
