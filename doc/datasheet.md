@@ -158,16 +158,22 @@ MHz/V (was 28 to 371 MHz/V).
 | model bench, band centre (scratch runs, extracted core) | tt | ss_hot | ff_hot | unit |
 |---|---|---|---|---|
 | code, vtune | 0, 0.69 | 0, 0.72 | 0, 0.42 | , V |
-| K_v; level sensitivities vb1 / vb2 / vb3 | 149; -42 / -94 / -22 | 172; -26 / -117 / -33 | 148; -50 / -81 / -18 | MHz/V |
-| sum of the levels against -K_v (k_level_balance) | -0.06 | -0.02 | -0.004 | |
+| K_v; level sensitivities vb1 / vb2 / vb3 | 147; -41 / -92 / -21 | 172; -25 / -117 / -33 | 148; -50 / -81 / -18 | MHz/V |
+| sum of the levels against -K_v (k_level_balance) | -0.05 | -0.01 | +0.001 | |
 | K_vct | -18 | -38 | -47 | MHz/V |
-| FM of vtf (filtered vtune) | -121.3 | -120.3 | -119.3 | dBc/Hz |
-| FM of each gate vg1 / vg2 / vg3 (p and n alike) | -127.4 / -120.2 / -133.5 | -130.0 / -116.6 / -128.5 | -125.4 / -120.9 / -135.1 | dBc/Hz |
-| FM of the levels vb1 / vb2 / vb3 | -129.1 / -120.5 / -139.2 | -131.7 / -116.8 / -134.2 | -126.9 / -121.2 / -140.7 | dBc/Hz |
-| FM of vct | -125.5 | -117.7 | -116.7 | dBc/Hz |
-| Leeson / all FM terms with their correlation | -110.7 / -113.2 | -109.9 / -109.3 | -110.2 / -111.7 | dBc/Hz |
-| pn_1m | -108.8 | -106.6 | -107.9 | dBc/Hz |
-| gain_err_db | 0.18 | 0.06 | 0.18 | dB |
+| FM of vtf (filtered vtune) | -118.2 | -116.0 | -116.9 | dBc/Hz |
+| FM of each gate vg1 / vg2 / vg3 (p and n alike) | -127.6 / -120.5 / -134.0 | -130.3 / -116.6 / -128.7 | -125.4 / -121.0 / -135.1 | dBc/Hz |
+| FM of the levels vb1 / vb2 / vb3 | -129.3 / -120.7 / -139.6 | -132.0 / -116.8 / -134.3 | -126.9 / -121.2 / -140.7 | dBc/Hz |
+| FM of vct | -125.2 | -117.7 | -116.7 | dBc/Hz |
+| Leeson / all FM terms with their correlation | -110.7 / -112.4 | -109.9 / -108.6 | -110.2 / -111.0 | dBc/Hz |
+| pn_1m | -108.5 | -106.2 | -107.6 | dBc/Hz |
+| gain_err_db | 0.19 | 0.06 | 0.18 | dB |
+
+Every FM term is under -115 dBc/Hz at the three corners run; ss_cold and ff_cold were not run with the
+model bench on this design. conv on the extracted core (scratch runs): tt 23.25 / 23.14 / 22.84 dB at the
+low / mid / high points (codes 2, 1, 0), LO drift -0.06 / -0.10 / -0.11 MHz between the window's halves,
+IF 9.90 / 10.13 / 10.14 MHz; ff_cold 23.96 / 23.72 / 23.40 dB, drift -0.06 / -0.04 / -0.03 MHz, IF 9.90 /
+10.12 / 10.11 MHz.
 
 ## 6. Typical performance curves
 
