@@ -95,8 +95,9 @@ short:
   states over the LO cycle.
 - gain_err_db = |G_model - G_transistors|.
 - F_DSB = (N_src + N_gate + N_drain + N_if) / N_src, referred to the source's available power at 290 K.
-- L(1 MHz) = Leeson (2 F k T / P_sig)(1 + (f0 / 2 Q df)^2) plus K^2 S_v / (2 df^2) for vtune, the two
-  varactor gates, the vvb divider and vct, with their correlation.
+- L(1 MHz) = Leeson (2 F k T / P_sig)(1 + (f0 / 2 Q df)^2) plus K^2 S_v / (2 df^2) for every node that
+  moves the tank capacitance (since the stepped sections: vtf, each section's two gates and its level,
+  vct), with their correlation.
 
 The terms at each corner, from the model bench of the whole sign-off, are these (typ is tt).
 

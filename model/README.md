@@ -15,11 +15,12 @@ are the fixture and nova_merge as every bench has them, plus the bench's own hol
 | conversion | the transistors at the band centre, -60 dBm, 550 ns (conv's definitions) | transistor gain; the running state |
 | running state | the same run over 250 to 550 ns | f_LO, swing a, vcm, core current (the two Ls), drain DC and LO share, tail trajectory |
 | vct run | 100 uA into vct, 300 ns | df/dvct |
+| level runs | 3 uA into each gate level vb<k>, every level probed, 300 ns each | df/dvb<k> of each section |
 | held states | tank at vcm +/- v_d/2, drains at DC + LO share, tails on their running trajectory (DC through 1 H), gate bias held at the bias block's output vgt; 12 states over half an LO cycle and the peak state | Y_rf (peak), Z_if and A_buf at the IF, .noise at the RF, the IF and the LO |
 | gate bias | op of the held states, secant on vgt | held core current within 1% of the running one (M-b) |
 | driven tank | tank driven at vcm +/- a/2 cos wt, gate bias held, drains, tails and IF network free, RF at the port | A_in, IF volts per gate volt |
 | tank | transconductor off (vgt at 0), AC current into the tank | f0, Q, R_p |
-| FM | tank held differentially (0 V across), .noise at 1 MHz | each node's density, and K . v of all nodes |
+| FM | tank held differentially (0 V across), .noise at 1 MHz | each node's density (vtf, vg<k>p, vg<k>n, vb<k>, vct), and K . v of the nodes that set C |
 
 ## Equations
 
@@ -39,8 +40,13 @@ are the fixture and nova_merge as every bench has them, plus the bench's own hol
   IF). A noiseless conversion reads 0 dB. An estimate: ngspice has no periodic noise analysis.
 - Phase noise at 1 MHz: Leeson L = 2 F k T / P_sig (1 + (f0 / (2 Q df))^2), P_sig = a^2 / (2 R_p), F the
   held states' tank noise current over the tank loss's 4 k T / R_p; plus the FM of every node that moves
-  the tank capacitance, K^2 S_v / (2 df^2): vtune (K_v), each varactor gate (-K_v / 2), the vvb divider
-  (-K_v) and vct (K_ct); the total FM with the nodes' correlation from one .noise of K . v. An estimate.
+  the tank capacitance, K^2 S_v / (2 df^2): the varactors' wells on the filtered vtune node vtf (K_v),
+  each section's gate level vb<k> (its own s_k), each of that section's two gates (s_k / 2), and vct
+  (K_ct). A section's C depends on (gate - well), so sum_k s_k = -K_v; the three levels share one
+  divider, so each run's LO move is solved for the levels' own s_k (level_partials), and the bench
+  prints the sum against -K_v (k_level_balance). The total FM is K . v over the nodes that set C
+  themselves (vtf, the six gates, vct: a level acts through its gates), with their correlation, from one
+  .noise. An estimate.
 - LO feedthrough sigma: the cells' LO currents unequal by the tails' gm sigma_Vt sqrt(2) and the pairs'
   offsets sigma_Vt sqrt(2) / a (2 / pi of each), through the output's volts per LO ampere into a drain;
   sigma_Vt from the kit's nfet_01v8 mismatch coefficient over sqrt(W L). RL, R and Ccpl add no term: the
