@@ -170,6 +170,9 @@ MHz/V (was 28 to 371 MHz/V).
 | pn_1m | -108.5 | -106.2 | -107.6 | dBc/Hz |
 | gain_err_db | 0.19 | 0.06 | 0.18 | dB |
 
+The start-up bench at its least-swing point (code 3, vtune 0; scratch runs, extracted core): final swing
+0.62 V at ss_cold (t90 0.30 us) and 0.54 V at ss_hot (t90 0.36 us), against 0.54 and 0.47 V before.
+
 Every FM term is under -115 dBc/Hz at the three corners run; ss_cold and ff_cold were not run with the
 model bench on this design. conv on the extracted core (scratch runs): tt 23.25 / 23.14 / 22.84 dB at the
 low / mid / high points (codes 2, 1, 0), LO drift -0.06 / -0.10 / -0.11 MHz between the window's halves,
