@@ -173,8 +173,12 @@ MHz/V (was 28 to 371 MHz/V).
 The start-up bench at its least-swing point (code 3, vtune 0; scratch runs, extracted core): final swing
 0.62 V at ss_cold (t90 0.30 us) and 0.54 V at ss_hot (t90 0.36 us), against 0.54 and 0.47 V before.
 
-Every FM term is under -115 dBc/Hz at the three corners run; ss_cold and ff_cold were not run with the
-model bench on this design. conv on the extracted core (scratch runs): tt 23.25 / 23.14 / 22.84 dB at the
+At ss_cold and ff_cold (scratch runs, the same bench): pn_1m -107.23 and -109.89 dBc/Hz, Leeson -111.3
+and -111.9, K_v 158 and 116 MHz/V (code 0, vtune 0.85 and 0.50 V), k_level_balance -0.06 and -0.12; FM of
+vtf -118.9 and -121.1, of the largest gate (vg2 at ss_cold, vg1 at ff_cold) -119.1 and -121.1, of vct
+-114.0 (K_vct -72 MHz/V) and -120.9 dBc/Hz. Every FM term is under -115 dBc/Hz at four corners; vct's at
+ss_cold is over it by 1 dB: its density is the bias block's, its sensitivity the tank's common-mode
+capacitance (the fixed accumulation pfets and the switches), both outside the varactor sections. conv on the extracted core (scratch runs): tt 23.25 / 23.14 / 22.84 dB at the
 low / mid / high points (codes 2, 1, 0), LO drift -0.06 / -0.10 / -0.11 MHz between the window's halves,
 IF 9.90 / 10.13 / 10.14 MHz; ff_cold 23.96 / 23.72 / 23.40 dB, drift -0.06 / -0.04 / -0.03 MHz, IF 9.90 /
 10.12 / 10.11 MHz.
