@@ -134,7 +134,7 @@ off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
 ![nova_core](doc/layout.png)
 
-nova_core, 250.0 x 365.6 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
+nova_core, 250.0 x 361.8 um (layout/core.py; the PNG from layout/plot.py): the tank axis runs down the
 middle, tp's devices on the left and tn's mirrored on the right; the transconductors interdigitated
 ABBAABBA with end dummies, the four switches in one common-centroid row, the four Ccpl as a 2 x 2
 common-centroid MIM array, the varactor sections mirrored in one row (3p 2p 1p 1n 2n 3n), Cdc as a 2 x 2
