@@ -87,9 +87,11 @@ XMen  vbt   ven   vss vss sky130_fd_pr__nfet_01v8   w=5  l=0.5 nf=1 m=4 mult=4 a
 * well, in accumulation over the whole LO swing, so it is a near-constant device capacitance (design
 * review DR1: no MIM in the fixed tank)
 * fingers of 10 um x 0.5 um, ~43 fF each: the knob that centres the codes on the drawn tank (one finger a
-* side moves the codes ~20 MHz); 5 a side put the band mid-range in code 1 at tt on the extracted core
-XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=3 mult=3 ad=1.933 as=1.933 pd=13.72 ps=13.72
-XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=3 mult=3 ad=1.933 as=1.933 pd=13.72 ps=13.72
+* side moves the codes ~38 MHz); one a side puts the band mid-range in code 1 at tt on the extracted core
+* with the drains' bleed in the combiner (tune bench: cover 57 / 41 / 31 / 40 / 24 MHz at tt / ss_cold /
+* ss_hot / ff_cold / ff_hot; two a side left tt's band in code 0)
+XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- band bank
 * MIM from each tank node to a switch node; bit k switches 2^k units: an nfet between the two switch nodes
