@@ -7,10 +7,10 @@
 .param rf_amp=0 rf_f=2.44e9 tn_sig=0 tn_ts=1 tn_kick=1
 .include fixture.spice
 
-* code 2 (b1 = vdd, b0 = 0: the code that covers the band at tt) and vtune = vdd / 2, enabled
+* code 1 (b1 = 0, b0 = vdd: the code that holds the band mid-range at tt) and vtune = vdd / 2, enabled
 vvt vt_src 0 dc {vdd/2}
-vb0 b0_src 0 dc 0
-vb1 b1_src 0 dc {vdd}
+vb0 b0_src 0 dc {vdd}
+vb1 b1_src 0 dc 0
 ven en_src 0 dc {vdd}
 
 * ---- headroom probes (bench elements, outside the IP): a switch finger and a tail finger of the cells'

@@ -157,7 +157,7 @@ XMNoffk vcas enb vss vss sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1          
 * MPrep: 4 Iu (8 fingers from cu, 49 uA at tt: 2 Iu a tail finger); with 9 fingers from the V/R loop's c
 * (V alone, 4.5 V) the running core read 2.16 mA at tt, 1.75 mA at ss_hot, 2.79 mA at ff_cold, and 10
 * fingers took ff_cold's switch gates 0.62 V over their drains
-XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=11 mult=11 ad=0.7909 as=0.7909 pd=5.771 ps=5.771
+XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=10 mult=10 ad=0.725 as=0.87 pd=5.29 ps=6.348
 * MRsp, MRsn: a switch finger each, its gate on a tank node (tp, tn) like the cell's pair; with the LO
 * running the pair's common source follows the swing's peaks as the cells' tails do; a replica switch at
 * vct let the running core draw up to 51% more than its operating point at ff_cold (Design failures: the
