@@ -20,7 +20,7 @@ from meas.tone import phasor                                  # noqa: E402
 from meas.tune import osc_freq                                # noqa: E402
 from model import equations as eq                             # noqa: E402
 from model.blocks import ModelError, Params, number, vector   # noqa: E402
-from model.figures import DF_PN, evaluate                     # noqa: E402
+from model.figures import DF_PN, evaluate, evaluate_loft      # noqa: E402
 
 F_LO = 2442e6            # Hz, the band centre's LO (RF 2452 MHz)
 F_IF = 10e6              # Hz, nominal IF (the model is taken at the IF the conversion measured)
@@ -32,8 +32,6 @@ I_VCT = 100e-6           # A into vct for its FM sensitivity
 T_RUN = conv.T_CONV      # the running state's window (the conversion window)
 T_DRIVEN = (20e-9, 250e-9)   # the driven commutation's window: over two IF periods, after the tail settles
 MIN_GAIN_DB = 22.0       # --blocks-only: the specification's gain limit
-AREA_TAIL = 0.15 * 5 * 40     # um^2: a tail (nova_gm: 40 fingers of 5 / 0.15 um), for its Vth sigma
-AREA_SWITCH = 0.15 * 5 * 20   # um^2: a switch (nova_quad: 20 fingers)
 
 
 def log(msg):
@@ -268,7 +266,7 @@ def held_states(code, vt, st, f_rf, f_if, vg):
     one switch of each pair fully on), with the drains held: op, ac at the RF (differential source of 1 V
     EMF), .noise at the RF out of the drains' differential current; with the drains free above DC: ac at
     the IF (differential test current into the drains), .noise at the IF at the output, .noise at the LO
-    out of the tank's differential current; and at the balanced state the LO test current into da1."""
+    out of the tank's differential current."""
     theta, _ = eq.cycle_states(st["swing"], N_STATES)
     thetas = list(theta) + [0.0]
     rf = f"lin 1 {f_rf:.9g} {f_rf:.9g}"
@@ -292,10 +290,6 @@ def held_states(code, vt, st, f_rf, f_if, vg):
         lines += [f"ac {ifr}", "write h_if.raw v(xdut.ifp) v(xdut.ifn) v(outp) v(outn)",
                   "alter vrfp acmag = 0.5", f"noise v(outp,outn) vrfp {ifr} 1", f"setplot noise{next(spectra)}",
                   "write h_ifn.raw", f"noise v(nt) vrfp {lo} 1", f"setplot noise{next(spectra)}", "write h_tn.raw"]
-    # the LO test current into da1 alone, balanced state, drains free
-    lines += state_lines(st, np.pi / 2, vg)
-    lines += ["alter iia2 acmag = 0", "alter iib1 acmag = 0", "alter iib2 acmag = 0", "alter iia1 acmag = 1",
-              f"ac {lo}", "write h_lo.raw v(outp) v(outn) v(xdut.ifp) v(xdut.da1)"]
     deck("held", code, vt, elements=HOLDS.format(**{**st, "ls": L_SHORT, "vg": vg}), control="\n".join(lines))
     n = len(thetas)
     res = {}
@@ -304,7 +298,6 @@ def held_states(code, vt, st, f_rf, f_if, vg):
         if len(plots) != n:
             raise ModelError(f"h_{key}.raw holds {len(plots)} plots, expected {n}")
         res[key] = plots
-    res["lo"] = read_raw(os.path.join(conv.DIR, "h_lo.raw"))
     return theta, res
 
 
@@ -378,23 +371,9 @@ def fm_noise(code, vt, st, vg, k_v, k_ct, netlist_text):
     return fm, dens[-1]
 
 
-def sigma_vt(header_text):
-    """The kit's Vth mismatch coefficient of nfet_01v8 (V um), from the models the header includes."""
-    for line in header_text.splitlines():
-        m = re.match(r"\s*\.include\s+(\S+)", line)
-        if not m or "models_global" not in m.group(1):
-            continue
-        with open(m.group(1)) as fh:
-            for text in fh:
-                m2 = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([0-9.eE+-]+)", text)
-                if m2:
-                    return float(m2.group(1))
-    raise ModelError("the kit's nfet_01v8 Vth mismatch coefficient was not found in the header's models")
-
-
 # ---- the parameter set from the block results
 
-def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_fm, temp, a_vt):
+def params(corner, st, f_if, theta, res, drv, i_held, tank_fqr, fm, s_fm, temp):
     n = N_STATES
     a_in, g, s_drain, s_gate_emf, s_tank = [], [], [], [], []
     for k in range(n + 1):
@@ -427,17 +406,19 @@ def params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tank_fqr, fm, s_f
     c_held = eq.commutation(np.array(g[:n]), theta, y_rf)
     f0, q, rp = tank_fqr
     s_loss = 4 * eq.K_B * temp / rp
-    lo = res["lo"]
-    z_t = vector(lo, "v(outp)", "held lo")[0] - vector(lo, "v(outn)", "held lo")[0]
     return Params(
         corner=corner, f_lo=st["f_lo"], f_if=f_if, swing=st["swing"], i_run=st["i_run"], i_held=i_held,
         a_in=drv["a_in"], y_rf=y_rf, c=c, z_if=z_if_mean, a_buf=eq.cycle_mean(a_buf),
         a_in_held=eq.cycle_mean(a_in[:n]), c_held=c_held, gc_emf=drv["vif_vg"] / z_if_mean * drv["vg_emf"],
         s_gate=float(s_gate_emf[n]), s_drain=float(np.mean(s_drain[:n])),
         s_if=float(np.mean(s_if)), f0_tank=f0, q_tank=q, rp_tank=rp,
-        noise_factor=float(np.mean(s_tank[:n])) / s_loss, temp=temp, fm_terms=fm, s_fm_total=s_fm,
-        z_t=z_t, gm_cell=gm_cell, sigma_vt_tail=a_vt / np.sqrt(AREA_TAIL),
-        sigma_vt_switch=a_vt / np.sqrt(AREA_SWITCH))
+        noise_factor=float(np.mean(s_tank[:n])) / s_loss, temp=temp, fm_terms=fm, s_fm_total=s_fm)
+
+
+def loft_figures(corner):
+    """The LO feedthrough's figures at the loft bench's operating point (benches/model_loft.py)."""
+    import model_loft
+    return evaluate_loft(model_loft.params(corner), corner)
 
 
 def main():
@@ -446,11 +427,13 @@ def main():
     f_rf_target = float(args[args.index("--rf") + 1]) if "--rf" in args else F_LO + F_IF
     conv.setup()
     corner = conv.env("SIGNOFF_CORNER")
+    if "--loft-only" in args:            # the LO feedthrough alone (benches/model_loft.py)
+        for k, v in loft_figures(corner).items():
+            print(f"{k} = {float(v):.9g}")
+        return 0
     temp = number(conv.env("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
     with open(conv.NETLIST) as fh:
         netlist_text = fh.read()
-    with open(conv.HEADER) as fh:
-        a_vt = sigma_vt(fh.read())
     try:
         code, vt, f_conf, k_v = search(f_rf_target - F_IF, confirm=not blocks_only)
     except (NoFigure, NoTone) as exc:
@@ -474,12 +457,12 @@ def main():
         st_lo = running_state(p, *conv.T_LO)
         k_ct, _ = vct_sensitivity(code, vt, st_lo["f_lo"], st_lo["vct"])
     theta, _ = eq.cycle_states(st["swing"], N_STATES)
-    vg, i_held, gm_cell = gate_bias(code, vt, st, theta)
+    vg, i_held, _ = gate_bias(code, vt, st, theta)
     theta, res = held_states(code, vt, st, f_rf, f_if, vg)
     drv = driven(code, vt, st, vg, f_rf)
     tq = tank(code, vt, st)
     fm, s_fm = fm_noise(code, vt, st, vg, k_v, k_ct, netlist_text)
-    prm = params(corner, st, f_if, theta, res, drv, i_held, gm_cell, tq, fm, s_fm, temp, a_vt)
+    prm = params(corner, st, f_if, theta, res, drv, i_held, tq, fm, s_fm, temp)
     out = evaluate(prm, corner)
     figs.update(code=code, vtune=vt, f_rf_mhz=f_rf / 1e6, i_run_ma=1e3 * prm.i_run, i_held_ma=1e3 * prm.i_held,
                 swing_v=prm.swing)
@@ -490,6 +473,7 @@ def main():
         figs.update(k_v_mhz_per_v=k_v / 1e6, k_ct_mhz_per_v=k_ct / 1e6, q_tank=prm.q_tank,
                     rp_tank_ohm=prm.rp_tank, noise_factor=prm.noise_factor, **out)
         figs["gain_err_db"] = eq.gain_err_db(out["model_gain_db"], figs["transistor_gain_db"])
+        figs.update(loft_figures(corner))
     for k, v in figs.items():
         print(f"{k} = {float(v):.9g}")
     if blocks_only and out["model_gain_db"] < MIN_GAIN_DB:

@@ -43,11 +43,6 @@ class Params:
     temp: float            # K
     fm_terms: dict = field(default_factory=dict)   # node -> (K Hz/V, S_v V^2/Hz)
     s_fm_total: float = math.nan                   # Hz^2/Hz, all nodes with their correlation
-    # LO feedthrough
-    z_t: complex = complex("nan")                  # output volts per LO ampere into one drain
-    gm_cell: float = math.nan                      # S, one cell's tail, from the gate-bias search
-    sigma_vt_tail: float = math.nan                # V
-    sigma_vt_switch: float = math.nan              # V
 
     def __post_init__(self):
         for f in fields(self):
@@ -64,6 +59,43 @@ class Params:
         """The set itself, or ModelError when it was made at another corner."""
         if corner != self.corner:
             raise ModelError(f"parameters of corner {self.corner} refused at corner {corner}")
+        return self
+
+
+@dataclass
+class LoftTerm:
+    name: str              # the leaf element that the mismatch draws (ngspice's expanded name)
+    block: str             # the listed block that holds it (core, comb, bias, buf) or top
+    kind: str              # m (threshold, sigma in V) or r, c (value, sigma relative)
+    s: complex             # output LO phasor (V) per unit of its draw, in the tank voltage's phase
+    sigma: float           # one sigma of its draw
+
+
+@dataclass
+class LoftParams:
+    """The LO-feedthrough set at one corner, at the loft bench's operating point: the LO at the output with
+    no mismatch, and each drawn leaf's term."""
+    corner: str
+    f_lo: float            # Hz
+    swing: float           # V, tank peak differential
+    lo0: complex           # V, the output's LO with no mismatch (the nominal run), in the tank voltage's phase
+    terms: list            # LoftTerm, one a drawn leaf
+
+    def __post_init__(self):
+        for name in ("f_lo", "swing", "lo0"):
+            v = getattr(self, name)
+            if not isinstance(v, (int, float, complex)) or not math.isfinite(abs(v)):
+                raise ModelError(f"LO feedthrough {name} of corner {self.corner} is missing or not a number: {v!r}")
+        if not self.terms:
+            raise ModelError(f"LO feedthrough of corner {self.corner}: no drawn leaf")
+        for t in self.terms:
+            if not (math.isfinite(abs(t.s)) and math.isfinite(t.sigma) and t.sigma >= 0):
+                raise ModelError(f"LO feedthrough term {t.name} of corner {self.corner} is garbled: s {t.s!r}, "
+                                 f"sigma {t.sigma!r}")
+
+    def require(self, corner: str) -> "LoftParams":
+        if corner != self.corner:
+            raise ModelError(f"LO-feedthrough parameters of corner {self.corner} refused at corner {corner}")
         return self
 
 

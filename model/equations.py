@@ -112,17 +112,48 @@ def tank_q(f, z) -> tuple[float, float, float]:
     return float(f0), float(f0 / 2.0 * abs(slope)), r_p
 
 
-# ---- LO feedthrough
+# ---- LO feedthrough: LO = LO_0 + sum_i s_i d_i over every leaf that the mismatch samples draw
 
-def lo_ft_sigma(z_t: complex, i_cell: float, gm_cell: float, sigma_vt_tail: float,
-                sigma_vt_switch: float, swing: float) -> float:
-    """Sigma of the LO at the output (V peak) from the mismatch that leaves the two cells' LO currents
-    unequal where the combiner joins them; z_t is the output's volts per LO ampere into one drain.
-      tails     the cells' currents differ by gm sigma_Vt sqrt(2): their LO fundamentals by 2/pi of that;
-      switches  a pair's offset, sigma_Vt sqrt(2), moves its crossing by offset / a radians: an LO current
-                of (2/pi) I times that, for each of the two pairs (sqrt(2) again).
-    RL, R and Ccpl add no term: the kit's ngspice models give res_high_po and cap_mim_m3_1 no local
-    mismatch, and the loft bench draws the same models."""
-    d_tail = 2.0 / np.pi * gm_cell * sigma_vt_tail * np.sqrt(2.0)
-    d_switch = 2.0 / np.pi * i_cell * sigma_vt_switch * np.sqrt(2.0) / swing * np.sqrt(2.0)
-    return float(abs(z_t) * np.hypot(d_tail, d_switch))
+def lo_mos_term(gm, t_drains, theta, z_t) -> complex:
+    """Output LO (V) per volt of one MOS's threshold shift d. At held state k its channel current moves by
+    gm_k d; t_drains[k, j] is drain j's current per ampere so added across the channel (drains held);
+    the first harmonic of gm t_j over the cycle is the LO current into drain j, and z_t[j] the output's
+    volts per LO ampere into drain j:  s = sum_j z_t[j] a_1(gm t_j)."""
+    gm = np.asarray(gm, dtype=float)
+    t_drains = np.asarray(t_drains, dtype=complex)
+    return complex(sum(z_t[j] * first_harmonic(gm * t_drains[:, j], theta) for j in range(len(z_t))))
+
+
+def lo_passive_term(v_plus: complex, v_ref: complex, eps: float) -> complex:
+    """Output LO (V) per unit relative change of a resistor or capacitor, from the driven LO network with
+    the element at (1 + eps) times its value and at its value: (v_plus - v_ref) / eps."""
+    return (complex(v_plus) - complex(v_ref)) / eps
+
+
+def lo_spread(s, sigma) -> np.ndarray:
+    """Covariance (2 x 2, V^2) of the LO phasor's real and imaginary parts: the leaves' draws d_i are
+    independent with sigma_i, so C = sum_i sigma_i^2 [Re s_i, Im s_i]^T [Re s_i, Im s_i]."""
+    a = np.asarray(s, dtype=complex) * np.asarray(sigma, dtype=float)
+    m = np.stack([a.real, a.imag])
+    return m @ m.T
+
+
+def lo_amplitude(lo0: complex, cov, n: int = 64) -> tuple[float, float]:
+    """Mean and standard deviation of |LO_0 + x| for x a Gaussian phasor of covariance cov: the mean by an
+    n x n Gauss-Hermite rule along cov's axes; E|.|^2 = |LO_0|^2 + tr(cov) exactly."""
+    w, v = np.linalg.eigh(np.asarray(cov, dtype=float))
+    w = np.clip(w, 0.0, None)
+    x, wx = np.polynomial.hermite_e.hermegauss(n)
+    wx = wx / wx.sum()
+    gx, gy = np.meshgrid(x * np.sqrt(w[0]), x * np.sqrt(w[1]), indexing="ij")
+    re = lo0.real + v[0, 0] * gx + v[0, 1] * gy
+    im = lo0.imag + v[1, 0] * gx + v[1, 1] * gy
+    mean = float(np.sum(np.outer(wx, wx) * np.hypot(re, im)))
+    second = abs(lo0) ** 2 + float(np.trace(cov))
+    return mean, float(np.sqrt(max(second - mean ** 2, 0.0)))
+
+
+def lo_ft_estimate(lo0: complex, s, sigma) -> float:
+    """The loft row's statistic from the model: mean + 3 sigma of the LO amplitude at the output (V)."""
+    mean, std = lo_amplitude(lo0, lo_spread(s, sigma))
+    return mean + 3.0 * std

@@ -1,11 +1,13 @@
 """==== model.figures ======================================================================================
 The model's figures at one corner from its parameter set: conversion gain and its terms, DSB noise
-figure, phase noise at 1 MHz (Leeson and the FM terms), LO feedthrough sigma.
+figure, phase noise at 1 MHz (Leeson and the FM terms); the LO feedthrough from its own set (evaluate_loft).
 """
 from __future__ import annotations
 
+import numpy as np
+
 from . import equations as eq
-from .blocks import Params
+from .blocks import LoftParams, Params
 
 DF_PN = 1e6              # Hz, the phase-noise offset
 
@@ -23,6 +25,19 @@ def evaluate(p: Params, corner: str, df: float = DF_PN) -> dict:
         out[f"pn_fm_{n}_dbc"] = eq.fm_dbc(k, s, df)
     out["pn_fm_dbc"] = eq.db10(p.s_fm_total / (2 * df ** 2))
     out["pn_1m_dbc"] = eq.dbc_sum(leeson, out["pn_fm_dbc"])
-    out["lo_ft_sigma_mv"] = 1e3 * eq.lo_ft_sigma(p.z_t, p.i_run / 2, p.gm_cell, p.sigma_vt_tail,
-                                                 p.sigma_vt_switch, p.swing)
+    return out
+
+
+def evaluate_loft(p: LoftParams, corner: str) -> dict:
+    """The LO feedthrough at `corner`: the loft row's mean + 3 sigma from the model (lo_ft_est_mv), the mean,
+    sigma and no-mismatch LO beside it, and each block's share, the root sum of its leaves' terms (mV)."""
+    p.require(corner)
+    s = [t.s for t in p.terms]
+    sig = [t.sigma for t in p.terms]
+    mean, std = eq.lo_amplitude(p.lo0, eq.lo_spread(s, sig))
+    out = {"lo_ft_est_mv": 1e3 * (mean + 3 * std), "lo_ft_mean_mv": 1e3 * mean, "lo_ft_std_mv": 1e3 * std,
+           "lo_ft_nom_mv": 1e3 * abs(p.lo0), "lo_ft_leaves": len(p.terms)}
+    for block in sorted({t.block for t in p.terms}):
+        part = [abs(t.s) * t.sigma for t in p.terms if t.block == block]
+        out[f"lo_ft_sd_{block}_mv"] = 1e3 * float(np.sqrt(np.sum(np.square(part))))
     return out

@@ -15,8 +15,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from model import equations as eq          # noqa: E402
-from model.blocks import ModelError, Params, number, vector   # noqa: E402
-from model.figures import evaluate         # noqa: E402
+from model.blocks import LoftParams, LoftTerm, ModelError, Params, number, vector   # noqa: E402
+from model.figures import evaluate, evaluate_loft   # noqa: E402
 from meas.raw import Raw                   # noqa: E402
 
 
@@ -25,8 +25,7 @@ def params(**kw):
                 a_in=3.0 + 1.0j, y_rf=16e-3, c=0.55, z_if=520.0, a_buf=0.94, a_in_held=3.2, c_held=0.58,
                 gc_emf=5e-3, s_gate=1e-18, s_drain=1e-22, s_if=1e-17, f0_tank=2.44e9, q_tank=5.0,
                 rp_tank=540.0, noise_factor=3.0, temp=300.15,
-                fm_terms={"vtune": (250e6, 1.6e-16)}, s_fm_total=20.0, z_t=50.0, gm_cell=8e-3,
-                sigma_vt_tail=0.6e-3, sigma_vt_switch=0.87e-3)
+                fm_terms={"vtune": (250e6, 1.6e-16)}, s_fm_total=20.0)
     base.update(kw)
     return Params(**base)
 
@@ -137,13 +136,94 @@ def test_tank_q_of_a_parallel_rlc():
 
 # ---- LO feedthrough
 
-def test_lo_ft_sigma_hand_case():
-    # tails: 2/pi x 8 mS x 0.6 mV x sqrt 2 = 4.32 uA; switches: 2/pi x 1 mA x 0.87 mV x 2 / 0.7 V = 1.58 uA
-    got = eq.lo_ft_sigma(50.0, 1e-3, 8e-3, 0.6e-3, 0.87e-3, 0.7)
-    d_tail = 2 / np.pi * 8e-3 * 0.6e-3 * math.sqrt(2)
-    d_sw = 2 / np.pi * 1e-3 * 0.87e-3 * 2 / 0.7
-    assert got == pytest.approx(50.0 * math.hypot(d_tail, d_sw), rel=1e-9)
-    assert got == pytest.approx(50.0 * 4.60e-6, rel=0.01)
+def test_lo_mos_term_hand_case():
+    """gm 2 mS, drain a1 takes +cos(theta) and a2 -cos(theta) of the injected ampere: a 2 mA LO per volt
+    into each, through z_t 50 and -30 ohm: 2e-3 x 50 + (-2e-3) x (-30) = 0.16 V per volt."""
+    theta, _ = eq.cycle_states(0.6, 8)
+    t = np.zeros((8, 4))
+    t[:, 0], t[:, 1] = np.cos(theta), -np.cos(theta)
+    got = eq.lo_mos_term(np.full(8, 2e-3), t, theta, [50.0, -30.0, 7.0, 9.0])
+    assert got == pytest.approx(0.16, rel=1e-9)
+    # the drains' order matters: z_t of a2 and a1 swapped
+    assert eq.lo_mos_term(np.full(8, 2e-3), t, theta, [-30.0, 50.0, 7.0, 9.0]) == pytest.approx(-0.16, rel=1e-9)
+
+
+def test_lo_mos_term_of_a_width_change_at_half_duty_is_zero():
+    """A steering that moves current only near the crossings, evenly about them (a switch's offset at 50%
+    duty), has no first harmonic."""
+    theta, _ = eq.cycle_states(0.6, 8)
+    t = np.zeros((8, 4))
+    t[:, 0] = np.exp(-((theta - np.pi / 2) / 0.2) ** 2)
+    assert abs(eq.lo_mos_term(np.full(8, 1e-2), t, theta, [50.0, 50.0, 50.0, 50.0])) < 1e-12
+
+
+def test_lo_passive_term():
+    assert eq.lo_passive_term(2e-6 + 1e-6j, 1e-6, 1e-3) == pytest.approx(1e-3 + 1e-3j)
+    assert eq.lo_passive_term(1e-6, 2e-6 + 1e-6j, 1e-3) == pytest.approx(-1e-3 - 1e-3j)
+
+
+def test_lo_spread_of_independent_draws():
+    # s = 1 and 1j with sigma 2 and 3: variance 4 on the real part, 9 on the imaginary part, no covariance
+    cov = eq.lo_spread([1.0, 1j], [2.0, 3.0])
+    assert np.allclose(cov, [[4.0, 0.0], [0.0, 9.0]])
+    # the draws' signs do not enter: -s gives the same spread
+    assert np.allclose(eq.lo_spread([-1.0, -1j], [2.0, 3.0]), cov)
+
+
+def test_lo_amplitude_rayleigh():
+    """No LO without mismatch and equal spread on both parts: a Rayleigh amplitude, mean sigma sqrt(pi/2),
+    sigma sqrt(2 - pi/2) sigma."""
+    m, s = eq.lo_amplitude(0j, np.eye(2) * 1e-12)
+    assert m == pytest.approx(1e-6 * math.sqrt(math.pi / 2), rel=2e-3)
+    assert s == pytest.approx(1e-6 * math.sqrt(2 - math.pi / 2), rel=5e-3)
+    # twice the spread: twice the estimate
+    assert eq.lo_ft_estimate(0j, [2e-3], [1e-3]) == pytest.approx(2 * eq.lo_ft_estimate(0j, [1e-3], [1e-3]), rel=1e-9)
+
+
+def test_lo_amplitude_of_a_large_nominal_lo():
+    """A nominal LO far over the spread: the amplitude is the nominal plus the spread along it."""
+    m, s = eq.lo_amplitude(10e-6 + 0j, np.diag([1e-12, 0.0]))
+    assert m == pytest.approx(10e-6, rel=1e-6)
+    assert s == pytest.approx(1e-6, rel=1e-3)
+    # the same spread across the nominal LO adds in quadrature only
+    m, s = eq.lo_amplitude(10e-6j, np.diag([1e-12, 0.0]))
+    assert m == pytest.approx(10.05e-6, rel=1e-3)
+    assert s < 0.1e-6
+
+
+def loft(**kw):
+    terms = [LoftTerm("m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8", "core", "m", 1.3e-3, 1e-3),
+             LoftTerm("r.xdut.xcomb.xra1.x0.rbody", "comb", "r", 3e-4j, 4e-3),
+             LoftTerm("r.xdut.xcomb.xra1.x0.rhead", "comb", "r", 1.3e-5j, 5e-2)]
+    base = dict(corner="tt", f_lo=2.2e9, swing=0.63, lo0=1e-8 + 0j, terms=terms)
+    base.update(kw)
+    return LoftParams(**base)
+
+
+def test_evaluate_loft_figures():
+    out = evaluate_loft(loft(), "tt")
+    s, sig = [1.3e-3, 3e-4j, 1.3e-5j], [1e-3, 4e-3, 5e-2]
+    assert out["lo_ft_est_mv"] == pytest.approx(1e3 * eq.lo_ft_estimate(1e-8, s, sig), rel=1e-9)
+    assert out["lo_ft_sd_core_mv"] == pytest.approx(1.3e-3, rel=1e-9)
+    assert out["lo_ft_sd_comb_mv"] == pytest.approx(1e3 * math.hypot(1.2e-6, 0.65e-6), rel=1e-9)
+    assert out["lo_ft_nom_mv"] == pytest.approx(1e-5)
+    assert out["lo_ft_leaves"] == 3
+    # about 2.5 to 3.2 times the total sigma for a nearly circular spread
+    total = math.sqrt(1.3e-6 ** 2 + 1.2e-6 ** 2 + 0.65e-6 ** 2)
+    assert 2.2 < out["lo_ft_est_mv"] / (1e3 * total) < 3.3
+
+
+def test_loft_set_of_another_corner_is_refused():
+    with pytest.raises(ModelError):
+        evaluate_loft(loft(corner="ff_hot"), "tt")
+
+
+@pytest.mark.parametrize("kw", [dict(lo0=float("nan")), dict(f_lo=None), dict(terms=[]),
+                                dict(terms=[LoftTerm("x", "core", "m", complex("nan"), 1e-3)]),
+                                dict(terms=[LoftTerm("x", "core", "m", 1e-3, -1e-3)])])
+def test_garbled_loft_set_is_refused(kw):
+    with pytest.raises(ModelError):
+        loft(**kw)
 
 
 # ---- the parameter set and the figures

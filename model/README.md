@@ -4,7 +4,8 @@ The Python model of nova-merge (numpy): conversion gain, DSB noise figure, phase
 from equations whose parameters come from block simulations that the model bench makes in the same run,
 at that run's corner. `equations.py` holds the equations, `blocks.py` the parameter set (it carries its
 corner's name and refuses another; a missing or garbled block result raises ModelError), `figures.py`
-evaluates a set. The bench is `benches/model_bench.py` (bench `model` of signoff/nova.toml); its decks
+evaluates a set, and `mismatch.py` reads which leaves the mismatch draws (for the LO feedthrough, whose
+set is LoftParams). The bench is `benches/model_bench.py` (bench `model` of signoff/nova.toml); its decks
 are the fixture and nova_merge as every bench has them, plus the bench's own holding sources.
 
 ## Block simulations (each run by the bench, at its corner)
@@ -20,6 +21,7 @@ are the fixture and nova_merge as every bench has them, plus the bench's own hol
 | driven tank | tank driven at vcm +/- a/2 cos wt, gate bias held, drains, tails and IF network free, RF at the port | A_in, IF volts per gate volt |
 | tank | transconductor off (vgt at 0), AC current into the tank | f0, Q, R_p |
 | FM | tank held differentially (0 V across), .noise at 1 MHz | each node's density, and K . v of all nodes |
+| LO feedthrough (benches/model_loft.py, in DIR/loft) | the loft bench's deck (code 2, vtune vdd / 2) nominal, 150 ns; two expanded listings of it (mismatch off; every draw at +1 sigma); held states over the cycle (8) with a current across each MOS channel at 100 kHz; the LO network at the balanced state, drains free, driven to the running LO, each resistor and capacitor leaf at 1.001 times its value | LO_0, each drawn leaf's sigma and its term s |
 
 ## Equations
 
@@ -41,7 +43,18 @@ are the fixture and nova_merge as every bench has them, plus the bench's own hol
   held states' tank noise current over the tank loss's 4 k T / R_p; plus the FM of every node that moves
   the tank capacitance, K^2 S_v / (2 df^2): vtune (K_v), each varactor gate (-K_v / 2), the vvb divider
   (-K_v) and vct (K_ct); the total FM with the nodes' correlation from one .noise of K . v. An estimate.
-- LO feedthrough sigma: the cells' LO currents unequal by the tails' gm sigma_Vt sqrt(2) and the pairs'
-  offsets sigma_Vt sqrt(2) / a (2 / pi of each), through the output's volts per LO ampere into a drain;
-  sigma_Vt from the kit's nfet_01v8 mismatch coefficient over sqrt(W L). RL, R and Ccpl add no term: the
-  kit's ngspice models give res_high_po and cap_mim_m3_1 no local mismatch.
+- LO feedthrough (design review R5), at the loft bench's operating point: LO = LO_0 + sum_i s_i d_i over
+  every leaf that the mismatch samples draw, d_i independent with sigma_i. The leaves and their sigma come
+  from the netlist simulated (model/mismatch.py): the kit's own expressions with every AGAUSS draw at +1,
+  against the same deck with the mismatch off; a new device is picked up with no change, and a drawn
+  parameter of a kind the model does not know stops the bench. In the kit's ngspice models these are each
+  MOS's delvto, each res_high_po's head and body (rsh, two draws) and each cap_mim_m3_1's value.
+  A MOS's term: its channel current moves by gm(theta) d at each held state (drains held), the drains'
+  current per ampere so added, times gm, first harmonic, through the output's volts per LO ampere into
+  each drain. A resistor's or capacitor's term: the output's change, with the element at 1.001 times its
+  value, in the LO network at the balanced state with the drains free, driven by the tank at its running
+  phasors and by the drain currents that put the running LO on the drains. LO_0 is the nominal run's LO
+  at the output. The figure beside the loft row is mean + 3 sigma of |LO| (Gauss-Hermite over the 2 x 2
+  covariance of the phasor's parts). What the estimate leaves out: a MOS whose drain and source are one
+  node (varactors, dummies) carries no channel current and gets no term; the bias block's devices reach
+  the cells only through vgt and vct, which both cells share.
