@@ -345,3 +345,48 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   against tt), which makes up most of its own Y_rf loss (-2.75 dB).
 - Fix: below (the gain per mA: the transconductor's density, a pfet bleed under a larger RL, and a
   reference current that rises toward hot).
+
+## The model's LO feedthrough left devices out (design review R5)
+- Seen: the model bench's lo_ft_sigma_mv counted the tails' and the switches' threshold only; its 3 sigma
+  read 1.45 uV at tt against the loft row's 6.63 uV (mean + 3 sigma of 10 samples), 4 to 5 times low at
+  every corner (scratch runs, extracted core).
+- Cause, three parts: (1) the model took the kit's res_high_po and MIM to draw no local mismatch; they do.
+  The kit's ngspice models (libs.tech/combined/continuous/models_resistors.spice and
+  models_capacitors.spice) give the 300 ohm/sq poly's body and head their own AGAUSS draws and the
+  cap_mim_m3_1 one: in an op of two equal instances with the mismatch on (seeds 1 and 2) the bodies of
+  two 1.41 x 20.5 um resistors differed by 0.2% and their heads by 6% and 13%, two 20 x 20 um MIMs by
+  0.005% and 0.012%, all equal with MC_MM_SWITCH at 0. The loft samples at tt with the mismatch of one class of device at a time
+  (scratch copies of the three model files, the other two classes' switch at 0, the same 10 seeds): the
+  resistors alone 4.90 uV, the MOS alone 4.40 uV, the MIMs alone 0.04 uV. (2) A switch's threshold
+  offset was taken as a shift of the crossing, a delay; it changes the duty about 50%, whose first
+  harmonic does not move to first order, and the held states give the switches 0.05 uV a sigma against
+  the transconductors' 1.27 uV. (3) The nfet_01v8 sigma left out the kit's size factor (1.545 at
+  5 / 0.15 um): 0.95 mV for a 40-finger transconductor, not 0.61 mV.
+- Fix: the model counts every leaf that the samples draw, from the netlist simulated, with the kit's own
+  sigma (benches/model_loft.py, model/mismatch.py; model README). `signoff sim` of the model's LO part
+  alone at each corner (scratch configuration with model_bench.py --loft-only, extracted core) against the
+  loft row (`signoff sim signoff/nova.toml loft --corner C`, 10 samples, extracted core), both on the
+  design of commit 0bcb45e:
+
+  | corner | model mean + 3 sigma (uV) | loft samples mean + 3 sigma (uV) | model / samples | combiner R, core MOS (uV a sigma) |
+  |---|---|---|---|---|
+  | tt | 7.35 | 6.63 | 1.11 | 2.62, 1.81 |
+  | ss_cold | 6.08 | 5.65 | 1.07 | 2.12, 1.58 |
+  | ss_hot | 3.84 | 3.46 | 1.11 | 1.43, 0.78 |
+  | ff_cold | 14.88 | 13.49 | 1.10 | 4.98, 4.17 |
+  | ff_hot | 7.22 | 6.14 | 1.17 | 2.66, 1.56 |
+
+  The LO with no mismatch is 0.02 to 0.27 uV. Ten samples put a sigma of about a quarter on the samples'
+  own sigma, so the agreement is within that.
+
+## The LO-feedthrough block simulations while they were written
+- `listing e` on standard output cut its long lines, among them the MOS cards before their delvto: the
+  listing goes to a file (`listing e > FILE`), which keeps the element cards whole (the kit's MOS model
+  cards are still cut at 4104 characters, and are compared only as far as both go).
+- A deck whose control block held only the listing made ngspice exit 1 ("no simulations run"): an op
+  runs first.
+- `@r[r]` reads a resistor's value before its temperature coefficients, so the currents through the
+  resistors are not taken from it: each leaf is altered by 0.1% in the driven LO network instead, which
+  keeps the temperature factor (a 105 C check: 5223.8 ohm with the body doubled gave 10226.7 ohm).
+- The held states' current injections cost one op each (25 ms): 12 states took 24 s at tt; 8 states and
+  one injection per channel node pair take 10 s, and moved the estimate by 0.05%.
