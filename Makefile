@@ -133,8 +133,10 @@ tempsweep: extracted
 	$(PY) tools/tempsweep.py $(TEMP_OUT) tt results/tempsweep_tt.txt
 	@grep -q '^# exit status 0$$' results/tempsweep_tt.log
 
-# make linearity: the compression point and IIP3 from the model at tt, with two transistor conversions
-# that check it (benches/linearity.toml; outside CI); its output, failures too, in results/linearity_tt.txt.
+# make linearity: a sweep of the RF level on the transistors at tt, the band centre (benches/linearity.toml;
+# outside CI): the level at which the gain moves 1 dB from its -60 dBm value and the level at which the RF
+# pulls the LO, ten conversions of 550 ns at most, one ngspice at a time; its output, failures too, in
+# results/linearity_tt.txt.
 LIN_OUT ?= build/linearity
 .PHONY: linearity
 linearity: extracted

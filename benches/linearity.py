@@ -1,9 +1,16 @@
 """==== linearity ==========================================================================================
-Compression point and IIP3 of the front end from the model at the band centre, and two transistor
-conversions at higher RF power that check the model's compression (make linearity, outside CI).
+The front end's large-signal figures on the transistors at the band centre (design review R6;
+architecture, Budgets: linearity; make linearity, outside CI): by a sweep of the RF level, the input level
+at which the conversion gain moves by 1 dB from its -60 dBm value (either sign), and the level at which
+the RF pulls the LO (conv's test: the LO moving over 0.5 MHz between the window's halves, or the IF off
+10 +/- 0.5 MHz, and the conversion gives no figure). Each level is one conversion of conv's 550 ns at the
+code and vtune that hold the band centre; MAX_CONV of them at most, one ngspice at a time: the -60 dBm
+reference, COARSE levels up to the first that is pulled, then bisections of the wider of the two brackets
+until both are STEP_DB or the count is spent.
+The model's own large-signal figures are left out: they are not the transistors' (Design failures: the
+model's linearity is not the transistors').
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -14,16 +21,15 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import conv                                   # noqa: E402
 import model_bench as mb                      # noqa: E402
-from meas.raw import read_raw_all             # noqa: E402
 from model import equations as eq             # noqa: E402
-from model.blocks import ModelError           # noqa: E402
 
-R_GATE = 18e3          # ohm: nova_bias's gate resistors, through which the test currents offset the gates
-I_STEP = 0.25e-6       # A: a differential gate offset of +/- 4.5 mV a step (x 18 kohm)
-N_STEP = 64            # steps each way: +/- 290 mV at the gates
-V_FIT = 0.06           # V: the cubic for IIP3 is fitted over +/- 60 mV of gate offset
-ORDER = 9              # the polynomial of the whole sweep, for the describing function
-CHECK_DBM = (-40.0, -30.0)  # the transistor points: above ~-25 dBm the RF pulls the LO (make linearity's record)
+P_REF = -60.0                 # dBm: the gain's reference level (the specification's)
+COARSE = (-40.0, -30.0, -20.0, -10.0)   # dBm, in order, up to the first that is pulled
+MAX_CONV = 10                 # conversions in all, the reference among them
+STEP_DB = 1.25                # dB: a bracket this narrow is not split again
+MOVE_DB = 1.0                 # dB: the gain's change that counts
+
+HOLDS, MOVED, PULLED = "holds", "moved", "pulled"
 
 
 def dbm(emf_peak):
@@ -32,88 +38,154 @@ def dbm(emf_peak):
 
 
 def emf_of(p_dbm):
+    """The differential EMF (V peak) of the 100 ohm source that makes p_dbm available."""
     return np.sqrt(8 * eq.R_SOURCE * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def gate_sweep(code, vt, st, vg):
-    """The drains' differential DC current against a differential DC gate offset, one switch of each pair
-    on (the peak held state), drains and tank held, the tails free: I_diff(v_gd)."""
-    el = mb.HOLDS.format(**{**st, "ls": mb.L_SHORT, "vg": vg}) + "igp 0 xdut.gp dc 0\nign xdut.gn 0 dc 0\n"
-    el = re.sub(r"^[vl]ht[ab] .*\n", "", el, flags=re.M)     # the tails free: at DC they carry the change
-    lines = [ln for ln in mb.state_lines(st, 0.0, vg) if not ln.startswith(("alter vhta", "alter vhtb"))]
-    for k in range(-N_STEP, N_STEP + 1):
-        i = k * I_STEP
-        lines += [f"alter igp dc = {i:.6g}", f"alter ign dc = {i:.6g}", "op",
-                  "write lin_sweep.raw v(xdut.gp) v(xdut.gn) i(vhda1) i(vhda2) i(vhdb1) i(vhdb2)",
-                  "set appendwrite"]
-    mb.deck("lin_sweep", code, vt, elements=el, control="\n".join(lines))
-    plots = read_raw_all(os.path.join(conv.DIR, "lin_sweep.raw"))
-    if len(plots) != 2 * N_STEP + 1:
-        raise ModelError(f"lin_sweep.raw holds {len(plots)} plots, expected {2 * N_STEP + 1}")
-    v = np.array([p["v(xdut.gp)"][0] - p["v(xdut.gn)"][0] for p in plots])
-    i = np.array([p["i(vhda1)"][0] + p["i(vhdb1)"][0] - p["i(vhda2)"][0] - p["i(vhdb2)"][0] for p in plots])
-    return v - v[N_STEP], i - i[N_STEP]
+def state(gain, g0):
+    """A level's state from its gain (None: no figure, the LO pulled off the window) against g0."""
+    if gain is None:
+        return PULLED
+    return MOVED if abs(gain - g0) >= MOVE_DB else HOLDS
 
 
-def fit(v, i):
-    """a1, a3 of I = a1 v + a2 v^2 + a3 v^3 over |v| <= V_FIT."""
-    m = np.abs(v) <= V_FIT
-    c = np.polyfit(v[m], i[m], 3)
-    return c[2], c[0]
+def brackets(points):
+    """From {level: (state, gain)}: the pull bracket (highest level not pulled, lowest pulled) and the
+    move bracket (highest level that holds under the lowest that moved, that lowest), each None where a side
+    is missing. The states are taken to rise with the level: a level pulled under one that is not, or a
+    level that holds over one that moved, is reported by check()."""
+    levels = sorted(points)
+    pulled = [p for p in levels if points[p][0] == PULLED]
+    free = [p for p in levels if points[p][0] != PULLED]
+    moved = [p for p in free if points[p][0] == MOVED]
+    held = [p for p in free if points[p][0] == HOLDS]
+    p_hi = pulled[0] if pulled else None
+    p_lo = max([p for p in free if p_hi is None or p < p_hi], default=None)
+    m_hi = moved[0] if moved else None
+    m_lo = max([p for p in held if m_hi is None or p < m_hi], default=None)
+    return (p_lo, p_hi), (m_lo, m_hi)
 
 
-def describing(v, i, amp):
-    """The fundamental's transconductance at peak gate amplitude amp, from a polynomial of the whole sweep:
-    (1 / (pi amp)) int I(amp cos theta) cos theta d theta."""
-    poly = np.polyfit(v, i, ORDER)
-    th = (np.arange(256) + 0.5) * 2 * np.pi / 256
-    return float(2 * np.mean(np.polyval(poly, amp * np.cos(th)) * np.cos(th)) / amp)
+def check(points):
+    """Notes where the states do not rise with the level (a bisection then brackets the lowest change)."""
+    notes, seen = [], None
+    order = {HOLDS: 0, MOVED: 1, PULLED: 2}
+    for p in sorted(points):
+        s = points[p][0]
+        if seen is not None and order[s] < order[seen[1]]:
+            notes.append(f"{p:g} dBm {s} over {seen[0]:g} dBm {seen[1]}")
+        if seen is None or order[s] >= order[seen[1]]:
+            seen = (p, s)
+    return notes
 
 
-def conversion(code, vt, f_lo, p_dbm, tag):
-    """A transistor conversion at the band centre at RF power p_dbm: its gain (dB), or None."""
-    p = mb.running(code, vt, f_lo, True, rf_amp=emf_of(p_dbm) / 2, tag=f"lin_{tag}")
-    r = conv.evaluate(tag, p, f_lo + mb.F_IF)
+def next_level(points):
+    """The next level to convert: the midpoint of the wider of the two brackets (the pull bracket on a
+    tie), while one is wider than STEP_DB; None when both are narrow or open."""
+    open_ = [(hi - lo, k, lo, hi) for k, (lo, hi) in enumerate(brackets(points))
+             if lo is not None and hi is not None and hi - lo > STEP_DB]
+    if not open_:
+        return None
+    _, _, lo, hi = max(open_, key=lambda b: (b[0], -b[1]))
+    return round(0.5 * (lo + hi) * 4) / 4         # a quarter dB grid
+
+
+def crossing(points, g0):
+    """The level (dBm) where |gain - g0| reaches MOVE_DB, interpolated in dB over dBm inside the move
+    bracket, or None when no level moved."""
+    _, (lo, hi) = brackets(points)
+    if hi is None:
+        return None
+    if lo is None:
+        return hi
+    d_lo, d_hi = abs(points[lo][1] - g0), abs(points[hi][1] - g0)
+    return lo + (MOVE_DB - d_lo) * (hi - lo) / (d_hi - d_lo)
+
+
+def tag(p):
+    return ("m" if p < 0 else "p") + f"{abs(p):g}".replace(".", "p")
+
+
+def convert(code, vt, f_lo, p_dbm):
+    """One transistor conversion at the band centre at RF level p_dbm: its gain (dB), or None when it gives
+    no figure (conv's notes on stderr say why)."""
+    name = f"lin_{tag(p_dbm)}"
+    p = mb.running(code, vt, f_lo, True, rf_amp=emf_of(p_dbm) / 2, tag=name)
+    r = conv.evaluate(name, p, f_lo + mb.F_IF)
     return None if r is None else r["gain_db"]
+
+
+def sweep(conversion, log=None):
+    """The levels' points {dBm: (state, gain)}: the reference, COARSE up to the first pulled level, then
+    bisections, MAX_CONV conversions at most; `conversion(p_dbm)` gives the gain or None. Returns (points,
+    g0); RuntimeError when the reference gives no figure."""
+    log = log or (lambda msg: print(msg, file=sys.stderr))
+    g0 = conversion(P_REF)
+    if g0 is None:
+        raise RuntimeError(f"the {P_REF:g} dBm reference conversion gives no figure")
+    points = {P_REF: (HOLDS, g0)}
+    n = 1
+    for p in COARSE:
+        if n >= MAX_CONV:
+            break
+        g = conversion(p)
+        n += 1
+        points[p] = (state(g, g0), g)
+        log(f"linearity: {p:g} dBm: {points[p][0]}" + ("" if g is None else f", {g - g0:+.3f} dB"))
+        if g is None:
+            break
+    while n < MAX_CONV:
+        p = next_level(points)
+        if p is None or p in points:
+            break
+        g = conversion(p)
+        n += 1
+        points[p] = (state(g, g0), g)
+        log(f"linearity: {p:g} dBm: {points[p][0]}" + ("" if g is None else f", {g - g0:+.3f} dB"))
+    return points, g0
+
+
+def figures(points, g0):
+    """The record's figures: each level's gain change (no figure where pulled), the two brackets, the
+    interpolated 1 dB level where one moved."""
+    figs = {"gain_ref_db": g0, "conversions": len(points)}
+    for p in sorted(points):
+        s, g = points[p]
+        figs[f"state_{tag(p)}"] = {HOLDS: 0, MOVED: 1, PULLED: 2}[s]
+        if g is not None:
+            figs[f"change_{tag(p)}_db"] = g - g0
+    (p_lo, p_hi), (m_lo, m_hi) = brackets(points)
+    if p_lo is not None:
+        figs["unpulled_max_dbm"] = p_lo
+    if p_hi is not None:
+        figs["pulled_min_dbm"] = p_hi
+    if m_lo is not None:
+        figs["holds_max_dbm"] = m_lo
+    if m_hi is not None:
+        figs["moved_min_dbm"] = m_hi
+    c = crossing(points, g0)
+    if c is not None:
+        figs["p_1db_dbm"] = c
+    return figs
 
 
 def main():
     conv.setup()
     code, vt, f_conf, _ = mb.search(mb.F_LO)
-    p = mb.running(code, vt, f_conf, convert=False)
-    st = mb.running_state(p, *conv.T_LO)
-    theta, _ = eq.cycle_states(st["swing"], mb.N_STATES)
-    vg, _, _ = mb.gate_bias(code, vt, st, theta)
-    drv = mb.driven(code, vt, st, vg, f_conf + mb.F_IF)
-    v, i = gate_sweep(code, vt, st, vg)
-    a1, a3 = fit(v, i)
-    vg_emf = abs(drv["vg_emf"])                         # gate volts per source EMF volt, at the RF
-    v_iip3 = np.sqrt(4 / 3 * abs(a1 / a3))              # peak differential at the gates
-    figs = {"code": code, "vtune": vt, "a1_ms": 1e3 * a1, "a3_ma_per_v3": 1e3 * a3,
-            "model_iip3_dbm": dbm(v_iip3 / vg_emf)}
-    # compression: the describing function of the whole sweep against its small-signal value
-    g_small = describing(v, i, 1e-3)
-    amps = np.linspace(2e-3, 0.9 * np.max(np.abs(v)), 200)
-    drop = np.array([20 * np.log10(abs(describing(v, i, a) / g_small)) for a in amps])
-    below = np.nonzero(drop <= -1.0)[0]
-    if len(below):
-        figs["model_p1db_dbm"] = dbm(amps[below[0]] / vg_emf)
-    else:
-        print(f"note: linearity: no 1 dB compression within {amps[-1] * 1e3:.0f} mV at the gates "
-              f"({dbm(amps[-1] / vg_emf):.1f} dBm); the largest change {np.max(np.abs(drop)):.2f} dB",
-              file=sys.stderr)
-    g0 = conversion(code, vt, f_conf, -60.0, "ref")
-    if g0 is None:
-        raise ModelError("the -60 dBm transistor conversion gives no figure")
-    figs["transistor_gain_m60_db"] = g0
-    for k, pin in enumerate(CHECK_DBM):
-        a = emf_of(pin) * vg_emf
-        figs[f"check{k}_dbm"] = pin
-        figs[f"check{k}_model_change_db"] = 20 * np.log10(abs(describing(v, i, a) / g_small))
-        g = conversion(code, vt, f_conf, pin, f"p{k}")
-        figs[f"check{k}_transistor_change_db"] = float("nan") if g is None else g - g0
-    for k_, val in figs.items():
-        print(f"{k_} = {float(val):.9g}")
+    print(f"linearity: band centre at code {code}, vtune {vt:.4g} V, LO {f_conf / 1e6:.3f} MHz", file=sys.stderr)
+    points, g0 = sweep(lambda p: convert(code, vt, f_conf, p))
+    figs = {"code": code, "vtune": vt, **figures(points, g0)}
+    for note in check(points):
+        print(f"note: linearity: the states do not rise with the level: {note}", file=sys.stderr)
+    (p_lo, p_hi), (m_lo, m_hi) = brackets(points)
+    if p_hi is None:
+        print(f"note: linearity: the LO is not pulled up to {max(points):g} dBm", file=sys.stderr)
+    if m_hi is None:
+        top = max(abs(g - g0) for s, g in points.values() if g is not None)
+        print(f"note: linearity: the gain moves {top:.2f} dB at most at the levels that give a figure (up to "
+              f"{p_lo:g} dBm); no 1 dB level", file=sys.stderr)
+    for k, v in figs.items():
+        print(f"{k} = {float(v):.9g}")
 
 
 if __name__ == "__main__":

@@ -112,8 +112,10 @@ circuit on the extracted core, with the fault F1; core.toml: the drawn core's DR
 core_cover and the fault F3), then the pending list. Other targets: `make review` (the headroom
 figures at ss_hot and ss_cold), `make corners` (tune and conv at every corner), `make crossings` (power,
 tune and conv at the crossings of benches/crossings.toml, outside CI, results/crossings_*.txt), `make
-band` (the model bench at seven RF points at tt, results/band_tt.txt), `make linearity` (the model's
-IIP3 and compression with two transistor points, results/linearity_tt.txt), `make plots` (the
+band` (the model bench at seven RF points at tt, results/band_tt.txt), `make linearity` (a sweep of the
+RF level on the transistors at tt: the level at which the gain moves 1 dB and the level at which the RF
+pulls the LO, results/linearity_tt.txt), `make idle` (the supply current with en low at every corner,
+results/idle_*.txt), `make plots` (the
 datasheet's curves doc/plot_*.png from their own runs, after make band), `make model-check` (the model
 alone at tt, fault F2's model side), `make devices` (the layout's device cells alone), `make layout-png`
 (doc/layout.png, KLayout's Python in $PYTHON_EXE), `make gmid`, `make kick`.
@@ -141,11 +143,13 @@ common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met
   schematic's finger form), extract.toml (the configuration `signoff extract` reads for it), devices.toml,
   plot.py.
 - `benches/`: the fixture and the benches tune, conv (a command), loft, startup, power, margin (start-up
-  margin), biasloop (the bias loop's phase margin) and model (model_bench.py, a command), with their
-  post scripts in `benches/post/`; crossings.toml (the crossings' corners); model.toml, band.toml,
-  linearity.toml and plots.toml (the configurations of make model-check, band, linearity and plots, each
-  including signoff/nova.toml), linearity.py and plots/tuning.py (their benches).
-- `model/`: the model (equations.py, blocks.py: the parameter set, figures.py), described in its README.
+  margin), biasloop (the bias loop's phase margin), model (model_bench.py, a command, with its LO
+  feedthrough in model_loft.py) and idle, with their post scripts in `benches/post/`; crossings.toml
+  (the crossings' corners); model.toml, band.toml, linearity.toml, plots.toml and idle.toml (the
+  configurations of make model-check, band, linearity, plots and idle, each including signoff/nova.toml),
+  linearity.py and plots/tuning.py (their benches).
+- `model/`: the model (equations.py, blocks.py: the parameter sets, figures.py, mismatch.py: what the
+  mismatch samples draw), described in its README.
 - `meas/`: measurement code (raw files, tones, S11, settling, conversion points, margin, worst-of pick);
   `tests/`: its pytest cases and the model's; `tests/faults/`: the planted faults F1, F2 and F3
   (patches, each a deliberate test bug that signoff's fault check applies to a copy).

@@ -316,8 +316,16 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Cause, not run down: the transistors' expansion at -30 dBm is ~15 x the transconductor's own; the gate
   network's rectification of the RF (its DC through 18 kohm and Cdc) and the switches are left out of the
   model's linearity.
-- Left open: the model's compression point and IIP3 are not used in the datasheet as figures of the front
-  end; the record stands with the two transistor points.
+- Fix (design review R6): make linearity measures the transistors alone, a sweep of the RF level at the
+  band centre with conv's conversion and its drift test (benches/linearity.py); the model's compression
+  point and IIP3 are dropped. Its run at tt on the extracted core of commit 0bcb45e
+  (results/linearity_tt.txt, 7 conversions): against 23.22 dB at -60 dBm the gain moves +0.09 dB at
+  -40 dBm, +0.50 dB at -30 dBm and +0.62 dB at -28.75 dBm; from -27.5 dBm the conversion gives no figure
+  (the LO moves 0.509 MHz between the window's halves against the 0.5 MHz limit; 0.504 MHz and the IF at
+  9.32 MHz at -25 dBm; at -20 dBm the LO sits 9 MHz low and no IF tone is found). So the RF pulls the LO
+  between -28.75 and -27.5 dBm, before the gain has moved 1 dB: there is no 1 dB level below the pulling
+  level. The LO already moves 0.18 MHz between the halves at -60 dBm (its settling); the RF adds ~0.3 MHz
+  by -28 dBm.
 
 ## Where the gain goes at hot (before the gain-per-mA changes)
 - Seen: conv at the fifth corner ff_hot (ff, 1.62 V, 105 C, res and cap low) on the extracted core of
