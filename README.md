@@ -146,8 +146,9 @@ common-centroid MIM array, Cdc as a 2 x 2 array a side; every net on its own met
   margin), biasloop (the bias loop's phase margin), model (model_bench.py, a command, with its LO
   feedthrough in model_loft.py) and idle, with their post scripts in `benches/post/`; crossings.toml
   (the crossings' corners); model.toml, band.toml, linearity.toml, plots.toml and idle.toml (the
-  configurations of make model-check, band, linearity, plots and idle, each including signoff/nova.toml),
-  linearity.py and plots/tuning.py (their benches).
+  configurations of make model-check, band, linearity, plots and idle) and model_loft.toml (the model's
+  LO feedthrough alone), each including signoff/nova.toml; linearity.py and plots/tuning.py (their
+  benches).
 - `model/`: the model (equations.py, blocks.py: the parameter sets, figures.py, mismatch.py: what the
   mismatch samples draw), described in its README.
 - `meas/`: measurement code (raw files, tones, S11, settling, conversion points, margin, worst-of pick);

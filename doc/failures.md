@@ -371,8 +371,8 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   the transconductors' 1.27 uV. (3) The nfet_01v8 sigma left out the kit's size factor (1.545 at
   5 / 0.15 um): 0.95 mV for a 40-finger transconductor, not 0.61 mV.
 - Fix: the model counts every leaf that the samples draw, from the netlist simulated, with the kit's own
-  sigma (benches/model_loft.py, model/mismatch.py; model README). `signoff sim` of the model's LO part
-  alone at each corner (scratch configuration with model_bench.py --loft-only, extracted core) against the
+  sigma (benches/model_loft.py, model/mismatch.py; model README). The model's LO part alone at each
+  corner (`signoff sim benches/model_loft.toml model_loft --corner C`, extracted core) against the
   loft row (`signoff sim signoff/nova.toml loft --corner C`, 10 samples, extracted core), both on the
   design of commit 0bcb45e:
 
