@@ -58,36 +58,42 @@ def node(netlist_text, name):
 # ---- the transistors: the code that holds the band centre, its vtune, the settled LO
 
 def search(f_target, confirm=True):
-    """The code whose curve (vtune 0, vdd / 4 ... vdd; 40 ns each) holds the LO target, highest band
-    first, and the confirmed (vtune, f) by conv.confirm (without confirm: the vtune of the points' curve,
-    its f from the curve), with df / dvtune there."""
+    """The code that holds the LO target most centrally, as conv picks its band points' codes (conv.pick):
+    the middle codes' curves first (vtune 0, vdd / 4 ... vdd; 40 ns each), the outer codes' only when
+    neither middle code holds the target; then the confirmed (vtune, f) by conv.confirm (without confirm:
+    the vtune of the points' curve, its f from the curve), with df / dvtune there."""
     vts = [0.0, conv.VDD / 4, conv.VDD / 2, 3 * conv.VDD / 4, conv.VDD]
-    for code in range(4):
-        plots = conv.curve_plots(f"model_ends{code}", [code], vts)
-        f = np.array([osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *conv.T_TUNE) for p in plots])
-        log(f"model: code {code} at vtune {vts}: " + ", ".join(f"{x / 1e6:.1f}" for x in f) + " MHz")
-        if f[0] > f_target:
-            continue                     # the code's lowest LO is above the target: more capacitance
-        if np.max(f) < f_target:
-            raise NoFigure(f"no code holds {f_target / 1e6:.0f} MHz (code {code} tops at {np.max(f) / 1e6:.1f})")
-        runs = []
-        if confirm:
-            c = conv.confirm("model", code, vts, f, f_target, runs)
-        else:
-            grid, fg = conv.cubic(vts, f)
-            k = int(np.argmin(np.abs(fg - f_target)))
-            c = (float(grid[k]), float(fg[k]))
-        if c is None:
-            raise NoFigure(f"LO not confirmed within 2 MHz of {f_target / 1e6:.0f} MHz at code {code}")
-        # df / dvtune: the secant of the two settled runs nearest the LO, else the end points' curve
-        near = sorted(runs, key=lambda r: abs(r[0] - c[0]))[:2]
-        if len(near) == 2 and abs(near[0][0] - near[1][0]) > 5e-3:
-            k_v = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
-        else:
-            grid, fg = conv.cubic(vts, f)
-            k_v = float(np.interp(c[0], grid[1:], np.diff(fg) / np.diff(grid)))
-        return code, c[0], c[1], k_v
-    raise NoFigure(f"no code holds {f_target / 1e6:.0f} MHz")
+    f = np.full((4, len(vts)), np.nan)
+    code = None
+    for codes in ((1, 2), (0, 3)):
+        plots = conv.curve_plots(f"model_ends{codes[0]}{codes[1]}", list(codes), vts)
+        for k, p in enumerate(plots):
+            f[codes[k // len(vts)], k % len(vts)] = osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"],
+                                                             *conv.T_TUNE)
+        for c_ in codes:
+            log(f"model: code {c_} at vtune {vts}: " + ", ".join(f"{x / 1e6:.1f}" for x in f[c_]) + " MHz")
+        code = conv.pick(vts, f, f_target)
+        if code is not None:
+            break
+    if code is None:
+        raise NoFigure(f"no code holds {f_target / 1e6:.0f} MHz")
+    runs = []
+    if confirm:
+        c = conv.confirm("model", code, vts, f[code], f_target, runs)
+    else:
+        grid, fg = conv.cubic(vts, f[code])
+        k = int(np.argmin(np.abs(fg - f_target)))
+        c = (float(grid[k]), float(fg[k]))
+    if c is None:
+        raise NoFigure(f"LO not confirmed within 2 MHz of {f_target / 1e6:.0f} MHz at code {code}")
+    # df / dvtune: the secant of the two settled runs nearest the LO, else the end points' curve
+    near = sorted(runs, key=lambda r: abs(r[0] - c[0]))[:2]
+    if len(near) == 2 and abs(near[0][0] - near[1][0]) > 5e-3:
+        k_v = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
+    else:
+        grid, fg = conv.cubic(vts, f[code])
+        k_v = float(np.interp(c[0], grid[1:], np.diff(fg) / np.diff(grid)))
+    return code, c[0], c[1], k_v
 
 
 RUN_SAVE = ("save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(port_p) v(port_n) i(vip) i(vin) v(xdut.da1) "
