@@ -215,7 +215,7 @@ XMPbuf vbp vbp vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 nf=1            ad=3
 XMPl   nl  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMNl   nl  nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMNbl  vbl nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
-XMPbl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8        w=2  l=3    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMPbl  vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=2    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 * Cbl: vbl held to vdd, 12 x 12 um MIM (0.3 pF), top plate on vbl
 XCbl   vbl vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
 * disable: vbl to vdd (the bleed off), nl to vss

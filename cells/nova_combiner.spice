@@ -12,10 +12,10 @@
 * with the bleed below carrying about half of each drain's DC, the drop is ~0.6 V at tt with 2.4 x the IF
 * load of RL alone; the drop is set by the switch headroom at ff_hot (power bench: gate over drain within
 * the switch threshold less 0.1 V)
-XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=23.0
-XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=23.0
-XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=23.0
-XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=23.0
+XRLa1 vdd da1 vss sky130_fd_pr__res_high_po_2p85 l=24.5
+XRLa2 vdd da2 vss sky130_fd_pr__res_high_po_2p85 l=24.5
+XRLb1 vdd db1 vss sky130_fd_pr__res_high_po_2p85 l=24.5
+XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=24.5
 
 * ---- bleed
 * a pfet current source on each drain carrying ~0.5 of its DC, so that RL can be ~2 x larger at the same
@@ -24,10 +24,10 @@ XRLb2 vdd db2 vss sky130_fd_pr__res_high_po_2p85 l=23.0
 * output resistance (~50 kohm a drain against RL's 2.8 kohm) and a small drain (each drain's capacitance
 * moves the LO through Ccpl); its noise, referred to the input through the conversion, is ~1 ohm against
 * the 50 ohm source; |Vds| = the drop (~0.6 V) against a Vdsat of ~0.35 V; n-wells on vdd
-XMla1 da1 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
-XMla2 da2 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
-XMlb1 db1 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
-XMlb2 db2 vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 nf=1 m=24 mult=24 ad=0.29 as=0.3142 pd=2.29 ps=2.481
+XMla1 da1 vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=18 mult=18 ad=0.725 as=0.8056 pd=5.29 ps=5.878
+XMla2 da2 vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=18 mult=18 ad=0.725 as=0.8056 pd=5.29 ps=5.878
+XMlb1 db1 vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=18 mult=18 ad=0.725 as=0.8056 pd=5.29 ps=5.878
+XMlb2 db2 vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=18 mult=18 ad=0.725 as=0.8056 pd=5.29 ps=5.878
 
 * ---- combiner R
 * R joins one drain of each cell to an IF node, on opposite tank nodes (da1 on tp with db1 on tn to ifp; da2
