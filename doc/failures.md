@@ -577,3 +577,18 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   keeps the temperature factor (a 105 C check: 5223.8 ohm with the body doubled gave 10226.7 ohm).
 - The held states' current injections cost one op each (25 ms): 12 states took 24 s at tt; 8 states and
   one injection per channel node pair take 10 s, and moved the estimate by 0.05%.
+
+## The bleed in triode moved the LO at ff_cold
+- Seen: the model bench's band-centre conversion at ff_cold gave no figure: the LO slid 0.7 to 0.8 MHz
+  between the window's halves and the IF read 11.2 MHz (scratch runs on the extracted core); a 450 ns trace
+  at code 1, vtune 1.76 V showed the LO falling from 2443.6 to 2440.4 MHz between 200 and 450 ns while vct,
+  the varactors' levels and gates, the filtered vtune, the bank's nodes, vgt and the tails stayed within
+  1 mV, and the bleed's gate vbl fell from 0.216 to 0.207 V.
+- Cause: the bleed's fingers were standard pfet_01v8 of 2 um / 3 um at ~12 uA: |Vgs| 1.6 to 1.9 V, so the
+  diode's sink in nova_bias sat in triode at 0.06 to 0.22 V, and the bleed itself in triode (Vdsat 0.58 V
+  against 0.52 V of drop at tt, power bench probes); its gate, held only by that sink, took up the LO's
+  rectified charge through the fingers' Cgd, and the drains' DC, and with it their junctions' share of
+  the tank's capacitance, followed it.
+- Fix: the bleed and its diode on pfet_01v8_lvt fingers of 5 um / 2 um (`cells/nova_combiner.spice`,
+  `cells/nova_bias.spice`): vbl 0.63 to 1.04 V over the corners, the bleed saturated with 0.09 to 0.26 V
+  to spare, 18 fingers a drain for about half its DC (power bench probes, scratch runs).
