@@ -164,22 +164,61 @@ def lo_at(code, vt, tag):
     return osc_freq(p.scale, p["v(xdut.tp)"] - p["v(xdut.tn)"], *T_LO)
 
 
-def confirm(name, code, vts, fcode, target, runs=None):
-    """Search vtune until the settled LO is within LO_TOL of the target; returns (vt, f) or None.
-    First guess from the code's curve. The curve's 40 ns points read a few MHz off the settled LO (the
-    tank's bias nodes settle over ~100 ns), so the second guess shifts the curve by what the first run
-    measured; from then on, the secant through the last two runs (at most MAX_RUNS). After the oscillator
-    starts, the swing's rectification moves the varactor gates' common mode, which settles through Rb and
-    the vvb divider with a ~50 ns time constant; the LO dips by up to 8 MHz at ~75 ns and is within 0.3 MHz
-    of its final value by 250 ns at ff_cold (Design failures: the LO still settling at the confirmation):
-    hence the confirmation over T_LO and the conversion window from 250 ns."""
-    top = int(np.argmax(fcode)) + 1          # the varactor saturates: f may flatten or dip near vdd
+def code_curve(vts, fcode):
+    """A code's curve for the search: its points up to its highest one (the varactor saturates: f may
+    flatten or dip near vdd) and their monotone cubic (grid, f on the grid); None when those points are
+    fewer than two or do not rise."""
+    top = int(np.argmax(fcode)) + 1
     vts, fcode = np.asarray(vts)[:top], np.asarray(fcode)[:top]
     if top < 2 or np.any(np.diff(fcode) <= 0):
+        return None
+    return cubic(vts, fcode)
+
+
+def offset_model(points):
+    """The settled LO's offset from the curve as a function of vtune: piecewise linear through the
+    (vtune, offset) points, held at the end points' offsets beyond them (an end segment may join two
+    runs a few mV apart, whose slope carried far would be noise)."""
+    pts = sorted(dict(points).items())
+    v = np.array([p[0] for p in pts], dtype=float)
+    o = np.array([p[1] for p in pts], dtype=float)
+    return lambda vt: np.interp(vt, v, o)
+
+
+def confirm(name, code, vts, fcode, target, runs=None, carried=None):
+    """Search vtune until the settled LO is within LO_TOL of the target; returns (vt, f) or None.
+
+    The curve's 40 ns points read several MHz off the settled LO: the tank's bias nodes settle over ~100
+    ns after the start (the swing's rectification moves the varactor gates' common mode, which settles
+    through Rb and the vvb divider with a ~50 ns time constant; the LO dips by up to 8 MHz at ~75 ns and is
+    within 0.3 MHz of its final value by 250 ns at ff_cold: Design failures, the LO still settling at the
+    confirmation; hence the confirmation over T_LO and the conversion window from 250 ns), and the
+    five-point cubic misses the C-V between its points by a few MHz more. Every confirmation run is a
+    settled LO at its vtune, so each one measures that offset there. `carried` lists the (code, vtune,
+    offset) of the band points confirmed before (their confirming runs), which the bench carries from
+    point to point:
+    - the first guess: the code's curve plus the offset of the points confirmed at this code (piecewise
+      linear in vtune, offset_model), or, with none at this code, the last point's offset at its code
+      (the settling shift is much alike from code to code), or with nothing carried the curve alone;
+    - after a first run that misses: the curve plus the offset model through that run and the points
+      carried at this code (with none, the curve shifted by what the run measured);
+    - from the second run of this search on: the secant through its last two runs; at most MAX_RUNS.
+    Each run is noted on stderr. `runs`, if given, receives the (vtune, f) of every run."""
+    curve = code_curve(vts, fcode)
+    if curve is None:
         return None                          # not monotonic in vtune up to its highest point: no search
-    grid, fg = cubic(vts, fcode)
-    runs = [] if runs is None else runs     # the caller may keep the (vtune, f) of every run
-    vt = float(grid[np.argmin(np.abs(fg - target))])
+    grid, fg = curve
+    runs = [] if runs is None else runs
+    carried = [] if carried is None else carried
+    own = [(v, o) for c, v, o in carried if c == code]
+    if own:
+        shift, why = offset_model(own)(grid), f"carried from {len(own)} point(s) at code {code}"
+    elif carried:
+        shift, why = carried[-1][2], f"carried from code {carried[-1][0]}"
+    else:
+        shift, why = 0.0, "the curve alone"
+    mine = []                               # this search's runs
+    vt = float(grid[np.argmin(np.abs(fg + shift - target))])
     for i in range(MAX_RUNS):
         try:
             f = lo_at(code, vt, f"{name}{i}")
@@ -187,19 +226,25 @@ def confirm(name, code, vts, fcode, target, runs=None):
             print(f"note: band point {name}: confirmation run {i} at vtune {vt:.4g} V: {exc}",
                   file=sys.stderr)
             return None
+        fc = float(np.interp(vt, grid, fg))
+        print(f"confirm {name} run {i}: code {code}, vtune {vt:.4f} V, LO {f / 1e6:.3f} MHz, curve "
+              f"{fc / 1e6:.3f} MHz (guess: {why})", file=sys.stderr)
+        mine.append((vt, f))
         runs.append((vt, f))
         if abs(f - target) <= LO_TOL:
             return vt, f
-        if len(runs) == 1:
-            offset = f - float(np.interp(vt, grid, fg))
-            nxt = float(grid[np.argmin(np.abs(fg + offset - target))])
+        if len(mine) == 1:
+            off = offset_model(own + [(vt, f - fc)])(grid)
+            nxt = float(grid[np.argmin(np.abs(fg + off - target))])
+            why = "this run's offset" + (f" and {len(own)} point(s) carried" if own else "")
         else:
-            (v1, f1), (v2, f2) = runs[-2], runs[-1]
+            (v1, f1), (v2, f2) = mine[-2], mine[-1]
             if f2 == f1 or v2 == v1:
                 return None
             nxt = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+            why = "secant of the last two runs"
         nxt = float(np.clip(nxt, 0.0, VDD))
-        if any(abs(nxt - r[0]) < 2e-4 for r in runs):
+        if any(abs(nxt - r[0]) < 2e-4 for r in mine):
             return None
         vt = nxt
     return None
@@ -245,6 +290,7 @@ def main():
         print(f"curve code {code}: " + ", ".join(f"{x / 1e6:.1f}" for x in f[code]) + " MHz",
               file=sys.stderr)
     figs, gains, s11s = [], {}, {}
+    confirmed = []           # (code, vtune, settled LO - curve) of each confirmed point, carried on
     for name, f_rf, f_lo in POINTS:
         got = pick(vts, f, f_lo)
         if got is None:
@@ -252,13 +298,15 @@ def main():
             gains[name] = s11s[name] = None
             continue
         code = got
-        c = confirm(name, code, vts, f[code], f_lo)
+        c = confirm(name, code, vts, f[code], f_lo, carried=confirmed)
         if c is None:
             print(f"note: band point {name}: LO not confirmed within 2 MHz of {f_lo / 1e6:.0f} MHz",
                   file=sys.stderr)
             gains[name] = s11s[name] = None
             continue
         vt, f_meas = c
+        grid, fg = code_curve(vts, f[code])
+        confirmed.append((code, vt, f_meas - float(np.interp(vt, grid, fg))))
         r = conversion(name, code, vt, f_meas, 1 if f_rf > f_lo else -1)
         if r is None:
             gains[name] = s11s[name] = None

@@ -182,3 +182,80 @@ def test_reporting_truncated_raw_fails(ngtime, tmp_path):
     path.write_bytes(path.read_bytes()[:-1000])
     with pytest.raises(RawError):
         conv.evaluate("mid", path, 2452.0e6, out=io.StringIO())
+
+
+# ---- the conv bench's confirmation search with the offset carried from point to point, on a made-up
+# settled tuning law: the 40 ns curve reads a settling shift of SHIFT(vt) above the settled LO
+
+VTS = [0.0, 0.45, 0.9, 1.35, 1.8]
+
+
+def _settled(vt):
+    """A settled LO law (Hz) of one code: 2300 MHz + 160 MHz/V vt + 25 MHz/V^2 vt^2."""
+    return 2300e6 + 160e6 * vt + 25e6 * vt ** 2
+
+
+def _search(conv, monkeypatch, shift, points, carry=True):
+    """Run confirm() for each target of `points` at code 0 with lo_at replaced by the settled law; the
+    curve is that law plus shift(vt) at the five vtune points. Returns the runs each point took and the
+    confirmed (vt, f) of each."""
+    monkeypatch.setattr(conv, "VDD", 1.8)
+    monkeypatch.setattr(conv, "lo_at", lambda code, vt, tag: _settled(vt))
+    fcode = np.array([_settled(v) + shift(v) for v in VTS])
+    carried, counts, got = [], [], []
+    for name, target in points:
+        runs = []
+        c = conv.confirm(name, 0, VTS, fcode, target, runs, carried=carried if carry else None)
+        assert c is not None and abs(c[1] - target) <= conv.LO_TOL
+        grid, fg = conv.code_curve(VTS, fcode)
+        carried.append((0, c[0], c[1] - float(np.interp(c[0], grid, fg))))
+        counts.append(len(runs))
+        got.append(c)
+    return counts, got
+
+
+POINTS3 = [("lo", 2386e6), ("mid", 2442e6), ("hi", 2498e6)]
+
+
+def test_offset_model_interpolates_and_holds_ends():
+    conv = _conv_module()
+    off = conv.offset_model([(1.2, -9e6), (1.0, -7e6)])
+    assert np.allclose(off(np.array([1.1, 1.3, 0.5])), [-8e6, -9e6, -7e6], rtol=0, atol=1.0)
+    assert conv.offset_model([(1.0, -7e6)])(1.5) == -7e6
+
+
+def test_confirm_carries_the_offset(monkeypatch):
+    """A settling shift of 9 MHz: the first point needs two runs (its first guess off by 9 MHz), the next
+    two one each with the offset carried; without it (the model bench's call) two each."""
+    conv = _conv_module()
+    counts, got = _search(conv, monkeypatch, lambda v: 9e6, POINTS3)
+    assert counts == [2, 1, 1]
+    counts0, got0 = _search(conv, monkeypatch, lambda v: 9e6, POINTS3, carry=False)
+    assert counts0 == [2, 2, 2]
+    # the LO confirmed within 2 MHz either way
+    assert all(abs(f - t) <= 2e6 for (_, f), (_, t) in zip(got + got0, POINTS3 + POINTS3))
+
+
+def test_confirm_offset_changing_sign(monkeypatch):
+    """A shift that changes from -6 MHz to +2 MHz across the band (as the cubic's error does at ff_cold):
+    the offset carried from the low point misses the middle and high points (the curve alone would have
+    hit both: two runs each, not one), and each second run, from the offset through its first run and the
+    points before, confirms within 2 MHz."""
+    conv = _conv_module()
+    counts, got = _search(conv, monkeypatch, lambda v: -6e6 + 8e6 * np.clip((v - 0.45) / 0.5, 0, 1) ** 3,
+                          POINTS3)
+    assert counts == [2, 2, 2]
+    assert _search(conv, monkeypatch, lambda v: -6e6 + 8e6 * np.clip((v - 0.45) / 0.5, 0, 1) ** 3, POINTS3,
+                   carry=False)[0] == [2, 1, 1]
+    assert all(abs(f - t) <= 2e6 for (_, f), (_, t) in zip(got, POINTS3))
+
+
+def test_confirm_guess_from_another_code(monkeypatch):
+    """No point at this code yet: the last point's offset at its code is carried (one run, not two)."""
+    conv = _conv_module()
+    monkeypatch.setattr(conv, "VDD", 1.8)
+    monkeypatch.setattr(conv, "lo_at", lambda code, vt, tag: _settled(vt))
+    fcode = np.array([_settled(v) + 9e6 for v in VTS])
+    runs = []
+    c = conv.confirm("mid", 0, VTS, fcode, 2442e6, runs, carried=[(1, 1.3, -9e6)])
+    assert c is not None and len(runs) == 1
