@@ -1,12 +1,12 @@
 """==== linearity ==========================================================================================
-The front end's large-signal figures on the transistors at the band centre (design review R6;
-architecture, Budgets: linearity; make linearity, outside CI): by a sweep of the RF level, the input level
-at which the conversion gain moves by 1 dB from its -60 dBm value (either sign), and the level at which
-the RF pulls the LO (conv's test: the LO moving over 0.5 MHz between the window's halves, or the IF off
-10 +/- 0.5 MHz, and the conversion gives no figure). Each level is one conversion of conv's 550 ns at the
-code and vtune that hold the band centre; MAX_CONV of them at most, one ngspice at a time: the -60 dBm
-reference, COARSE levels up to the first that is pulled, then bisections of the wider of the two brackets
-until both are STEP_DB or the count is spent.
+The front end's large-signal figures on the transistors at the band centre (design review R6; design
+description, Budgets: linearity; make linearity, outside CI): by a sweep of the RF level, the input level at
+which the conversion gain moves by 1 dB from its -60 dBm value (either sign), and the level at which the RF
+pulls the LO (conv's test: the LO moving over 0.5 MHz between the window's halves, or the IF off 10 +/- 0.5
+MHz, and the conversion gives no figure). Each level is one conversion of conv's 550 ns at the code and vtune
+that hold the band centre; MAX_CONV of them at most, one ngspice at a time: the -60 dBm reference, COARSE
+levels up to the first that is pulled, then bisections of the wider of the two brackets until both are STEP_DB
+or the count is spent.
 The model's own large-signal figures are left out: they are not the transistors' (Design failures: the
 model's linearity is not the transistors').
 """

@@ -1,7 +1,7 @@
 * ==== margin ======================================================================================
-* small-signal start-up margin of the oscillator (architecture, Budgets: start-up margin: negative
-* conductance >= 2.5 x tank loss at ss_hot, highest code); no [[spec]] row: the figures are printed for the
-* budget and the design review by benches/post/margin.py
+* small-signal start-up margin of the oscillator (design description, Budgets: start-up margin;
+* Definitions: start-up margin): negative conductance >= 2.5 x tank loss at ss_hot, highest code, the row
+* start_margin of signoff/nova.toml; benches/post/margin.py prints the figures of all three points
 * ==================================================================================================
 
 .param rf_amp=0 rf_f=2.44e9 tn_sig=0 tn_ts=1 tn_kick=0

@@ -1,8 +1,8 @@
 """==== model_loft =========================================================================================
-The model's LO feedthrough (design review R5; architecture, Model): its block simulations at the run's
-corner and at the loft bench's operating point, for the model bench (benches/model_bench.py). Every leaf
-that the mismatch samples draw is counted, from the netlist simulated (model.mismatch), and the LO that
-remains with no mismatch is the nominal run's.
+The model's LO feedthrough (design review R5; design description, Model: LO feedthrough): its block
+simulations at the run's corner and at the loft bench's operating point, for the model bench
+(benches/model_bench.py). Every leaf that the mismatch samples draw is counted, from the netlist simulated
+(model.mismatch), and the LO that remains with no mismatch is the nominal run's.
 
   LO = LO_0 + sum_i s_i d_i          d_i ~ N(0, sigma_i), independent (the kit draws each leaf alone)
 

@@ -17,7 +17,7 @@ vb1 b1_src 0 dc {vdd}
 * en low, then up at 20 ns with a 1 ns edge (through 1 kohm in the fixture); run 2 below holds it high
 ven en_src 0 dc 0 pwl(0 0 20n 0 21n {vdd})
 
-* Two runs (architecture, Definitions: Start-up; Budgets: sign-off CPU):
+* Two runs (design description, Definitions: start-up time; Budgets: sign-off CPU and time):
 * - run 2, first: 200 ns from the enabled operating point (en high throughout), the same corner, code and
 *   vtune. Its envelope's mean over its last 10% is the settled swing `final` that t90 is timed against
 *   (a slowly creeping bias could hide the true final swing from run 1's own tail).

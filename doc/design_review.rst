@@ -1,9 +1,11 @@
 Design review
 =============
 
-One table holds every case that a review of nova-merge raised: DR1 to DR8 (the review of the
-architecture), the two cases of the second review of the plan, C1 to C7 (the review of the first circuit)
-F-a to F-e (the review of the corners and layout plan) and M-a to M-e (the review of the model plan). The findings themselves are in the project's
+One table holds every case that a review of nova-merge raised: DR1 to DR8 (the review of the blocks and
+their budgets before the first circuit), the two cases of the second review of those blocks and budgets,
+C1 to C7 (the review of the first circuit), F-a to F-e (the review of the corners and of how the core
+would be drawn) and M-a to M-e (the review of how the model would be built). The blocks, definitions and
+budgets as they now stand are in the design description. The findings themselves are in the project's
 design review document; each row here gives the severity given to it in this project, the fix or the
 reason for none, and the run or test that covers it with its result.
 
@@ -87,7 +89,7 @@ method or document fault.
        schematic's finger form (F-b); C4 needed the conversion window later after three attempts at
        shorter time constants (+20% on conv)
      - the CPU table below: 122 plus 2.4 CPU-minutes for the two configurations with the faults, within
-       the 150 of the plan
+       the budget of 150 (design description, Budgets: sign-off CPU and time)
    * - case 1
      - a creeping swing taken as final (start-up)
      - high

@@ -1,5 +1,5 @@
 """meas.conv: the figures of one band point (gain, S11, LO, IF) from the records of one conversion run of
-the conv bench, by the architecture's Definitions (conversion voltage gain, band points, tones, S11).
+the conv bench, by the design description's Definitions (conversion gain, band points, tones, S11).
 """
 
 from __future__ import annotations

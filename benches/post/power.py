@@ -37,7 +37,8 @@ def main():
     if t[-1] < T1 * (1 - 1e-9):
         raise ValueError(f"power.raw ends at {t[-1]:.4g} s, before {T1:g} s")
     # the LO from v(tp) - v(tn) over 50 to 100 ns, which must swing at least 0.4 V peak differential (the
-    # floor of the architecture's Definitions, meas.tune.osc_freq's default), else the bench gives no figure
+    # floor of the design description, Definitions: running oscillator; meas.tune.osc_freq's default), else
+    # the bench gives no figure
     f_lo = osc_freq(t, p["v(xdut.tp)"] - p["v(xdut.tn)"], T0, T1)
     # the window: the largest whole number of LO periods ending at 100 ns
     n = int(np.floor((T1 - T0) * f_lo))
@@ -65,9 +66,9 @@ def main():
     fig["gate_over_drain_v"] = max(float(np.max(p[f"v(xdut.{g})"][sel] - p[f"v(xdut.{d})"][sel]))
                                    for g, d in pairs)
     fig["tail_min_v"] = min(float(np.min(p[f"v(xdut.xcore.{x})"][sel] - p["v(vss)"][sel])) for x in ("ta", "tb"))
-    # the headroom bounds (architecture, Budgets: headroom): a switch's gate over its drain at the swing
-    # peak within Vth - 0.1 V, Vth the probe switch finger's at its running body and drain bias; the tail
-    # at its probe finger's Vdsat + 0.1 V or more; each margin >= 0 is met
+    # the headroom bounds (design description, Budgets: headroom; Definitions: headroom rows): a switch's gate
+    # over its drain at the swing peak within Vth - 0.1 V, Vth the probe switch finger's at its running body
+    # and drain bias; the tail at its probe finger's Vdsat + 0.1 V or more; each margin >= 0 is met
     fig["vth_sw_v"] = mean(VTH)
     fig["vdsat_tail_v"] = mean(VDSAT)
     fig["sw_margin_v"] = fig["vth_sw_v"] - 0.1 - fig["gate_over_drain_v"]

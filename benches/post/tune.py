@@ -35,7 +35,7 @@ def main():
             swings.append(0.5 * (v[sel].max() - v[sel].min()))
         fig[f"fmin_code{code}"] = f[0]
         fig[f"fmax_code{code}"] = f[1]
-        # tuning cover (architecture, Definitions: tuning cover): the largest over codes of
+        # tuning cover (design description, Definitions: tuning cover): the largest over codes of
         # min(2376 - fmin, fmax - 2508) in MHz
         c = min(BAND_LO - f[0], f[1] - BAND_HI)
         cover = c if cover is None else max(cover, c)

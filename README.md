@@ -161,12 +161,13 @@ own met4 line.
 - `model/`: the model (equations.py, blocks.py: the parameter sets, figures.py, mismatch.py: what the
   mismatch samples draw), described in its README.
 - `meas/`: measurement code (raw files, tones, S11, settling, conversion points, margin, worst-of pick);
-  `tests/`: its pytest cases and the model's; `tests/faults/`: the planted faults F1, F2 and F3
+  `tests/`: its pytest cases and the model's; `tests/faults/`: planted faults F1, F2 and F3
   (patches, each a deliberate test bug that signoff's fault check applies to a copy).
 - `tools/gmid/`: gm/ID tables of nfet_01v8 and pfet_01v8 at the finger widths used, with their generator;
   `tools/sizing.py` reads them; `tools/junctions.py` writes a finger-form device's parameters.
 - `signoff/`: the configurations (nova.toml, core.toml), the locked limits' copies and the pending list.
-- `doc/`: datasheet.md, design_review.rst (the one review table), failures.md (design failures),
+- `doc/`: design.md (the design description: signal path, definitions of the rows, corners, budgets, the
+  model's equations), datasheet.md, design_review.rst (the one review table), failures.md (design failures),
   layout.png and the datasheet's curves plot_*.png (tools/plots.py, make plots); `tools/band.py` collects
   make band's runs.
 - `results/`: recorded outputs of the long targets, failures too.

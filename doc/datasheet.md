@@ -245,7 +245,8 @@ corners.
   transconductor's gm at hot, and a reference whose current rises toward hot is the remedy.
 - Switch headroom (DR3): the switch gates rise 0.51 V above their drains at ff_cold and 0.65 V at ss_cold,
   at the budget's edge.
-- Drain-load drop at tt: 0.62 V against the architecture's 0.5 V, which the gain at ss_hot needs.
+- Drain-load drop at tt: 0.62 V against a fixed 0.5 V that the budget once set; the budget now bounds the
+  drop by the switch and tail headroom at every corner instead (design description, Budgets: drain load).
 - Gain margin: 0.2 dB over 22 dB at ss_hot against the design review's 2 dB.
 - Phase noise (stretch): the estimate misses -105 dBc/Hz at tt, ss_cold and ss_hot (-101.8 to -104.1
   dBc/Hz), its FM terms from the tank bias network at -108 to -113 dBc/Hz each.

@@ -478,7 +478,7 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   V/R current rose ~8%.
 - Attempt: MPct back on the V/R loop's c (16 fingers), so that vct falls at hot: vct 57 mV lower at
   ss_hot and 88 mV lower at ff_hot, the gate over the drain 0.74 and 0.82 V: the drop, not vct, sets it.
-- Not fixed here: the blend is the integrator's knob against the gain and the headroom (architecture,
+- Not fixed here: the blend is the integrator's knob against the gain and the headroom (design description,
   Budgets: core current over PVT; design review G-a): kP = 16, kX = 9 (+19% at 105 C, 1.8 V) or kP = 14,
   kX = 8 (+8%) at tt, each with MPrep and MPct set again for tt's currents; kX = 9 with kP = 18 gives the
   floor more reach toward cold (Iu +8% at ss_cold) and the rise at ss only +14%.
