@@ -12,6 +12,8 @@
 #   make idle      the supply current with en low at every corner, results/idle_CORNER.txt
 #   make gmid      remake the gm/ID tables (tools/gmid) and check them against ngspice
 #   make kick      remake cells/nova_kick.spice (tools/noise.py) from .noise
+#   make tables    after make signoff: the README's results table and the datasheet's electrical
+#                  characteristics from the run's spec/values.csv (tools/tables.py, results/signoff_*_values.csv)
 # Results of the long targets are written to results/ (committed), failures too.
 
 PY ?= python3
@@ -19,7 +21,7 @@ CFG := signoff/nova.toml
 BENCHES := tune conv loft startup power margin biasloop ptatloop
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: tt test pytest signoff review corners gmid kick pending
+.PHONY: tt test pytest signoff review corners gmid kick pending tables
 
 tt: extracted
 	@set -e; for b in $(BENCHES); do signoff sim $(CFG) $$b --corner tt; done
@@ -33,6 +35,13 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# make tables: copies the sign-off's figures of build/signoff/nova and build/signoff/core (spec/values.csv,
+# the verdict of report.json) into results/signoff_nova_values.csv and results/signoff_core_values.csv, then
+# rewrites the marked tables of README.md and doc/datasheet.md from them; fails on a missing file or value.
+# From the committed copies alone: python3 tools/tables.py --from-results
+tables:
+	python3 tools/tables.py
 
 pending:
 	@echo "== signoff/pending (open items, printed by CI)"

@@ -65,6 +65,11 @@ levels, vtune's on-chip RC, a smaller bank step; Design failures: one varactor p
 the design before it until the whole sign-off is rerun. The datasheet's section 5 gives the new tuning
 curves and the model bench's FM terms from scratch runs.
 
+<!-- tables:results begin -->
+Not generated yet: the figures below are of the run named above. `make tables` (tools/tables.py) writes
+this region from results/signoff_nova_values.csv and results/signoff_core_values.csv once a whole
+sign-off has run.
+
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
 | tune_cover (MHz) | >= 0 | extracted core | 57.9 | 41.0 | 8.97 | 46.9 | met |
@@ -81,6 +86,7 @@ curves and the model bench's FM terms from scratch runs.
 | pn_1m (dBc/Hz, stretch) | <= -105 | model (estimate) | -102.94 | -104.09 | -101.83 | -105.05 | missed at three |
 | bias_pm (deg, project row) | >= 60 | schematic (nova_bias) | 88.5 | 96.1 | 91.7 | 86.5 | met |
 | start_margin (project row) | >= 2.5 | extracted core | | | 3.01 | | met |
+<!-- tables:results end -->
 
 Band points of the gain row (dB, low / mid / high, extracted core, the same run): tt 23.25 / 23.22 /
 22.97, ss_cold 24.95 / 24.68 / 24.32, ss_hot 22.21 / 22.34 / 22.20, ff_cold 24.06 / 24.10 / 23.69; the IF

@@ -58,10 +58,14 @@ low); RF -60 dBm available from the 100 ohm source, IF 10 MHz, the benches' fixt
 loads). Min and max are over the four corners, typ is tt. The rows marked with a limit are the
 specification's; each is met at every corner.
 
+<!-- tables:ec begin -->
+Not generated yet: the figures below are of the run named above. `make tables` (tools/tables.py) writes
+this region from results/signoff_nova_values.csv and results/signoff_core_values.csv once a whole
+sign-off has run.
+
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | conversion voltage gain | worst of the band points RF 2376 / 2452 / 2508 MHz | 22.20 (ss_hot) | 22.97 | 24.32 (ss_cold) | dB | >= 22 | extracted |
-| conversion voltage gain | band centre, RF 2452 MHz | 22.34 (ss_hot) | 23.22 | 24.68 (ss_cold) | dB | | extracted (model bench's conversion) |
 | S11 | worst of the band points | -15.91 (ss_cold) | -13.72 | -12.39 (ss_hot) | dB | <= -8 | extracted |
 | tuning cover | least overshoot past 2376 and 2508 MHz of the best code | 8.97 (ss_hot) | 57.9 | 57.9 (tt) | MHz | >= 0 | extracted |
 | LO feedthrough at the output | untrimmed, mean + 3 sigma of 10 mismatch samples | 0.0035 (ss_hot) | 0.0066 | 0.0135 (ff_cold) | mV peak | <= 2 | extracted |
@@ -73,6 +77,14 @@ specification's; each is met at every corner.
 | phase noise at 1 MHz | estimate, Leeson plus the tank bias network's FM | -105.05 (ff_cold) | -102.94 | -101.83 (ss_hot) | dBc/Hz | <= -105 (stretch) | model |
 | bias loop phase margin | the reference's loop at its crossover | 86.5 (ff_cold) | 88.5 | 96.1 (ss_cold) | deg | >= 60 (project) | schematic |
 | start-up margin | negative conductance over tank loss, ss_hot, code 0, vtune vdd | | 3.01 | | | >= 2.5 (project) | extracted |
+<!-- tables:ec end -->
+
+These figures of the same run are no row of the sign-off, so tools/tables.py does not write them; this
+table is not generated:
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| conversion voltage gain | band centre, RF 2452 MHz | 22.34 (ss_hot) | 23.22 | 24.68 (ss_cold) | dB | | extracted (model bench's conversion) |
 | core current | running, band centre | 1.66 (ss_hot) | 2.04 | 2.62 (ff_cold) | mA | | extracted (model bench) |
 | LO swing | tank, peak differential, band centre | 0.64 (ss_hot) | 0.71 | 0.81 (ff_cold) | V | | extracted (model bench) |
 | IF | band centre, as found | 10.02 (ff_cold) | 10.28 | 10.28 (tt) | MHz | 10 +/- 0.5 | extracted |
