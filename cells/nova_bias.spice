@@ -8,17 +8,21 @@
 * a threshold-referenced loop: V = Vgs(M1) / Rr, M1's gate-source voltage across the poly resistor Rr, so
 * V follows 1/R of the same res_high_po as the drain loads RL and rises toward cold with Vgs (+8% at
 * -40 C, -10% at 105 C against 27 C at tt 1.8 V); in nova_bias_open it sets the unit current from room
-* temperature up (design review C1, F-c, F-d); the loop (M1 common source into b, M2 following b onto a) is a
-* feedback amplifier
+* temperature up (design review C1, F-c, F-d); the loop (M1 common source into bo, M2 following bi onto a,
+* bo and bi being one node b in nova_bias) is a feedback amplifier
 * bo (M1's drain) and bi (M2's gate): the loop's two ends, joined in nova_bias so that the stability bench
-* (benches/biasloop.spice) can break it there; c: the pfet mirror's gate; a = Vgs(M1)
+* (benches/biasloop.spice) can break it there
+* pins: en (in) enable, CMOS; enb (in) its complement; bo (out) loop end, M1's drain; bi (in) loop end, M2's
+*   gate; a (out) M1's gate, = Vgs(M1); c (out) the pfet mirror's gate, V / 2 a 5 um finger; vdd (supply);
+*   vss (ground)
 .subckt nova_bias_ref en enb bo bi a c vdd vss
-* M1, M2 and the mirror are lvt: with the standard devices the stack |Vgs(p diode)| + Vgs(M1) + Vov(M2)
-* needs ~2.0 V at ss, 1.62 V, -40 C (Design failures: threshold-referenced bias); with lvt ~1.55 V there
+* M1, M2 and the mirror are lvt, so that the stack |Vgs(p diode)| + Vgs(M1) + Vov(M2) fits under 1.62 V at
+* ss, -40 C (~1.55 V; ~2.0 V with the standard devices: Design failures: threshold-referenced bias did not
+* fit under 1.62 V)
 * M1: nfet_01v8_lvt 2 x 2 um / 1 um at 10 uA (2.5 uA/um, moderate inversion): Vgs ~0.61 V at tt, 0.66 V at
 * ss -40 C, 0.60 V at ss 105 C, 0.55 V at ff 105 C (op of one device, a scratch run)
 XM1     bo a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=2 mult=2 ad=0.29   as=0.58   pd=2.29 ps=4.58
-* M2: the follower that puts b - Vgs(M2) on a; same size as M1
+* M2: the follower that puts bi - Vgs(M2) on a; same size as M1
 XM2     c  bi  a   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=2 mult=2 ad=0.29   as=0.58   pd=2.29 ps=4.58
 * Rr: res_high_po 0.35 um, l = 56.5 um: 717 ohm heads + 996 ohm/um = ~57.0 kohm, V = 0.61 V / 57 k = 10.6 uA
 XRr     a  vss vss     sky130_fd_pr__res_high_po_0p35        l=56.5
@@ -26,7 +30,7 @@ XRr     a  vss vss     sky130_fd_pr__res_high_po_0p35        l=56.5
 * ss -40 C, which leaves M2 ~0.1 V of Vds at 1.62 V there; MPd the diode (2 fingers, V), MPb feeds M1
 XMPd    c  c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29 ps=10.58
 XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29 ps=10.58
-* Cb: the dominant pole on b, 16 x 16 um MIM (0.5 pF), top plate on b
+* Cb: the dominant pole on bo, 16 x 16 um MIM (0.5 pF), top plate on bo
 XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
 * Cc: the mirror gate held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on c
 XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
@@ -36,7 +40,7 @@ XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1        
 XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=0.5  nf=1            ad=0.58   as=0.58   pd=4.58 ps=4.58
 * MNs pulls the mirror gate c down, and so turns the loop on, only while s is high
 XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* disable: c to vdd, s and b to vss
+* disable: c to vdd, s and bo to vss (minimum switches: they carry no current while en is high)
 XMPoff  c  en  vdd vdd sky130_fd_pr__pfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNoffs s  enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -48,50 +52,55 @@ XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1        
 * Vgs(M1a) = Vgs(M1b) + P Rp, and P = dVgs / Rp: n kT/q ln 8 / Rp in weak inversion, with a part in
 * moderate inversion that follows sqrt(P / mu); P rises toward hot (+18% from 27 to 105 C, -16% at -40 C,
 * at tt 1.8 V) and follows ~1/R^1.3 of the same res_high_po as the drain loads over the res corner (-12% at
-* ss, +17% at ff, 27 C; architecture, Budgets: core current over PVT; design review R1, G-a); the loop (M1a
-* common source into b, M2 following b onto a, the diode and Rp under a, the pfet mirror back to b) is a
-* feedback amplifier: its DC loop gain is (gm(M1a) - gm(M1b) / (1 + gm(M1b) Rp)) times b's impedance,
-* positive (negative feedback), ~28 dB
+* ss, +17% at ff, 27 C; design description, Budgets: core current over PVT; design review R1, G-a); the
+* loop (M1a common source into bo, M2 following bi onto a, the diode and Rp under a, the pfet mirror back
+* to bo; bo and bi being one node b2 in nova_bias) is a feedback amplifier: its DC loop gain is
+* (gm(M1a) - gm(M1b) / (1 + gm(M1b) Rp)) times b2's impedance, positive (negative feedback), ~28 dB
 * bo (M1a's drain) and bi (M2's gate): the loop's two ends, joined in nova_bias so that the stability bench
-* (benches/ptatloop.spice) can break it there; c: the pfet mirror's gate; a: M1a's gate, the P copies' gate
+* (benches/ptatloop.spice) can break it there
+* pins: en (in) enable, CMOS; enb (in) its complement; bo (out) loop end, M1a's drain; bi (in) loop end, M2's
+*   gate; a (out) M1a's gate, the P copies' gate; c (out) the pfet mirror's gate, P / 2 a finger; vdd
+*   (supply); vss (ground)
 .subckt nova_bias_ptat en enb bo bi a c vdd vss
 * M1a: nfet_01v8_lvt, 4 fingers of 2 um / 1 um (the V/R loop's M1 finger) at P (~0.73 uA a finger at tt,
-* moderate inversion); its copies in nova_bias_open (gate a2 there) carry P / 4 a finger; with L = 2 um
-* (and its copies) P rose only +14% from 27 to 105 C (scratch run at tt)
+* moderate inversion); its copies in nova_bias_open (gate a2 there) carry P / 4 a finger; L = 1 um, at
+* which P rises more toward hot than at 2 um (Design failures: the unit current followed the supply)
 XM1a    bo a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 * M1b: the same finger, 8 x M1a's fingers (K = 8: ln K = 2.08, so a 5% error in the mirror's ratio moves P
 * by ~2.5%)
 XM1b    a  a   r   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=32 mult=32 ad=0.29 as=0.3081 pd=2.29 ps=2.433
 * Rp: res_high_po 0.35 um, l = 23 um: 717 ohm heads + 996 ohm/um = ~23.6 kohm, P ~2.9 uA at tt 27 C
 XRp     r  vss vss     sky130_fd_pr__res_high_po_0p35        l=23
-* M2: the follower that puts b - Vgs(M2) on a; 4 fingers, so that b stays low (~1.1 V) and the mirror's
+* M2: the follower that puts bi - Vgs(M2) on a; 4 fingers, so that bo stays low (~1.1 V) and the mirror's
 * output MPb keeps its Vds at 1.62 V
 XM2     c  bi  a   vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=1    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29 ps=3.435
 * mirror: pfet_01v8_lvt, 2 fingers of 5 um / 2 um each side (MPd the diode, MPb feeds M1a): L = 2 um
-* halves the ratio's change with the supply against 1 um (MPb's Vds follows vdd, MPd's does not: with
-* 1 um P rose 5% from 1.62 to 1.8 V, a scratch run at tt)
+* halves the ratio's change with the supply against 1 um (MPb's Vds follows vdd, MPd's does not; Design
+* failures: the unit current followed the supply)
 XMPd    c  c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=2    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29 ps=10.58
 XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=2    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29 ps=10.58
-* Cb: the dominant pole on b, 16 x 16 um MIM (0.5 pF), top plate on b
+* Cb, Cc as in nova_bias_ref: the dominant pole on bo, and the mirror gate held to vdd
 XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
-* Cc: the mirror gate held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on c
 XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
 * start-up as in nova_bias_ref: weak MPs pulls s high while a is low, MNs pulls c down while s is high;
-* MNsd senses a, which sits lower here (0.44 V at ff 105 C to 0.54 V at ss -40 C): 8 um / 0.5 um (2 um left
-* s at 0.86 V at tt -40 C, and MNs then added its current to the loop's, a scratch run)
+* MNsd senses a, which sits lower here (0.44 V at ff 105 C to 0.54 V at ss -40 C): 8 um / 0.5 um, so that
+* it pulls s down against MPs at every corner and releases the loop (Design failures: the PTAT loop's
+* start-up kept pulling at -40 C)
 XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=8    l=0.5  nf=1            ad=2.32   as=2.32   pd=16.58 ps=16.58
 XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* disable: c to vdd, s and b to vss
+* disable: c to vdd, s and bo to vss, as in nova_bias_ref
 XMPoff  c  en  vdd vdd sky130_fd_pr__pfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNoffs s  enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNoffb bo enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 .ends nova_bias_ptat
 
 * ---- nova_bias_open: the whole of nova_bias, with each reference loop's two ends as ports
-* en: enable (CMOS level); gp gn: the transconductor gates (through 18 kohm each); vct: the tank's centre
-* tap; vbp: the buffer's current-source gate; vbl: the drain bleed's gate; tp tn: the tank nodes (the
-* replica switch pair's gates); bo bi: the V/R loop's ends; bo2 bi2: the PTAT loop's ends
+* pins: en (in) enable, CMOS; gp (out) MA_cs's gate bias, through 18 kohm; gn (out) MB_cs's gate bias, through
+*   18 kohm; vct (out) the tank's centre tap; vbp (out) the buffer's current-source gate; vbl (out) the drain
+*   bleed's gate; vdd (supply); vss (ground); bo (out) the V/R loop's end, M1's drain; bi (in) the V/R loop's
+*   end, M2's gate; bo2 (out) the PTAT loop's end, M1a's drain; bi2 (in) the PTAT loop's end, M2's gate;
+*   tp (in) tank node, a replica switch's gate; tn (in) the other tank node, the other replica switch's gate
 .subckt nova_bias_open en gp gn vct vbp vbl vdd vss bo bi bo2 bi2 tp tn
 
 * ---- enable inverter
@@ -109,31 +118,32 @@ Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
 
 * ---- the unit current Iu: the smaller of the V/R part and the PTAT part
 *   Iu = V - 2 max(0, V / 2 - kX P / 4) = min(V, kX P / 2)  (V, P: the two loops' currents)
-* From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C: a current that rose toward
-* hot put ff_hot's switch gates 0.8 V over their drains, Design failures: a current that rises toward hot
-* spends ff_hot's headroom); toward cold the PTAT part (-16% from 27 to -40 C) takes over from the V/R part
-* (+8%), so that the cold current, and with it the drains' drop at ss_cold, falls to what the settled swing
-* needs. Knob: kX (MNpx fingers) sets the temperature where the PTAT part takes over
+* From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C, so that ff_hot keeps its
+* switch headroom: Design failures: a current that rises toward hot spends ff_hot's headroom); toward cold
+* the PTAT part (-16% from 27 to -40 C) takes over from the V/R part (+8%), so that the cold current, and
+* with it the drains' drop at ss_cold, falls to what the settled swing needs. Knob: kX (MNpx fingers) sets
+* the temperature where the PTAT part takes over
 * the V/R part's excess over the PTAT part, compared at half scale at x: MPvx sources V / 2 (one finger
 * from c), MNpx sinks kX P / 4 (kX = 11 fingers of M1a's finger, gate a2: ~20% over V / 2 at tt 27 C, so
-* that the PTAT part takes over below ~0 C; Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt), and the diode MNx takes the excess E (x falls to ~0.1 V and
-* MNx is off while the PTAT part is the larger)
+* that the PTAT part takes over below ~0 C; Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt), and the
+* diode MNx takes the excess E (x falls to ~0.1 V and MNx is off while the PTAT part is the larger)
 XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=11 mult=11 ad=0.3164 as=0.3164 pd=2.497 ps=2.497
 XMNx   x   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 * the unit at z: MPvz sources V (two fingers from c, as the loop's own diode), MNxo takes 2 E (twice MNx)
-* away, and the diode MNz carries the rest, Iu = V - 2 E; the V/R part is copied from c only (a copy on
-* M1's gate a read 20% low: M1 runs at ~1.2 V of Vds, a copy at 0.6 V, a scratch operating point)
+* away, and the diode MNz carries the rest, Iu = V - 2 E; the V/R part is copied from c only, since a copy
+* on M1's gate a would not sit at M1's Vds (Design failures: a current that rises toward hot spends
+* ff_hot's headroom, attempt 4)
 XMPvz  z   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=2  mult=2  ad=0.725  as=1.45   pd=5.29  ps=10.58
 XMNxo  z   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
 XMNz   z   z   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29  ps=3.435
-* MNzo: a copy of MNz, the unit's sink under the cascode (z ~0.55 V and y ~0.58 V: the copy sees its
-* diode's Vds)
+* MNzo: a copy of MNz, the unit's sink under the cascode (z ~0.60 V and y ~0.57 V at tt 27 C, a scratch
+* operating point of nova_bias: the copy sees its diode's Vds)
 XMNzo  y   z   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1 m=4  mult=4  ad=0.29   as=0.435  pd=2.29  ps=3.435
 * MNc: the cascode of the unit's sink MNzo, 8 fingers of 2 um / 1 um (lvt), gate at vcas (1.14
 * to 1.28 V): their drains y sit at 0.54 to 0.59 V whatever the supply, while cu follows vdd - |Vgs(MPu)|
-* (0.80 V at ss -40 C 1.62 V to 1.46 V at ff 105 C 1.98 V); without it Iu moved 5% from 1.62 to 1.8 V
-* (a scratch run at tt), with it 2.5%
+* (0.80 V at ss -40 C 1.62 V to 1.46 V at ff 105 C 1.98 V), so that Iu follows the supply about half as
+* much (Design failures: the unit current followed the supply)
 XMNc   cu  vcas y   vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=8  mult=8  ad=0.29   as=0.3625 pd=2.29  ps=2.862
 * vcas: P / 2 (one finger from c2) through two stacked diodes MNk1, MNk2 (lvt, 2 um / 2 um)
 XMPk   vcas c2  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=2    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
@@ -154,44 +164,43 @@ XMNoffk vcas enb vss vss sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1          
 
 * ---- replica of one cell
 * a tail under a switch pair, 5 um fingers as in the cells
-* MPrep: 4 Iu (8 fingers from cu, 49 uA at tt: 2 Iu a tail finger); with 9 fingers from the V/R loop's c
-* (V alone, 4.5 V) the running core read 2.16 mA at tt, 1.75 mA at ss_hot, 2.79 mA at ff_cold, and 10
-* fingers took ff_cold's switch gates 0.62 V over their drains
+* MPrep: 5 Iu (10 fingers from cu, 60 uA at tt 27 C in a scratch operating point of nova_bias: 2.5 Iu a
+* tail finger); its fingers set the core current, between ss_hot's least swing and ff_hot's switch
+* headroom (Design failures: the gain per mA)
 XMPrep vgt cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=10 mult=10 ad=0.725 as=0.87 pd=5.29 ps=6.348
 * MRsp, MRsn: a switch finger each, its gate on a tank node (tp, tn) like the cell's pair; with the LO
-* running the pair's common source follows the swing's peaks as the cells' tails do; a replica switch at
-* vct let the running core draw up to 51% more than its operating point at ff_cold (Design failures: the
-* core current runs above the replica's operating point); the pair adds one switch finger's gate to each
-* tank node, 2.5% of the switches' 40
+* running the pair's common source follows the swing's peaks as the cells' tails do, so that the running
+* core stays near the replica's operating point (Design failures: the core current runs above the
+* replica's operating point); the pair adds one switch finger's gate to each tank node, 2.5% of the
+* switches' 40
 XMRsp  vgt tp  rt  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1            ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMRsn  vgt tn  rt  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1            ad=1.45   as=1.45   pd=10.58 ps=10.58
 * MRt: two tail fingers (5 um, 0.15 um) driven by the pair's common source, its gate tied to the pair's
 * drains (a wide-swing composite diode), so it conducts at the tail's true Vds: vct - Vgs(switch) at the
-* operating point, and with the LO running the current stays at ~40 x 2 Iu, ~1.05 mA a tail at tt
+* operating point, and with the LO running a tail of 24 fingers (nova_gm) follows its 2.5 Iu a finger
 XMRt   rt  vgt vss vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=2 mult=2 ad=0.725  as=1.45   pd=5.29  ps=10.58
 * vgt decoupling, 25 x 25 um MIM (1.25 pF), top plate on vgt: the composite diode's pole, and the RF that
 * leaks back through the gate resistors
 XCvgt  vgt vss         sky130_fd_pr__cap_mim_m3_1     w=25 l=25
 * gate resistors: res_high_po 0.35 um, l = 17.3 um, ~18 kohm each: a light shunt on the matched input's
-* gate node (4 kohm gave 0.6 dB less gain than 12.2 kohm at ss_hot, scratch runs on the extracted core)
-* tau with the 2.1 pF DC block ~38 ns: the gate's DC shift, which the tail's swing pumps in through Cgd once
-* the LO runs, settles before conv confirms the LO at 250 ns (design review C4; 12.2 kohm with the 6.3 pF
-* block, tau ~77 ns, left the LO moving 1 MHz inside the conversion window at ff_cold)
+* gate node; tau with the 2.1 pF DC block ~38 ns: the gate's DC shift, which the tail's swing pumps in
+* through Cgd once the LO runs, settles before conv confirms the LO at 250 ns (design review C4; Design
+* failures: gain under 22 dB on the extracted core at ss_hot and ff_cold)
 XRgp   vgt gp  vss     sky130_fd_pr__res_high_po_0p35      l=17.3
 XRgn   vgt gn  vss     sky130_fd_pr__res_high_po_0p35      l=17.3
 
 * ---- centre tap vct = Vgs(MCs) + 7 Iu Rct
-* the ~85 uA keeps vct's source resistance (Rct + 1 / gm(MCs), ~2.5 kohm) short against Cvct and the tank:
-* vct had settled ~125 ns after the oscillator started in a 300 ns trace at ff_cold (design review C4)
-* MPct: 7 Iu (14 fingers from cu, 84 uA at tt; 16 fingers from c before)
+* the ~85 uA keeps vct's source resistance (Rct + 1 / gm(MCs), ~2.5 kohm) short against Cvct and the tank,
+* so that vct settles soon after the oscillator starts (design review C4)
+* MPct: 7 Iu (14 fingers from cu, 83 uA at tt 27 C in a scratch operating point of nova_bias)
 XMPct   vct cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1 m=14 mult=14 ad=0.725 as=0.8286 pd=5.29 ps=6.046
-* MCs: a diode switch replica, 4 switch fingers at 4 uA/um (the switch runs at ~5 uA/um at balance), so
+* MCs: a diode switch replica, 4 switch fingers at ~4 uA/um (a switch runs at ~4 uA/um at balance), so
 * vct follows the switch Vgs
 XMCs    vct vct cr  vss sky130_fd_pr__nfet_01v8        w=5  l=0.15 nf=1 m=4  mult=4  ad=0.725 as=1.087  pd=5.29 ps=7.935
-* Rct: res_high_po 0.35 um, l = 1.2 um: ~1.9 kohm; Ic Rct = 7 Iu Rct ~0.16 V, a scaled device voltage, not
-* a current times a poly resistor: with Iu from the PTAT part it is 7 (kP / 4) (Rct / Rp) dVgs, which rises
-* toward hot with the core current, as the switch Vgs and the tail's Vdsat do (review C3 asked it to fall
-* with Vgs(M1) when the core current fell at hot)
+* Rct: res_high_po 0.35 um, l = 1.0 um: ~1.96 kohm (the kit's tt model); Ic Rct = 7 Iu Rct ~0.16 V, the
+* tail's Vdsat and margin above the switch Vgs, as a scaled device voltage, not a current times a poly
+* resistor: 7 (Rct / Rr) Vgs(M1) where the V/R part sets Iu (room temperature up), 7 (kX / 2) (Rct / Rp)
+* dVgs where the PTAT part does (cold)
 XRct    cr  vss vss     sky130_fd_pr__res_high_po_0p35      l=1.0
 * vct decoupling >= 5 pF: 2 x (36 um)^2 MIM, 5.2 pF, top plate on vct: the tank's centre tap at 2 f_LO
 XCvct1  vct vss         sky130_fd_pr__cap_mim_m3_1     w=36 l=36
@@ -201,17 +210,20 @@ XMNoffg vgt enb vss vss sky130_fd_pr__nfet_01v8        w=1  l=0.15 nf=1         
 XMNoffc vct enb vss vss sky130_fd_pr__nfet_01v8        w=1  l=0.15 nf=1              ad=0.29  as=0.29   pd=2.58 ps=2.58
 
 * ---- buffer bias vbp
-* MNb (lvt, 5 x 2 um / 1 um = 2.5 x M1, gate on a) sinks 25 uA from the diode pfet MPbuf
+* MNb (lvt, 5 x 2 um / 1 um = 2.5 x M1, gate on a) sinks 2.5 x V, the buffer's 25 uA (23 uA at tt 27 C in a
+* scratch operating point of nova_bias), from the diode pfet MPbuf
 XMNb   vbp a   vss vss sky130_fd_pr__nfet_01v8_lvt w=2  l=1 nf=1 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748
 * MPbuf: one diode pfet_01v8, 12 um / 1 um (the buffer's contract)
 XMPbuf vbp vbp vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 nf=1            ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ---- drain bleed gate vbl
-* vbl: the gate-drain node of MPbl, one diode-connected pfet_01v8 finger of 5 um / 1 um (source and n-well
-* at vdd) carrying Iu: a bleed pfet of the same finger with its gate on vbl carries Iu (at its own Vds), and
-* follows the core current, which comes from the same unit; MPl copies Iu / 2 from cu into the diode MNl,
-* and MNbl (2 fingers) sinks Iu from MPbl (12.3 uA at tt, 5% over Iu: MPl's Vds is larger than MPu's);
-* the fingers of MPbl and MNbl are the knob for a diode of more fingers
+* vbl: the gate-drain node of MPbl, one diode-connected pfet_01v8_lvt finger of 5 um / 2 um (source and
+* n-well at vdd) carrying Iu: a bleed pfet of the same finger with its gate on vbl carries Iu (at its own
+* Vds), and follows the core current, which comes from the same unit; MPl copies Iu / 2 from cu into the
+* diode MNl, and MNbl (2 fingers) sinks Iu from MPbl (12.7 uA at tt 27 C, ~11% over Iu, in a scratch
+* operating point of nova_bias: MPl's Vds is larger than MPu's); lvt, so that MNbl stays out of triode
+* (Design failures: the bleed in triode moved the LO at ff_cold); the fingers of MPbl and MNbl are the
+* knob for a diode of more fingers
 XMPl   nl  cu  vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
 XMNl   nl  nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMNbl  vbl nl  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=2  mult=2  ad=0.29   as=0.58   pd=2.29  ps=4.58
@@ -222,32 +234,33 @@ XCbl   vbl vdd         sky130_fd_pr__cap_mim_m3_1     w=12 l=12
 XMPoffl vbl en  vdd vdd sky130_fd_pr__pfet_01v8       w=1  l=0.15 nf=1              ad=0.29  as=0.29   pd=2.58 ps=2.58
 XMNoffl nl  enb vss vss sky130_fd_pr__nfet_01v8       w=1  l=0.15 nf=1              ad=0.29  as=0.29   pd=2.58 ps=2.58
 
-* ---- wire loads until drawn
-* wire-load estimate: vgt wire 20 fF and XCvgt's top-plate fringe 5 fF (its bottom plate is on vss)
+* ---- wire loads until drawn (estimates, as nova_merge says of its own)
+* vgt: its wire 20 fF and XCvgt's top-plate fringe 5 fF (its bottom plate is on vss)
 Cwvgt vgt vss 25f
-* wire-load estimate: vct wire to the tank centre tap 30 fF and the XCvct top-plate fringe 10 fF
+* vct: its wire to the tank's centre tap 30 fF and XCvct's top-plate fringe 10 fF
 Cwvct vct vss 40f
-* wire-load estimate: gate-bias wires to the transconductor
+* the gate-bias wires to the transconductor
 Cwgp  gp  vss 20f
-* wire-load estimate: gate-bias wires to the transconductor
 Cwgn  gn  vss 20f
-* wire-load estimate: vbp wire to the buffer
+* the vbp wire to the buffer
 Cwvbp vbp vss 20f
-* wire-load estimate: reference nodes a and c
+* the references' nodes a, c, a2 and c2, and the unit's cu
 Cwa   a   vss 10f
-* wire-load estimate: reference nodes a and c
 Cwc   c   vss 10f
-* wire-load estimate: the PTAT reference's nodes a2 and c2, and the unit's cu
 Cwa2  a2  vss 10f
 Cwc2  c2  vss 10f
 Cwcu  cu  vss 10f
-* wire-load estimate: vbl wire to the combiner's bleed
+* the vbl wire to the combiner's bleed
 Cwvbl vbl vss 20f
 
 .ends nova_bias_open
 
 * ---- nova_bias: the whole block, its reference loops closed at b and b2 (benches/biasloop.spice and
 * benches/ptatloop.spice open them there)
+* pins: en (in) enable, CMOS (low: no current but leakage); gp (out) MA_cs's gate bias, through 18 kohm; gn
+*   (out) MB_cs's gate bias, through 18 kohm; vct (out) the tank's centre tap; vbp (out) the buffer's
+*   current-source gate; vdd (supply); vss (ground); tp (in) tank node, a replica switch's gate; tn (in) the
+*   other tank node; vbl (out) the drain bleed's gate
 .subckt nova_bias en gp gn vct vbp vdd vss tp tn vbl
 Xopen en gp gn vct vbp vbl vdd vss b b b2 b2 tp tn nova_bias_open
 .ends nova_bias

@@ -3,20 +3,19 @@
 * MA_cs is driven from rfp (through Lg and Cdc), cell B's tail MB_cs from rfn
 * ==================================================================================================
 
-* inp inn: RF from Lg (die side of the input inductors); gp gn: the gates (DC from nova_bias through its
-* gate resistors); sp sn: sources, to the degeneration inductors Ls (lumped, in the top cell), which give
-* Re(Zin) = wT Ls + R(Lg); ta tb: tails, the switch-pair sources of cell A and cell B
+* the degeneration inductors Ls (lumped, in the top cell) give Re(Zin) = wT Ls + R(Lg)
+* pins: inp (in) RF from Lg, cell A's side; inn (in) RF from Lg, cell B's side; gp (in) MA_cs's gate, DC from
+*   nova_bias through its gate resistor; gn (in) MB_cs's gate, likewise; sp (inout) MA_cs's source, to its Ls;
+*   sn (inout) MB_cs's source, to its Ls; ta (out) cell A's tail current, to its switch pair; tb (out) cell B's
+*   tail current, to its switch pair; vss (ground) body
 .subckt nova_gm inp inn gp gn sp sn ta tb vss
 
 * ---- DC blocks Cdc
-* 4 x (16 um)^2 MIM = 2.1 pF a side, ~7 x the gate node's ~0.3 pF (device, wires); its reactance at
-* 2.44 GHz (31 ohm) is part of the series input loop, which Lg resonates (Lg + package resonate with the
-* gate capacitance at 2.44 GHz)
-* small enough that the gate resistors can be ~18 kohm (a light shunt on the gate node) with the gate's DC
-* settling in ~38 ns; 6.3 pF needed 4 kohm there (the LO still moved 1 MHz in the window at ff_cold with
-* 12.2 kohm); with 2.1 pF and 18 kohm the high band point at ff_cold gained 1.25 dB, with Lg 9.1 -> 9.3 nH
-* (scratch reruns on the extracted core)
-* top plate (first) on the gate
+* 4 x (16 um)^2 MIM = 2.1 pF a side, ~7 x the gate node's ~0.3 pF (device, wires): its reactance at
+* 2.44 GHz (31 ohm) is part of the series input loop that Lg and the package resonate; small enough that
+* nova_bias's ~18 kohm gate resistors (a light shunt on the gate node) settle the gate's DC in ~38 ns
+* (Design failures: gain under 22 dB on the extracted core at ss_hot and ff_cold); top plate (first) on
+* the gate
 XCdcp1 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCdcp2 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCdcp3 gp inp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -33,7 +32,9 @@ XCdcn4 gn inn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * keeps the port-to-gate gain from following the device's own Cgg (Design failures: the gain per mA)
 * the input capacitance is the device's own Cgs (the fet corners barely move it); there is no MIM Cex
 * one instance a side, so that A and B draw mismatch independently
-* junctions: tools/junctions.py (finger form, the drain on the inner stripes)
+* junctions (tools/junctions.py): the average finger of a drawn device of N = m = 24 fingers of wf = 5 um,
+*   the drain on the nd = int((N + 1) / 2) = 12 inner stripes, the source on ns = int((N + 2) / 2) = 13:
+*   ad = nd wf 0.29 / N, as = ns wf 0.29 / N (um2), pd = 2 nd (wf + 0.29) / N, ps = 2 ns (wf + 0.29) / N (um)
 XMAcs ta gp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
 XMBcs tb gn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=24 mult=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731
 

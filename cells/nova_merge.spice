@@ -8,7 +8,6 @@
 * (sign-off supplies its own copies of listed cells)
 .include nova_kick.spice
 
-* rfp rfn: the RF input pads; vtune b0 b1 en: static controls
 * tank noise (transient only; ngspice's resistors are silent in transient), chosen by the parameters:
 *   tn_sig, tn_ts  trrandom Gaussian samples of sigma tn_sig every tn_ts (the start-up bench: on for the
 *                  whole run); tn_sig = 0 and tn_ts = 1 turn it off (no extra time steps); the half's own
@@ -16,6 +15,10 @@
 *                  (sqrt(S / (2 tn_ts)), printed by tools/noise.py)
 *   tn_kick        scale of a 2 ns burst of the same density at the start (other benches); 1 is the
 *                  inductor's own thermal density, 0 turns it off
+* pins: rfp (in) RF input pad, cell A's side; rfn (in) RF input pad, cell B's side; outp (out) buffered IF,
+*   for 2 pF; outn (out) the other output; vtune (in) tuning voltage, 0 to vdd; b0 (in) band code LSB, static
+*   CMOS; b1 (in) band code MSB, static CMOS; en (in) enable, CMOS (low: no current but leakage); vdd
+*   (supply); vss (ground)
 .subckt nova_merge rfp rfn outp outn vtune b0 b1 en vdd vss tn_sig=0 tn_ts=1 tn_kick=0
 
 Xcore inp inn gp   gn   sp  sn  tp  tn  da1 da2 db1 db2 vtune b0 b1 vdd vss nova_core
@@ -23,7 +26,11 @@ Xcomb da1 da2 db1  db2  ifp ifn vbl vdd vss                                     
 Xbias en  gp  gn   vct  vbp vdd vss tp  tn vbl                                 nova_bias
 Xbuf  ifp ifn outp outn vbp vdd vss                                         nova_ifbuf
 
-* ---- wire-load estimates of the wires between the blocks (the drawn core's own wires are in its extraction)
+* ---- wire-load estimates
+* every cell's wires that are not drawn are estimated as ideal capacitors to vss, at least 20 fF a node and
+* each MIM's bottom plate, under "wire loads until drawn" in nova_combiner, nova_bias and nova_ifbuf (design
+* description, Budgets: wire loads and gate resistance); here the wires between the blocks, which stay
+* when the drawn core's own wires come from its extraction
 * core to the input inductors Lg (and the pads' approach)
 Cwinp inp   vss 20f
 Cwinn inn   vss 20f
@@ -70,7 +77,8 @@ Rsn lsn vss 0.58
 
 * ---- tank inductor 2L, centre tap vct
 * 7 nH differential: two 3.5 nH halves (R 5.37 ohm each), not coupled, so the differential inductance is
-* 7 nH and Rp = Q w 2L = 1.07 kohm (the top of the 5 to 7 nH budget, for swing at ss_cold)
+* 7 nH and Rp = Q w 2L = 1.07 kohm (the top of 5 to 7 nH, design description, Budgets: tuning; for swing
+* at ss_cold)
 * each half's series R carries its thermal noise in transient as a seeded source in series: trrandom
 * (Vntp, Vntn) and the seeded PWL subcircuits nova_kick_p / nova_kick_n of nova_kick.spice, which
 * tools/noise.py generates with the sigma sized from .noise
@@ -85,8 +93,8 @@ Xktn ktn vct nova_kick_n scale={tn_kick}
 
 * ---- on-chip supply decoupling
 * 9 x (30 um)^2 MIM, 16 pF, top plate on vdd (bottom plate on vss, where its parasitic adds to the
-* decoupling); a thin-oxide nfet of the same capacitance stopped the transient at its first step with the
-* 1 nH package (Design failures: thin-oxide decoupling); the MIM is linear and leak-free
+* decoupling): linear and leak-free, so that the 1 nH package's first step does not stop the transient
+* (Design failures: thin-oxide nfet as supply decoupling)
 XCdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

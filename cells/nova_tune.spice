@@ -4,17 +4,18 @@
 * the static pins b0, b1
 * ==================================================================================================
 
-* tp tn: the tank; b0 b1: the band code, CMOS levels (b1 the MSB; code 0 = highest band)
+* pins: tp (inout) tank node; tn (inout) the other tank node; vtune (in) tuning voltage, 0 to vdd; b0 (in) band
+*   code LSB, static CMOS level; b1 (in) band code MSB, static CMOS level (code 0 = highest band); vdd
+*   (supply); vss (ground)
 .subckt nova_tune tp tn vtune b0 b1 vdd vss
 
 * ---- vtune's on-chip filter
-* the varactors' wells sit on vtf, behind Rvt (2.8 kohm: res_high_po 0.35 um, l = 2 um) and Cvt (4 x (30 um)^2
-* MIM, 7.2 pF, top plate on vtf): the pole is 1 / (2 pi 2.8k 7.2p) = 7.9 MHz from an ideal source,
-* 1.73 MHz with the benches' 10 kohm source (12.8 kohm x 7.2 pF = 92 ns). Its time constant is bounded by
-* the wells' DC current once the LO runs: with 80 kohm (pole 246 kHz with 10 kohm, FM of vtf -121.3
-* dBc/Hz at tt) vtf slid 9 mV over 50 to 500 ns and the LO 2 MHz with it, so conv's band centre at tt
-* gave no figure (Design failures: vtune's filter held the LO moving); at 1 MHz the wells still see the
-* source's 4kT R ~0.75 x
+* the varactors' wells sit on vtf, behind Rvt (res_high_po 0.35 um, l = 2 um: 2.95 kohm) and Cvt
+* (4 x (30 um)^2 MIM: 7.27 pF, top plate on vtf) (the kit's tt models, a scratch op and AC of the devices
+* alone): the pole is 1 / (2 pi 2.95k 7.27p) = 7.4 MHz from an ideal source, 1.7 MHz with the benches'
+* 10 kohm source (12.95 kohm x 7.27 pF = 94 ns). Its time constant is bounded by the wells' DC current
+* once the LO runs, which moves vtf by I R (Design failures: vtune's filter held the LO moving); at 1 MHz
+* the wells still see the source's 4kT R ~0.75 x
 XRvt  vtune vtf vss   sky130_fd_pr__res_high_po_0p35 l=2
 XCvt1 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
 XCvt2 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
@@ -27,18 +28,19 @@ XCvt4 vtf   vss       sky130_fd_pr__cap_mim_m3_1     w=30 l=30
 * (accumulation, gate above the well: C high, f low; depletion, well above the gate: C low, f high). With
 * the source and drain at vss the channel cannot invert (the pfet would need its gate under -|Vth|), so C
 * falls monotonically over the whole of 0..vdd, and a section may sit at any gate level; with them at the
-* well (the first design) a gate held low inverted as vtune rose and C rose again (Design failures:
-* varactor gate on the tank inverted). One section's C-V turns over ~0.6 V of (well - gate), ~1 V with the
-* gate's share of the swing: the three levels, 0.20, 0.58 and 0.94 vdd, spread the turns over 0..vdd,
-* so K_v is near the span over vdd instead of peaking at 2 x it (design review R3, G-c)
+* well a gate held low inverts as vtune rises and C rises again (Design failures: varactor gate on the tank
+* inverted). One section's C-V turns over ~0.6 V of (well - gate), ~1 V with the gate's share of the
+* swing: the three levels, 0.20, 0.58 and 0.94 vdd, spread the turns over 0..vdd, so K_v is near the span
+* over vdd instead of peaking at 2 x it (design review R3, G-c)
 * L = 0.5 um, W = 10 um fingers: ~43 fF a finger in accumulation, 7 fF in depletion at 2.44 GHz; sections
 * of 5, 4 and 5 fingers (the middle one smaller: it overlaps both neighbours' turns): each code spans the
-* band + 30 MHz + a code step over 0..1.62 V (architecture, Budgets: tuning)
-* Cc: ~3 x the section's largest C (18, 16, 18 um MIM: 0.65, 0.51, 0.65 pF), as the first design's 1.8 pF
-* was to its varactor, so the series branch keeps its tuning ratio; top plate on the tank
-* Rb: l = 35.1 um (3 sections, ~41 kohm as extracted): the three of a side in parallel load the tank as
-* the first design's one 13.4 kohm did (a section's Rb ~3 x, through the same Cc / (Cc + Cv)); each gate
-* settles through Rb (Cc + Cv) in ~30 ns, before the LO is confirmed (design review C4)
+* band + 30 MHz + a code step over 0..1.62 V (design description, Budgets: tuning)
+* Cc: ~3 x the section's largest C (18, 16, 18 um MIM: 0.65, 0.51, 0.65 pF), so that the series branch
+* keeps most of the section's tuning ratio; top plate on the tank
+* Rb: l = 35.1 um, drawn as three 11.7 um sections in series (~38 kohm with their heads, the kit's tt
+* model): a light load on the tank (the three of a side in parallel, ~12.6 kohm, each seen through
+* Cc / (Cc + Cv), against the tank's ~1.07 kohm), while each gate settles through Rb (Cc + Cv) in ~30 ns,
+* before the LO is confirmed (design review C4)
 XMv1p vss   vg1p  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
 XMv1n vss   vg1n  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=5 mult=5 ad=1.74 as=1.74 pd=12.35 ps=12.35
 XMv2p vss   vg2p  vss vtf sky130_fd_pr__pfet_01v8   w=10 l=0.5 nf=1 m=4 mult=4 ad=1.45 as=2.175 pd=10.29 ps=15.43
@@ -59,11 +61,12 @@ XRb3p vg3p  vb3   vss sky130_fd_pr__res_high_po_0p35 l=35.1
 XRb3n vg3n  vb3   vss sky130_fd_pr__res_high_po_0p35 l=35.1
 
 * ---- the gate levels vb1, vb2, vb3
-* one divider, vdd 2.8k / 18.2k / 19.0k / 9.8k to vbt (res_high_po 0.35 um, l = 2, 15.82, 16.55, 8.28 um; the
-* enable switch's ~0.2 kohm under it): vb3 = 0.944, vb2 = 0.58, vb1 = 0.20 vdd at 36 uA (half the first
-* design's 72 uA); source resistance 2.6, 12.2 and 8.0 kohm, each level decoupled by Cb (~1 pF,
-* more than its two gates' Cc + Cv) so that it settles in ~25 ns from the charge that the swing's
-* rectification moves through Rb (design review C4)
+* one divider, vdd 2.95k / 16.7k / 17.4k / 9.2k to vbt (res_high_po 0.35 um, l = 2, 15.82, 16.55, 8.28 um; the
+* enable switch's ~0.2 kohm under it): vb3 = 0.94, vb2 = 0.58, vb1 = 0.20 vdd at ~39 uA (a scratch
+* operating point of the divider alone, the kit's tt models, 27 C, 1.8 V), little of the supply power;
+* source resistance ~2.8, 11.3 and 7.5 kohm, each level decoupled by Cb (~1 pF, more than its two
+* gates' Cc + Cv) so that it settles in ~25 ns from the charge that the swing's rectification moves
+* through Rb (design review C4)
 XRd3  vdd   vb3   vss sky130_fd_pr__res_high_po_0p35 l=2
 XRd2  vb3   vb2   vss sky130_fd_pr__res_high_po_0p35 l=15.82
 XRd1  vb2   vb1   vss sky130_fd_pr__res_high_po_0p35 l=16.55
@@ -74,7 +77,7 @@ XMb1  vss   vb1   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 a
 XMb2  vss   vb2   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 ad=1.45 as=1.933 pd=10.29 ps=13.72
 XMb3  vss   vb3   vss vss sky130_fd_pr__pfet_01v8   w=10 l=2   nf=1 m=6 mult=6 ad=1.45 as=1.933 pd=10.29 ps=13.72
 * divider enable: MNen closes the divider only while the tank is biased, so that en low draws no current
-* (architecture, bias: en low = no current); its gate ven is the tank's common mode, vct (0 with en low,
+* (design description, Signal path: bias block); its gate ven is the tank's common mode, vct (0 with en low,
 * ~1 V running), picked off tp and tn by two 100 kohm (res_high_po 0.35 um, l = 100 um; 200 kohm across
 * the tank, 0.5% of its Q; the LO cancels at ven)
 XRenp tp    ven   vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -88,8 +91,7 @@ XMen  vbt   ven   vss vss sky130_fd_pr__nfet_01v8   w=5  l=0.5 nf=1 m=4 mult=4 a
 * review DR1: no MIM in the fixed tank)
 * fingers of 10 um x 0.5 um, ~43 fF each: the knob that centres the codes on the drawn tank (one finger a
 * side moves the codes ~38 MHz); one a side puts the band mid-range in code 1 at tt on the extracted core
-* with the drains' bleed in the combiner (tune bench: cover 57 / 41 / 31 / 40 / 24 MHz at tt / ss_cold /
-* ss_hot / ff_cold / ff_hot; two a side left tt's band in code 0)
+* with the drains' bleed in the combiner (Design failures, records moved from the cells: nova_tune)
 XMfp vss tp vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -99,17 +101,18 @@ XMfn vss tn vss vss sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 m=1 mult=1 ad=2.9 as
 * hold the switch nodes at vdd so that the off switch's junctions are reverse biased over the swing
 * unit: (6 um)^2 MIM, 0.072 pF; a unit switched on adds ~0.065 pF to a node (~2% in f, ~50 MHz): the
 * step is at most the span less the band + 30 MHz, so that two neighbouring codes cover every corner's
-* band position between them (architecture, Budgets: tuning)
+* band position between them (design description, Budgets: tuning)
 * bit 0: one unit a side
 XC0p  tp  x0p         sky130_fd_pr__cap_mim_m3_1 w=6    l=6
 XC0n  tn  x0n         sky130_fd_pr__cap_mim_m3_1 w=6    l=6
-* switch: W = 15 um (Ron ~33 ohm, 17 ohm a side: Q of the switched unit ~50 at 2.44 GHz, as before)
+* switch: W = 15 um (3 x 5 um; Ron ~33 ohm, 17 ohm a side: Q of the switched unit ~50 at 2.44 GHz);
+* pull-downs 2 um and pull-ups 1 um / 0.5 um: they only hold the switch nodes' DC
 XMs0  x0p g0  x0n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=3 mult=3 ad=0.9667 as=0.9667 pd=7.053 ps=7.053
 XMd0p x0p g0  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMd0n x0n g0  vss vss sky130_fd_pr__nfet_01v8    w=2    l=0.15 nf=1            ad=0.58  as=0.58   pd=4.58 ps=4.58
 XMu0p x0p g0  vdd vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5  nf=1            ad=0.29  as=0.29   pd=2.58 ps=2.58
 XMu0n x0n g0  vdd vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5  nf=1            ad=0.29  as=0.29   pd=2.58 ps=2.58
-* bit 1: two units a side (one MIM of twice the area)
+* bit 1: two units a side (one MIM of twice the area), its switch twice bit 0's (6 x 5 um) for the same Q
 XC1p  tp  x1p         sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
 XC1n  tn  x1n         sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
 XMs1  x1p g1  x1n vss sky130_fd_pr__nfet_01v8    w=5    l=0.15 nf=1 m=6 mult=6 ad=0.725 as=0.9667 pd=5.29 ps=7.053

@@ -592,3 +592,90 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Fix: the bleed and its diode on pfet_01v8_lvt fingers of 5 um / 2 um (`cells/nova_combiner.spice`,
   `cells/nova_bias.spice`): vbl 0.63 to 1.04 V over the corners, the bleed saturated with 0.09 to 0.26 V
   to spare, 18 fingers a drain for about half its DC (power bench probes, scratch runs).
+
+## Records moved from the cells: nova_bias
+The comments of `cells/nova_bias.spice` kept what earlier sizes did; they stand here now, each with the
+run the comment named, and the cell gives the reason for each size only.
+- The V/R part copied on M1's gate a read 20% low (a scratch operating point). Cause: M1 runs at ~1.2 V
+  of Vds, the copy at 0.6 V. Fix: every copy of V from the mirror gate c (attempt 4 of A current that
+  rises toward hot spends ff_hot's headroom, above).
+- Iu rising toward hot put ff_hot's switch gates 0.8 V over their drains. Cause and fix: A current that
+  rises toward hot spends ff_hot's headroom (above); Iu = min(V, kX P / 2) falls ~10% to 105 C.
+- M1a, M1b and their copies at L = 2 um: P rose only +14% from 27 to 105 C (scratch run at tt; +18% at
+  1 um). Cause not run down. Fix: L = 1 um (The unit current followed the supply, above).
+- The PTAT loop's mirror at L = 1 um: P rose 5% from 1.62 to 1.8 V (a scratch run at tt). Cause: MPb's Vds
+  follows vdd and MPd's does not. Fix: L = 2 um, which halves the ratio's change.
+- The unit's sinks without the cascode MNc: Iu moved 5% from 1.62 to 1.8 V (a scratch run at tt), 2.5%
+  with it. Cause: the sinks sat on cu, which follows vdd - |Vgs(MPu)|. Fix: MNc, gate at vcas.
+- The PTAT loop's start-up sense MNsd at 2 um / 0.5 um left s at 0.86 V at tt -40 C, and MNs then added
+  its current to the loop's (a scratch run). Cause: a sits lower here than in the V/R loop. Fix: 8 um /
+  0.5 um (The PTAT loop's start-up kept pulling at -40 C, above).
+- The replica's mirror from the V/R loop's c: with 9 fingers (4.5 x V, V alone) the running core read
+  2.16 mA at tt, 1.75 mA at ss_hot and 2.79 mA at ff_cold, and 10 fingers took ff_cold's switch gates
+  0.62 V over their drains (the runs of Gain under 22 dB on the extracted core, above). Fix: the mirror on
+  the unit's diode cu. The comment then gave 8 fingers from cu (4 Iu, 49 uA at tt, 2 Iu a tail finger)
+  while the netlist went to 12, 11 and 10 fingers; it has 10 (5 Iu, 60 uA at tt 27 C in a scratch
+  operating point of nova_bias alone, tp and tn at vct). No run is recorded for the last step, 11 to 10
+  fingers, beyond the power bench's move to code 1 in the same commit.
+- A replica switch with its gate at vct let the running core draw up to 51% more than its operating point
+  at ff_cold. Fix: a switch pair on tp and tn (The core current runs above the replica's operating point,
+  above).
+- Gate resistors: 4 kohm gave 0.6 dB less gain than 12.2 kohm at ss_hot (scratch runs on the extracted
+  core); 12.2 kohm with the 6.3 pF DC block, tau ~77 ns, left the LO moving 1 MHz inside the conversion
+  window at ff_cold. Cause: the gate's DC, which the tail's swing pumps in through Cgd, settled too late;
+  a smaller resistor shunts the matched gate node. Fix: 18 kohm with the 2.1 pF block, tau ~38 ns (Gain
+  under 22 dB on the extracted core, above).
+- The centre tap: vct had settled ~125 ns after the oscillator started in a 300 ns trace at ff_cold
+  (design review C4), with ~85 uA in vct's branch; MPct had 16 fingers from the V/R loop's c before it
+  took 7 Iu, 14 fingers, from cu (83 uA at tt 27 C in the scratch operating point above).
+- Rct: the comment gave l = 1.2 um (~1.9 kohm) and, with Iu from the PTAT part of the first cut,
+  Ic Rct = 7 (kP / 4) (Rct / Rp) dVgs rising toward hot with the core current, where review C3 had asked
+  it to fall with Vgs(M1) when the core current fell at hot. The netlist has l = 1.0 um (1.96 kohm at tt,
+  the kit's model); with Iu = min(V, kX P / 2) it is 7 (Rct / Rr) Vgs(M1) from room temperature up and
+  7 (kX / 2) (Rct / Rp) dVgs toward cold.
+- The bleed's diode MPbl was given as a pfet_01v8 finger of 5 um / 1 um and MNbl's current as 12.3 uA
+  (5% over Iu) at tt; the netlist has a pfet_01v8_lvt finger of 5 um / 2 um (The bleed in triode moved
+  the LO at ff_cold, above), and MNbl carries 12.7 uA, ~11% over Iu, in the scratch operating point above.
+
+## Records moved from the cells: nova_gm
+- DC blocks: 6.3 pF a side needed 4 kohm gate resistors to settle the gate's DC in time (the LO still
+  moved 1 MHz in the window at ff_cold with 12.2 kohm); with 2.1 pF and 18 kohm the high band point at
+  ff_cold gained 1.25 dB, with Lg 9.1 -> 9.3 nH (scratch reruns on the extracted core). Cause: the low
+  resistor shunted the matched gate node. Fix: Cdc 4 x (16 um)^2 MIM, 2.1 pF a side (attempt 2 of Gain
+  under 22 dB on the extracted core, above).
+
+## Records moved from the cells: nova_combiner
+- The comments still gave the bleed of before The bleed in triode moved the LO at ff_cold (above): 24
+  fingers of 2 um / 3 um, ~50 kohm of output resistance a drain against RL's 2.8 kohm, |Vds| ~0.6 V against
+  a Vdsat of ~0.35 V (no run named), and RL at l = 23 um, 2.8 kohm. The netlist has 18 fingers of
+  pfet_01v8_lvt 5 um / 2 um a drain and RL at l = 24.5 um, 2.93 kohm at tt (a scratch operating point of
+  the resistor alone, the kit's tt models). Fix: the comments give the netlist's sizes.
+
+## Records moved from the cells: nova_ifbuf
+- Cac 0.81 pF gave a divider Cac / (Cac + ~35 fF gate node) of 0.96: 0.2 dB of the conversion gain (model
+  bench at ff_hot). Fix: Cac 28 x 28 um, 1.58 pF, divider ~0.98.
+- The header gave the IF source as 2.5 kohm Thevenin; the combiner's (R + RL) / 2 is ~3.9 kohm now. Rg's
+  comment still gives its .noise figure at tt beside the 2.5 kohm source's (5.9 nV/rtHz, a run with the
+  combiner of that time): that line stays word for word, because fault F2's patch takes it as context.
+
+## Records moved from the cells: nova_tune
+- vtune's filter with Rvt 80 kohm (pole 246 kHz with the 10 kohm source, FM of vtf -121.3 dBc/Hz at tt):
+  vtf slid 9 mV over 50 to 500 ns and the LO 2 MHz with it, so conv's band centre at tt gave no figure.
+  Fix: Rvt l = 2 um (vtune's filter held the LO moving, above).
+- The first design (one varactor pair on one gate level, above): the varactor's source and drain at its
+  well, so a gate held low inverted as vtune rose; its Cc 1.8 pF, ~3 x its varactor, which the sections'
+  Cc keep as a ratio; one Rb of 13.4 kohm a side, whose load on the tank the three sections' Rb in
+  parallel were matched to (~41 kohm each as the cell gave it; ~38 kohm for the three drawn 11.7 um
+  sections in series, a scratch operating point of the kit's tt model); its gate-level divider drew 72 uA.
+- The divider was given as 2.8k / 18.2k / 19.0k / 9.8k at 36 uA (vb3 0.944 vdd); the sign-off's tt models
+  give 2.95k / 16.7k / 17.4k / 9.2k, ~39 uA at 1.8 V and the same levels within 0.01 vdd (a scratch
+  operating point of the divider alone, 27 C). Likewise Rvt: 2.95 kohm, not 2.8 kohm, and Cvt 7.27 pF, so
+  vtune's pole is 7.4 MHz from an ideal source and 1.7 MHz with the 10 kohm source (the same scratch runs,
+  and an AC run of the MIM alone).
+- Fixed capacitance: one finger a side put the band mid-range in code 1 at tt on the extracted core with
+  the drains' bleed in the combiner (tune bench: cover 57 / 41 / 31 / 40 / 24 MHz at tt / ss_cold /
+  ss_hot / ff_cold / ff_hot); two a side left tt's band in code 0.
+
+## Records moved from the cells: nova_merge
+- Supply decoupling: a thin-oxide nfet of the same capacitance stopped the transient at its first step with
+  the 1 nH package (Thin-oxide nfet as supply decoupling, above); the cell keeps the reason for the MIM.
