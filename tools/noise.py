@@ -152,6 +152,8 @@ def kick_text(s: float, sigma: float) -> str:
         v = burst(sigma, SEEDS[side])
         pts = ["0 0"] + ["{}p {{scale*{:.3e}}}".format((k + 1) * ts_ps, x) for k, x in enumerate(v)]
         pts.append("{}p 0".format((N_SAMPLES + 1) * ts_ps))
+        body.append("* pins: a (inout) tank node side of the source, b (inout) the inductor's side; "
+                    "scale: 1 = the inductor's own thermal density")
         body.append(".subckt nova_kick_{} a b scale=1".format(side))
         body.append("vkick a b dc 0 pwl(")
         for i in range(0, len(pts), 4):
