@@ -19,12 +19,12 @@ from lookup import size, table, widths  # noqa: E402
 
 # name, cell, device, L (um), gm/ID, Id (A), |Vds| (V), table finger width (um), drawn: (finger width um, fingers), why
 DEVICES = [
-    ("MA_cs, MB_cs", "nova_gm", "nfet_01v8", 0.15, 16.5, 1.1e-3, 0.3, 5, (5, 40),
-     "transconductor and tail: deep moderate inversion, fT ~10 GHz for ~80 mS port-side Gm"),
-    ("MA1..MB2", "nova_quad", "nfet_01v8", 0.15, 16.5, 0.55e-3, 0.3, 5, (5, 20),
+    ("MA_cs, MB_cs", "nova_gm", "nfet_01v8", 0.15, 16.0, 0.765e-3, 0.3, 5, (5, 24),
+     "transconductor and tail: half the 1.53 mA core at tt (~6.4 uA/um), the gain per mA over the input's fixed C"),
+    ("MA1..MB2", "nova_quad", "nfet_01v8", 0.15, 17.0, 0.383e-3, 0.3, 5, (5, 20),
      "switch at balance: low Vgs under vct (switch headroom), -gm for start-up"),
-    ("MRt", "nova_bias", "nfet_01v8", 0.15, 16.5, 47.7e-6, 0.3, 5, (5, 2),
-     "stacked replica of one cell: two tail fingers against 40 at 2.25 Iu each (operating point)"),
+    ("MRt", "nova_bias", "nfet_01v8", 0.15, 16.0, 63.8e-6, 0.3, 5, (5, 2),
+     "stacked replica of one cell: two tail fingers against the transconductor's 24"),
     ("Msf", "nova_ifbuf", "pfet_01v8", 0.35, 10, 0.25e-3, 0.9, 10, (10, 8),
      "source follower: pole gm / 2 pF ~ 190 MHz"),
     ("Mcs", "nova_ifbuf", "pfet_01v8", 1.0, 7.8, 0.25e-3, 0.9, 10, (12, 10),
