@@ -170,12 +170,15 @@ idle: extracted
 
 # make model-check: the model's block simulations and equations alone at tt (benches/model.toml: no
 # transistor conversion), failing on a model gain under 22 dB; fault F2's model side runs it in its copy.
-# The bench's own output follows signoff's.
+# The bench's own output follows signoff's, then tools/cpu.py's table of its run folder (the copy is
+# removed after the fault, so tools/cpu.py reads the fault's cost from that table in its log; a failure of
+# tools/cpu.py is printed and leaves the exit status to the bench).
 MODEL_OUT ?= build/signoff/model_check
 .PHONY: model-check
 model-check:
 	@signoff sim benches/model.toml model_blocks --corner tt --out $(MODEL_OUT); rc=$$?; \
-	  echo "# the bench printed:"; cat $(MODEL_OUT)/spec/model_blocks/tt/command.log || rc=1; exit $$rc
+	  echo "# the bench printed:"; cat $(MODEL_OUT)/spec/model_blocks/tt/command.log || rc=1; \
+	  echo "# its cost (tools/cpu.py):"; $(PY) tools/cpu.py $(MODEL_OUT) || echo "# tools/cpu.py failed on $(MODEL_OUT)"; exit $$rc
 
 gmid:
 	$(PY) tools/gmid/sweep.py

@@ -108,3 +108,44 @@ def test_no_spec_folder_fails(tmp_path):
     r = _cpu(tmp_path)
     assert r.returncode == 1
     assert "no spec folder" in r.stderr
+
+
+def _nested(tmp_path, name="inner"):
+    """The table that tools/cpu.py prints for a run folder of its own (a command fault's log holds it)."""
+    return _cpu(_folder(tmp_path / name)).stdout
+
+
+def test_command_fault_read_from_its_log(tmp_path):
+    """A command fault (no deck: its copy is removed) and signoff's clean run of the command: both read
+    from the table of tools/cpu.py in their logs (1.58 us each)."""
+    run = _folder(tmp_path)
+    f = run / "faults" / "f2_model"
+    f.mkdir(parents=True)
+    (f / "command.log").write_text("model gain 7.7 dB\n# its cost (tools/cpu.py):\n" + _nested(tmp_path))
+    (run / "faults" / "clean-0123abcd.log").write_text(_nested(tmp_path, "inner2"))
+    r = _cpu(run)
+    assert r.returncode == 0, r.stderr
+    rows = [ln for ln in r.stdout.splitlines() if ln.strip().startswith("fault ")]
+    assert len(rows) == 2 and all(" 1.58 " in ln for ln in rows), r.stdout
+    assert abs(float(_us(r.stdout)["total"]) - 4.74) < 1e-9
+
+
+def test_command_fault_without_table_fails(tmp_path):
+    run = _folder(tmp_path)
+    f = run / "faults" / "f2_model"
+    f.mkdir(parents=True)
+    (f / "command.log").write_text("model gain 7.7 dB\n")
+    r = _cpu(run)
+    assert r.returncode == 1
+    assert "no table of tools/cpu.py" in r.stderr
+
+
+def test_command_fault_with_incomplete_table_fails(tmp_path):
+    inner = _folder(tmp_path / "inner")
+    (inner / "spec" / "conv" / "tt" / "lo_lo0.raw").unlink()
+    run = _folder(tmp_path)
+    (run / "faults").mkdir()
+    (run / "faults" / "clean-0123abcd.log").write_text(_cpu(inner).stdout)
+    r = _cpu(run)
+    assert r.returncode == 1
+    assert "incomplete" in r.stderr

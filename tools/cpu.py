@@ -15,8 +15,13 @@ is missing or cannot be read are errors: nothing is counted as zero. Each is pri
     python3 tools/cpu.py RUN_FOLDER [RUN_FOLDER ...]
 
 RUN_FOLDER is signoff's --out folder (build/signoff/nova for a whole run): spec/BENCH/RUN/ for the benches,
-faults/NAME/ (searched for decks at any depth) for the faults. Prints one line a bench, then the faults and
-the folder's total.
+faults/NAME/ (searched for decks at any depth) for the faults. A fault whose entry is a command (F2's model
+side: make model-check) runs in a copy of the project that signoff removes afterwards, with the command's
+output in faults/NAME/command.log; signoff also runs that command once on a clean copy, its output in
+faults/clean-HASH.log. make model-check ends its output with this tool's table of its own run folder, so
+for such a fault (no deck at any depth) and for each clean-*.log the CPU-minutes and transient are read
+from the last `total` line of the table in its log; a log with no such line is an error. Prints one line a
+bench, then the faults and the folder's total.
 """
 import os
 import re
@@ -81,6 +86,30 @@ def transient_s(folder):
     return total
 
 
+TOTAL = re.compile(r"^  total\s+(\S+)\s+(\S+)(.*)$", re.M)
+
+
+def nested_total(log):
+    """(CPU-minutes, tran us) from the last `total` line of this tool's table inside a log (a command that
+    ran the tool on its own run folder); CpuError when the log is missing, holds no such line, or the
+    table it printed was incomplete."""
+    try:
+        with open(log, errors="replace") as fh:
+            text = fh.read()
+    except OSError:
+        raise CpuError(f"{log}: missing") from None
+    found = TOTAL.findall(text)
+    if not found:
+        raise CpuError(f"{log}: no table of tools/cpu.py in it")
+    cpu, us, rest = found[-1]
+    if rest.strip():
+        raise CpuError(f"{log}: its table's transient is incomplete")
+    try:
+        return float(cpu), float(us)
+    except ValueError:
+        raise CpuError(f"{log}: unparsed total line") from None
+
+
 def report(run, out=sys.stdout):
     """Print the table of one run folder; returns the list of errors (empty: every figure counted)."""
     spec = os.path.join(run, "spec")
@@ -115,18 +144,34 @@ def report(run, out=sys.stdout):
     if os.path.isdir(faults):
         for name in sorted(os.listdir(faults)):
             f = os.path.join(faults, name)
+            if os.path.isfile(f) and name.startswith("clean-") and name.endswith(".log"):
+                try:
+                    cpu_min, us = nested_total(f)
+                except CpuError as exc:
+                    errors.append(str(exc))
+                    cpu_min, us = 0.0, None
+                total_cpu += 60 * cpu_min
+                total_us += us or 0.0
+                print(f"  {'fault ' + name:28s} {'':4s} {cpu_min:8.1f} {_us(us)}  (a command on a clean copy, "
+                      "from its log)", file=out)
+                continue
             if not os.path.isdir(f):
                 continue
             folders = sorted({os.path.dirname(os.path.join(r, x)) for r, _, xs in os.walk(f)
                               for x in xs if x.endswith(".sp")})
-            if not folders:
-                errors.append(f"{f}: no deck (*.sp) at any depth")
-            cpu = span(f)
-            us = count(folders) if folders else None
+            if folders:
+                cpu, us, how = span(f), count(folders), "(wall of its runs)"
+            else:
+                log = os.path.join(f, "command.log")
+                try:
+                    cpu_min, us = nested_total(log)
+                    cpu, how = 60 * cpu_min, "(a command in a removed copy, from its log)"
+                except CpuError as exc:
+                    errors.append(f"{f}: no deck (*.sp) at any depth, and {exc}")
+                    cpu, us, how = span(f), None, "(wall of its runs)"
             total_cpu += cpu
             total_us += us or 0.0
-            print(f"  {'fault ' + name:28s} {len(folders):4d} {cpu / 60:8.1f} {_us(us)}  (wall of its runs)",
-                  file=out)
+            print(f"  {'fault ' + name:28s} {len(folders):4d} {cpu / 60:8.1f} {_us(us)}  {how}", file=out)
     print(f"  {'total':28s} {'':4s} {total_cpu / 60:8.1f} {total_us:8.2f}"
           + ("  (transient incomplete: errors below)" if errors else ""), file=out)
     return errors
