@@ -85,7 +85,8 @@ crossings: extracted
 # own process with one core and its own folder build/plots/BENCH_CORNER, two at a time, the longest first.
 # Each run's output with the bench's own log (every figure it printed), failures too, goes to
 # results/plots_BENCH_CORNER.txt; the target fails when any run did. Then tools/plots.py draws the curves
-# from those folders (plot_tuning, plot_startup, plot_spectrum, plot_gain, plot_s11) and its figures read
+# from those folders (plot_tuning, plot_startup, plot_spectrum, plot_gain, plot_s11; plot_temp from
+# the temperature file results/tempsweep_tt.txt of make tempsweep) and its figures read
 # off them go to results/plots_curves.txt. doc/layout.png comes from make layout-png, a prerequisite. Draw
 # again from the same runs, no simulation:
 #   python3 tools/plots.py --runs build/plots --band results/band_tt.txt

@@ -19,6 +19,11 @@ RUNS/BENCH_CORNER/spec/BENCH/CORNER (RUNS is build/plots). The curves:
                      amplitude; 0 to 3 GHz and 0 to 50 MHz. The IF tone (meas.tone.tone near 10 MHz) and the
                      LO at the output (meas.tone.phasor at the tank's own frequency, with the RF and 2 LO
                      fitted and dropped) are marked with their fitted levels.
+  plot_temp.png      the band-centre conversion gain against temperature at tt and 1.8 V, from the
+                     temperature file (results/tempsweep_tt.txt, written by make tempsweep): '#' lines, then
+                     one line a temperature, `temp_c gain_db s11_db model_gain_db i_core_ma swing_v`; the
+                     transistors as markers, the model as a line, the limit 22 dB. The file must say in a
+                     '#' line that it comes from the "extracted core".
   plot_gain.png, plot_s11.png  conversion gain and S11 across the band at tt, from a band file
                      (results/band_tt.txt, written by another part of the project): '#' lines, then one line
                      a point, `f_rf_mhz gain_db s11_db model_gain_db`, 'nan' where a point has no figure. The
@@ -393,23 +398,72 @@ def plot_band(path, out, record):
     save(fig, out, "plot_s11.png", record)
 
 
+def read_temp(path):
+    """The temperature file: (array of rows temp_c gain_db s11_db model_gain_db i_core_ma swing_v, its '#'
+    lines). Fail on a missing file, a line of another width, an unparsed number, no point, or no
+    "extracted core" in its '#' lines."""
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    comments = [ln[1:].strip() for ln in lines if ln.startswith("#")]
+    rows = []
+    for ln in lines:
+        if ln.startswith("#") or not ln.strip():
+            continue
+        f = ln.split()
+        if len(f) != 6:
+            raise Fail(f"{path}: a line of {len(f)} fields, not 6: {ln!r}")
+        rows.append([float(x) for x in f])
+    if not rows:
+        raise Fail(f"{path}: no temperature point")
+    if not any("extracted core" in c for c in comments):
+        raise Fail(f"{path}: its '#' lines do not say that the figures come from the extracted core")
+    return np.array(rows), comments
+
+
+def plot_temp(path, out, record):
+    a, comments = read_temp(path)
+    t, gain, model, i_core = a[:, 0], a[:, 1], a[:, 3], a[:, 4]
+    record.append(f"band-centre gain against temperature (plot_temp.png), tt, 1.8 V, from {path}, which says:")
+    record += [f"  {c}" for c in comments]
+    k = int(np.argmin(gain))
+    record.append(f"  gain {np.min(gain):.2f} to {np.max(gain):.2f} dB over {len(t)} temperatures "
+                  f"({t[0]:g} to {t[-1]:g} C), least at {t[k]:g} C; model {np.min(model):.2f} to "
+                  f"{np.max(model):.2f} dB; core current {np.min(i_core):.3f} to {np.max(i_core):.3f} mA")
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot(t, gain, "o", ms=5, color="tab:blue", label="transistors")
+    ax.plot(t, model, "-", lw=1.2, color="tab:green", label="model")
+    ax.axhline(GAIN_MIN, color="tab:red", lw=1.0, ls="--", label=f"limit {GAIN_MIN:g} dB (min)")
+    ax.set_ylim(GAIN_MIN - 2, math.ceil(max(np.max(gain), np.max(model)) + 1))
+    ax.set_xlabel("temperature (C)", fontsize=9)
+    ax.set_ylabel("conversion gain (dB)", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8, loc="best")
+    fig.suptitle(f"Band-centre conversion gain, -60 dBm, IF 10 MHz, tt, 1.8 V: {NETLIST}", fontsize=10)
+    fig.tight_layout()
+    save(fig, out, "plot_temp.png", record)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--runs", default="build/plots", help="make plots' run folders")
     ap.add_argument("--band", default="results/band_tt.txt", help="the band file (gain, S11 at tt)")
     ap.add_argument("--out", default="doc", help="folder of the PNG files")
-    ap.add_argument("--check-band", action="store_true", help="read the band file alone, draw nothing")
+    ap.add_argument("--temp", default="results/tempsweep_tt.txt", help="the temperature file (make tempsweep)")
+    ap.add_argument("--check-band", action="store_true", help="read the band and temperature files alone, "
+                    "draw nothing")
     args = ap.parse_args()
     record = []
     try:
         read_band(args.band)
+        read_temp(args.temp)
         if args.check_band:
-            print(f"plots: {args.band} holds the band's points")
+            print(f"plots: {args.band} holds the band's points, {args.temp} the temperatures")
             return
         plot_tuning(args.runs, args.out, record)
         plot_startup(args.runs, args.out, record)
         plot_spectrum(args.runs, args.out, record)
         plot_band(args.band, args.out, record)
+        plot_temp(args.temp, args.out, record)
     except (Fail, NoFigure, ValueError, OSError, KeyError) as exc:
         if record:
             print("\n".join(record))
