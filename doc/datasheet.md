@@ -6,24 +6,34 @@
 
 nova-merge takes a differential 2.4 GHz ISM signal at its 100 ohm port and delivers the 10 MHz IF at a
 differential source-follower output for 2 pF a side. One bias current runs through an inductively
-degenerated transconductor (the LNA) and, stacked on it, a cross-coupled switching pair that both
-oscillates on the shared tank and commutates the RF current (the mixer and the VCO). Two such cells share
-the tank; their drains carry the IF, which a series-LC network (the coupling capacitors Ccpl and the tank
-inductor) lets develop undamped, while the LO that each cell leaves at its drains cancels where an RC
-combiner joins one drain of each cell. A 2-bit capacitor bank (b1 b0) and pfet varactors (vtune) tune
-the LO across the band; en switches the whole block off. The core (transconductor, switches, tank tuning)
-is drawn and extracted; the inductors and the package are lumped models with Q = 10.
+degenerated transconductor (the LNA; 24 fingers of 5 um by 0.15 um a side, Lg 15.5 nH, Ls 0.38 nH) and,
+stacked on it, a cross-coupled switching pair that both oscillates on the shared tank and commutates the RF
+current (the mixer and the VCO). Two such cells share the tank; their drains carry the IF, which a series-LC
+network (the coupling capacitors Ccpl and the tank inductor) lets develop undamped, while the LO that each
+cell leaves at its drains cancels where an RC combiner joins one drain of each cell. Each drain's load is a
+poly resistor RL (about 2.9 kohm) with a pfet bleed beside it (18 pfet_01v8_lvt fingers of 5 um by 2 um, its
+gate on the bias block's vbl) that carries about half of the drain's DC, so that RL can be about twice as
+large at the same drop. The bias block's unit current is the lesser of a V/R part and a PTAT part, from two
+loops: at tt the running core current stays within 8% of its peak from -40 to 105 C (make tempsweep, section
+6). A 2-bit capacitor bank (b1 b0) and three pfet varactor sections a side on stepped gate levels (vtune,
+through an on-chip RC) tune the LO across the band; en switches the whole block off. The core
+(transconductor, switches, tank tuning) is drawn and extracted; the inductors and the package are lumped
+models with Q = 10. The design description gives each block's sizes and their reasons, and how each figure
+is measured.
 
 Sources of the figures below, named in each table:
 - **extracted**: the whole sign-off, `signoff run signoff/nova.toml`, in `bash .ci/run` on a clean clone
-  of commit 246444c (the circuit and the sign-off's benches as released; the later commits change
-  documents, records and the benches of make linearity and make plots, and tidy the model bench's code,
-  whose figures a rerun at tt left unchanged): every row on the extracted core (Magic's
-  extraction, its fingers merged by layout/merge.py), the other blocks as their netlists.
+  of commit XXXXXXX (the final commit): every row on the extracted core (Magic's extraction, its fingers
+  merged by layout/merge.py), the other blocks as their netlists. Its values are
+  results/signoff_nova_values.csv, and those of `signoff run signoff/core.toml` in the same run
+  results/signoff_core_values.csv.
 - **model**: the model bench of the same run (model/, benches/model_bench.py), an estimate where it says so.
-- **schematic**: a block that is not drawn (the bias reference's loop).
-- **make band**, **make plots**, **make crossings**, **make linearity**: the recorded targets
-  (results/), each on the extracted core at the corners it names.
+- **schematic**: the bias block's two loops (nova_bias is not drawn), in the same run.
+- **make tempsweep**, **make crossings**, **make linearity**, **make idle**: the recorded targets
+  (results/, each file headed by the command that wrote it), on the extracted core with the other blocks as
+  schematics, at the corners they name. **make band** and **make plots** recorded the curves of section 6
+  on an earlier design, which section 6 names.
+- **scratch**: runs not recorded in results/, named where they are used.
 
 ## 2. Block diagram
 
@@ -31,10 +41,11 @@ Sources of the figures below, named in each table:
           package          lumped (Q = 10)   nova_core (drawn)                        nova_combiner  nova_ifbuf
  port_p --[1 nH]-- rfp --Lg-- inp -|Cdc|- gp -- MA_cs -- ta -- MA1 MA2 -- da1 da2 --RL--R--+
  port_n --[1 nH]-- rfn --Lg-- inn -|Cdc|- gn -- MB_cs -- tb -- MB1 MB2 -- db1 db2 --RL--R--+-- ifp/ifn --|Cac|-- pfet SF -- outp/outn
-                              sp, sn --Ls-- vss        tank tp/tn: Ccpl to each drain, 2L (centre tap vct),
-                                                       pfet varactors (vtune), 2-bit MIM band bank (b1 b0)
- nova_bias (en): threshold-referenced reference -> stacked replica of one cell -> the transconductor
-                 gates through 18 kohm; vct; vbp for the buffer
+                              sp, sn --Ls-- vss        tank tp/tn: Ccpl to each drain, 2L (centre tap vct),   each drain: RL to vdd and
+                                                       three varactor sections a side (vtune through an      a pfet bleed on vbl
+                                                       on-chip RC), 2-bit MIM band bank (b1 b0)
+ nova_bias (en): a V/R loop and a PTAT loop -> unit current Iu = min(V/R part, PTAT part) -> stacked replica of
+                 one cell -> the transconductor gates through 18 kohm; vct; vbp for the buffer; vbl for the bleeds
 ```
 
 ## 3. Pins
@@ -45,18 +56,24 @@ The pins of the top cell nova_merge are these.
 |---|---|---|
 | rfp, rfn | input | differential RF, 50 ohm a side at the package's outer end (100 ohm differential) |
 | outp, outn | output | differential IF (10 MHz), AC-coupled pfet source followers, for 2 pF a side |
-| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench); on chip it reaches the varactors' wells through an RC low-pass of 2.8 kohm and 7.2 pF: pole 7.9 MHz from an ideal source, 1.73 MHz from 10 kohm |
+| vtune | input | varactor tuning voltage, 0 to vdd (driven through 10 kohm in every bench); on chip it reaches the varactors' wells through an RC low-pass, Rvt 2.95 kohm (res_high_po 0.35 x 2 um) and Cvt 7.27 pF (4 x (30 um)^2 MIM): pole 7.4 MHz from an ideal source, 1.7 MHz from 10 kohm (a scratch AC run of Rvt and Cvt alone, the kit's tt models as the sign-off loads them, 27 C) |
 | b1, b0 | input | band code, static CMOS levels (b1 the MSB); code 0 (b1 b0 = 00) is the highest band |
-| en | input | enable, CMOS level; low: the block draws no current but leakage |
+| en | input | enable, CMOS level; low: the block draws no current but leakage (section 6) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 4. Electrical characteristics
 
-Conditions: the four corners of the specification, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 105 C) and ff_cold (1.98 V, -40 C), passives with their process (slow: res and cap high, fast:
-low); RF -60 dBm available from the 100 ohm source, IF 10 MHz, the benches' fixture (package, pads, 2 pF
-loads). Min and max are over the four corners, typ is tt. The rows marked with a limit are the
-specification's; each is met at every corner.
+Conditions: the five corners of the specification, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), passives with their process (slow:
+res and cap high, fast: low); RF -60 dBm available from the 100 ohm source, IF 10 MHz, the benches'
+fixture (package, pads, 2 pF loads). The table is generated by tools/tables.py (`make tables`) from the
+CI run's values (results/signoff_nova_values.csv, results/signoff_core_values.csv) and is not typed: a
+column for each of the five corners holds the row's worst figure at that corner (the worst band point,
+the worst code, the samples' mean + 3 sigma), beside the row's limit, the netlist that the figure comes
+from and its status. A row that names its corners reads 'not run' at the others (startup_slow at ss_cold,
+power_tt and function_tt at tt, start_margin at ss_hot). The specification's stretch rows, nf_dsb and
+pn_1m, gate nothing; the project rows (bias_pm, ptat_pm, start_margin, sw_headroom, tail_headroom) are the
+project's own, from the design budgets.
 
 <!-- tables:ec begin -->
 Not generated yet: the figures below are of the run named above. `make tables` (tools/tables.py) writes
@@ -79,27 +96,18 @@ sign-off has run.
 | start-up margin | negative conductance over tank loss, ss_hot, code 0, vtune vdd | | 3.01 | | | >= 2.5 (project) | extracted |
 <!-- tables:ec end -->
 
-These figures of the same run are no row of the sign-off, so tools/tables.py does not write them; this
-table is not generated:
-
-| parameter | conditions | min | typ | max | unit | limit | source |
-|---|---|---|---|---|---|---|---|
-| conversion voltage gain | band centre, RF 2452 MHz | 22.34 (ss_hot) | 23.22 | 24.68 (ss_cold) | dB | | extracted (model bench's conversion) |
-| core current | running, band centre | 1.66 (ss_hot) | 2.04 | 2.62 (ff_cold) | mA | | extracted (model bench) |
-| LO swing | tank, peak differential, band centre | 0.64 (ss_hot) | 0.71 | 0.81 (ff_cold) | V | | extracted (model bench) |
-| IF | band centre, as found | 10.02 (ff_cold) | 10.28 | 10.28 (tt) | MHz | 10 +/- 0.5 | extracted |
-
-The band points at each corner, in dB (low / mid / high), from the same run: tt 23.25 / 23.22 / 22.97,
-ss_cold 24.95 / 24.68 / 24.32, ss_hot 22.21 / 22.34 / 22.20, ff_cold 24.06 / 24.10 / 23.69. The LO's least
-swing over every code and vtune is 0.67 V at tt, 0.62 V at ss_cold, 0.52 V at ss_hot and 0.95 V at
-ff_cold (tune bench); after start-up at code 3, vtune 0, it is 0.57, 0.54, 0.47 and 0.72 V.
+Figures that are no row of the sign-off, and so are not in the table: conv prints each band point's gain,
+S11, LO, IF and drift, and the model bench the band-centre core current and LO swing, at each corner in
+the CI run's log (not committed). At tt, make tempsweep's 27 C point (results/tempsweep_tt.txt, the same
+bench on the extracted core; section 6) gives them for this design: the transistors' band-centre gain
+26.65 dB, S11 -26.6 dB, the running core current 1.53 mA and the LO swing 0.685 V peak differential.
 
 ## 5. Model
 
 The model (model/, numpy) writes each figure as equations whose parameters come from block simulations
 of the same bench run at the same corner; each parameter set carries its corner's name and the model
-refuses it at another. Its blocks, its equations and the reasons for each are in model/README.md; in
-short:
+refuses it at another. Its blocks, its equations and the reasons for each are in the model's README and
+the design description (Model); in short:
 
 - G = |A_in| |Y_rf| c(a) |Z_if| |A_buf|: A_in the port-to-gate gain and c(a) the commutation from a run
   with the tank driven at the running swing; Y_rf the drains' RF current per gate volt with the tank,
@@ -108,125 +116,164 @@ short:
 - gain_err_db = |G_model - G_transistors|.
 - F_DSB = (N_src + N_gate + N_drain + N_if) / N_src, referred to the source's available power at 290 K.
 - L(1 MHz) = Leeson (2 F k T / P_sig)(1 + (f0 / 2 Q df)^2) plus K^2 S_v / (2 df^2) for every node that
-  moves the tank capacitance (since the stepped sections: vtf, each section's two gates and its level,
-  vct), with their correlation.
+  moves the tank capacitance (vtf, each varactor section's two gates and its level, vct), with their
+  correlation.
+- LO feedthrough: LO_0 + sum_i s_i d_i over every leaf that the mismatch samples draw (each MOS's
+  threshold, each res_high_po's body and heads, each MIM's value), each with the kit's own sigma.
 
-The terms at each corner, from the model bench of the whole sign-off, are these (typ is tt).
+Where its figures are:
 
-| term | tt | ss_cold | ss_hot | ff_cold | unit |
-|---|---|---|---|---|---|
-| transistor gain, band centre | 23.22 | 24.68 | 22.34 | 24.10 | dB |
-| model gain | 23.41 | 24.77 | 22.44 | 24.07 | dB |
-| gain_err_db | 0.19 | 0.09 | 0.10 | 0.03 | dB |
-| A_in | 11.00 | 10.57 | 11.54 | 10.59 | dB |
-| Y_rf | 16.2 | 17.9 | 11.8 | 22.7 | mS |
-| c(a) (held states alone) | 0.511 (0.579) | 0.512 (0.580) | 0.500 (0.564) | 0.507 (0.574) | |
-| Z_if | 0.537 | 0.593 | 0.633 | 0.437 | kohm |
-| A_buf | -0.54 | -0.50 | -0.53 | -0.57 | dB |
-| core current, running / held states | 2.039 / 2.038 | 1.888 / 1.887 | 1.664 / 1.663 | 2.617 / 2.614 | mA |
-| tank Q, R_p | 4.9, 537 | 5.1, 559 | 5.3, 582 | 4.5, 485 | , ohm |
-| Leeson noise factor F | 8.5 | 9.9 | 7.0 | 10.1 | |
-| K_v, K_vct | 423, -16 | 352, -60 | 384, -33 | 392, -36 | MHz/V |
-| Leeson / all FM terms at 1 MHz | -110.3 / -103.8 | -110.9 / -105.1 | -109.6 / -102.6 | -111.5 / -106.2 | dBc/Hz |
-| FM of vtune / a varactor gate / vvb / vct | -108.3 / -110.5 / -110.0 / -126.3 | -111.0 / -112.5 / -112.3 / -115.5 | -108.1 / -109.4 / -109.0 / -118.9 | -110.1 / -113.2 / -112.4 / -120.6 | dBc/Hz |
-| LO feedthrough sigma (model) | 0.00048 | 0.00039 | 0.00021 | 0.00116 | mV |
+- The rows model_agree (the model against the transistors' band-centre conversion), nf_dsb and pn_1m, at
+  each corner: the table of section 4, from the CI run.
+- The terms behind them (A_in, Y_rf, c(a), Z_if, A_buf, the running core current and swing, the tank's Q
+  and R_p, Leeson's noise factor, K_v, K_vct, each gate level's sensitivity, each FM term): printed by the
+  model bench at each corner in the CI run's log (not committed).
+- The model's gain beside the transistors' at six temperatures at tt: results/tempsweep_tt.txt (section 6).
+- The model's LO-feedthrough estimate: the model bench prints it as lo_ft_est_mv (mean + 3 sigma) beside
+  the loft row's samples. From the CI run of commit XXXXXXX (its values file): XX (tt), XX (ss_cold), XX
+  (ss_hot), XX (ff_cold) and XX mV (ff_hot), against the loft row in section 4. On the design of commit
+  0bcb45e it read 1.07 to 1.17 times the samples' mean + 3 sigma (Design failures: the model's LO
+  feedthrough left devices out).
 
-The model agrees with the transistors within 0.03 to 0.19 dB at the four corners and within 0.13 to 0.20
-dB at seven points across the band at tt (make band, section 6). Held states alone read A_in and the
-commutation high (1.4 dB in all at tt with the tails on their running trajectory, 2.2 dB with each tail
-at its own DC); the driven-tank run carries the tail nodes' 2 LO dynamics
-and the drains' RF on Ccpl that they miss (Design failures: the model's held states read the conversion
-high). The phase-noise estimate is dominated by the tank bias network's FM (vtune's 10 kohm source, the
-varactor gates' Rb, the vvb divider), each near -110 dBc/Hz. The model's LO-feedthrough sigma counts the
-tails' and the switches' Vth mismatch (RL, R and Ccpl have no local mismatch in the kit's models); its
-3 sigma reads 4 to 5 times below the mismatch samples' mean + 3 sigma, which carry every mismatched
-device: the estimate leaves the other devices out.
+The terms at tt on this design, from make tempsweep's 27 C point (the model bench on the extracted core;
+its log is not committed; the rows' own figures at tt are in section 4):
 
-The model's linearity (make linearity, results/linearity_tt.txt) is not confirmed by the transistors: its
-transconductor gives IIP3 -6.2 dBm and gains +0.03 dB at -30 dBm, where the transistors' conversion
-gains +0.50 dB; above ~-25 dBm the RF pulls the LO. No compression point or IIP3 is given for the front
-end.
+| term | tt | unit |
+|---|---|---|
+| transistors' gain, band centre (code 1, vtune 0.944 V, LO 2443.3 MHz, IF 10.02 MHz) | 26.65 | dB |
+| model gain | 26.91 | dB |
+| A_in; Y_rf | 12.13; 11.69 | dB; mS |
+| c(a) (held states alone) | 0.491 (0.571) | |
+| Z_if; A_buf | 0.995; -0.36 | kohm; dB |
+| core current, running / held states | 1.529 / 1.528 | mA |
+| LO swing, peak differential | 0.685 | V |
+| tank Q, R_p | 6.5, 708 | , ohm |
+| Leeson noise factor F | 10.8 | |
 
-### Tuning and phase noise after the stepped varactor sections
+Held states alone read A_in and the commutation high (Design failures: the model's held states read the
+conversion high); the driven-tank run carries the tail nodes' 2 LO dynamics and the drains' RF on Ccpl
+that they miss. The model gives no compression point or IIP3: its transconductor's large-signal figures
+are not the transistors' (Design failures: the model's linearity is not the transistors'); section 6
+gives the transistors' own levels.
 
-The tank's tuning was redesigned after the sign-off above (commits after b6d9ff3, nova_tune: three pfet
-varactor sections a side on gate levels 0.20, 0.58 and 0.94 vdd, the source and drain at vss; vtune's
-on-chip RC; a smaller bank step). The tables above are of the design before it; these figures are of
-scratch runs and of `signoff run signoff/core.toml` on the drawn core, not of a whole sign-off.
+### Tuning and phase noise
 
-| code | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
-|---|---|---|---|---|---|---|
-| 0 (f at vtune 0 / vdd) | 2356 / 2628 | 2322 / 2574 | 2337 / 2599 | 2378 / 2635 | 2385 / 2635 | MHz |
-| 1 | 2305 / 2561 | 2267 / 2504 | 2280 / 2523 | 2335 / 2577 | 2342 / 2578 | MHz |
-| 2 | 2253 / 2492 | 2211 / 2434 | 2221 / 2446 | 2289 / 2518 | 2294 / 2516 | MHz |
-| 3 | 2216 / 2443 | 2169 / 2381 | 2179 / 2390 | 2258 / 2476 | 2262 / 2474 | MHz |
-| tuning cover (core_cover) | 53.2 | 54.0 | 38.6 | 41.3 | 34.4 | MHz |
-| least swing (40 ns runs) | 0.78 | 0.72 | 0.62 | 1.09 | 0.76 | V |
+The tank tunes with three pfet varactor sections a side (5, 4 and 5 fingers of 10 um by 0.5 um, source
+and drain at vss, their wells on vtf, the filtered vtune), each gate AC-coupled to the tank and biased
+through Rb at its own level, 0.20, 0.58 and 0.94 vdd from one divider, so that the three C-V turns spread
+over 0..vdd; a 2-bit MIM bank steps the band, and one fixed accumulation finger a side places the band
+mid-range in code 1 at tt. vtune's on-chip RC is that of section 3 (Rvt 2.95 kohm, Cvt 7.27 pF: 7.4 MHz
+from an ideal source, 1.7 MHz with the benches' 10 kohm).
 
-From the tune bench of `signoff run signoff/core.toml` (extracted core, SIGNOFF PASS, 40 ns runs from the
-operating point). At tt the band sits mid-range in code 1 (2442 MHz at vtune ~0.97 V). K_v over the
-quarters of vtune at tt, code 1 (a scratch tuning curve, seven points): 126, 125, 140, 147, 165, 150
-MHz/V (was 28 to 371 MHz/V).
-
-| model bench, band centre (scratch runs, extracted core) | tt | ss_hot | ff_hot | unit |
-|---|---|---|---|---|
-| code, vtune | 0, 0.69 | 0, 0.72 | 0, 0.42 | , V |
-| K_v; level sensitivities vb1 / vb2 / vb3 | 147; -41 / -92 / -21 | 172; -25 / -117 / -33 | 148; -50 / -81 / -18 | MHz/V |
-| sum of the levels against -K_v (k_level_balance) | -0.05 | -0.01 | +0.001 | |
-| K_vct | -18 | -38 | -47 | MHz/V |
-| FM of vtf (filtered vtune) | -118.2 | -116.0 | -116.9 | dBc/Hz |
-| FM of each gate vg1 / vg2 / vg3 (p and n alike) | -127.6 / -120.5 / -134.0 | -130.3 / -116.6 / -128.7 | -125.4 / -121.0 / -135.1 | dBc/Hz |
-| FM of the levels vb1 / vb2 / vb3 | -129.3 / -120.7 / -139.6 | -132.0 / -116.8 / -134.3 | -126.9 / -121.2 / -140.7 | dBc/Hz |
-| FM of vct | -125.2 | -117.7 | -116.7 | dBc/Hz |
-| Leeson / all FM terms with their correlation | -110.7 / -112.4 | -109.9 / -108.6 | -110.2 / -111.0 | dBc/Hz |
-| pn_1m | -108.5 | -106.2 | -107.6 | dBc/Hz |
-| gain_err_db | 0.19 | 0.06 | 0.18 | dB |
-
-The start-up bench at its least-swing point (code 3, vtune 0; scratch runs, extracted core): final swing
-0.62 V at ss_cold (t90 0.30 us) and 0.54 V at ss_hot (t90 0.36 us), against 0.54 and 0.47 V before.
-
-At ss_cold and ff_cold (scratch runs, the same bench): pn_1m -107.23 and -109.89 dBc/Hz, Leeson -111.3
-and -111.9, K_v 158 and 116 MHz/V (code 0, vtune 0.85 and 0.50 V), k_level_balance -0.06 and -0.12; FM of
-vtf -118.9 and -121.1, of the largest gate (vg2 at ss_cold, vg1 at ff_cold) -119.1 and -121.1, of vct
--114.0 (K_vct -72 MHz/V) and -120.9 dBc/Hz. Every FM term is under -115 dBc/Hz at four corners; vct's at
-ss_cold is over it by 1 dB: its density is the bias block's, its sensitivity the tank's common-mode
-capacitance (the fixed accumulation pfets and the switches), both outside the varactor sections. conv on the extracted core (scratch runs): tt 23.25 / 23.14 / 22.84 dB at the
-low / mid / high points (codes 2, 1, 0), LO drift -0.06 / -0.10 / -0.11 MHz between the window's halves,
-IF 9.90 / 10.13 / 10.14 MHz; ff_cold 23.96 / 23.72 / 23.40 dB, drift -0.06 / -0.04 / -0.03 MHz, IF 9.90 /
-10.12 / 10.11 MHz.
+- Band placement at tt (make tempsweep's 27 C point: the model bench's five-point curves, 40 ns runs,
+  extracted core): code 1 runs from 2327.6 MHz at vtune 0 to 2597.0 MHz at vdd, code 2 from 2273.2 to
+  2524.4 MHz; the band centre's LO, 2443.3 MHz, was confirmed in code 1 at vtune 0.944 V. The tuning cover
+  at each corner is the row tune_cover (and core_cover) in section 4.
+- K_v at the band centre (the model bench, extracted core): on this design 160.6 MHz/V at tt, and 142 to
+  170 MHz/V over -40 to 105 C at tt (make tempsweep's points); 147 to 172 MHz/V at tt, ss_hot and ff_hot
+  in scratch runs while the sections were drawn (the design of commit 3fdad7d, before the drain bleed's
+  lvt fingers and the one-finger fixed capacitance). One varactor pair on one gate level gave 350 to 420
+  MHz/V (Design failures: one varactor pair on one gate level). The CI run's model bench prints K_v at
+  each corner in its log.
+- FM terms at tt on this design (the same point): Leeson -110.2 dBc/Hz; all FM terms with their
+  correlation -110.5 dBc/Hz. The largest single terms are vtf's (-117.3), the middle section's gates' (vg2p
+  and vg2n, -117.3 each) and its level's (vb2, -117.6 dBc/Hz); the other sections' gates and levels lie
+  under -133 and vct's at -137.7 dBc/Hz. The levels' sensitivities are -17.8, -115.0 and -19.3 MHz/V
+  (their sum against -K_v, k_level_balance, +0.05). The terms add with their correlation: one divider
+  feeds all three sections' levels. At ss_cold, by the whole sign-off's model bench as signoff/pending
+  gives it, each term lies under -118 dBc/Hz, but the correlated terms of the divider and the gates' Rb
+  add to -106.1 dBc/Hz beside Leeson's -109.9: pn_1m misses its stretch limit there (section 9).
 
 ## 6. Typical performance curves
 
-The curves come from `make band` (gain and S11 at seven RF points, LO 10 MHz below, tt) and `make plots`
-(tuning, start-up and spectrum from their own runs), all on the extracted core.
+### Conversion gain against temperature
 
-Conversion gain across the band, transistors and model (tt; 22.97 to 23.30 dB, model 23.10 to 23.47 dB):
+The transistors' band-centre conversion and the model's gain at tt and 1.8 V against temperature (make
+tempsweep: the model bench's lean conversion at each temperature, `signoff sim --at temp=...`; extracted
+core, the other blocks as schematics; results/tempsweep_tt.txt, with signoff's output in
+results/tempsweep_tt.log). The table is the record's; no plot is drawn.
+
+| temperature (C) | -40 | 0 | 27 | 60 | 85 | 105 |
+|---|---|---|---|---|---|---|
+| transistors' gain, band centre (dB) | 27.57 | 27.21 | 26.65 | 25.98 | 25.54 | 25.21 |
+| model gain (dB) | 27.86 | 27.47 | 26.91 | 26.21 | 25.68 | 25.27 |
+| S11, band centre (dB) | -23.2 | -24.3 | -26.6 | -30.7 | -34.8 | -36.6 |
+| core current, running (mA) | 1.448 | 1.559 | 1.529 | 1.489 | 1.458 | 1.435 |
+| LO swing, peak differential (V) | 0.652 | 0.701 | 0.685 | 0.664 | 0.648 | 0.635 |
+
+The gain falls 2.4 dB from -40 to 105 C. The core current rises from -40 to 0 C and falls from there, as
+Iu = min(V/R part, PTAT part) makes it: the PTAT part toward cold, the V/R part from room temperature up
+(design description, Signal path: bias block). Over the sweep the model reads 0.06 to 0.29 dB from the
+transistors and nf_dsb 3.81 to 6.46 dB, and pn_1m misses -105 dBc/Hz at -40 C, -103.68 dBc/Hz
+(results/tempsweep_tt.log; -40 C at 1.8 V is a point of the specification's ranges, not one of the
+sign-off's corners). The band centre lies in code 1 at every temperature (vtune 0.938 to 0.975 V), with
+K_v 142 to 170 MHz/V and the FM terms at -104.7 dBc/Hz at -40 C against -110.2 to -110.8 dBc/Hz from 0 to
+105 C (the model bench's logs of the same runs, not committed).
+
+### Linearity
+
+make linearity (results/linearity_tt.txt: the transistors at tt, the band centre, code 1, vtune 0.944 V, LO
+2443.3 MHz; six conversions of 550 ns; extracted core, the other blocks as schematics): against 26.65 dB
+at -60 dBm the gain moves -0.0004 dB at -50 dBm, -0.042 dB at -45 dBm and -0.064 dB at -43.75 dBm. From
+-42.5 dBm the conversion gives no figure: the RF pulls the LO, and the IF leaves the 10 +/- 0.5 MHz
+window (10.50 MHz at -42.5 dBm, 10.88 MHz at -40 dBm, the LO moving 0.23 and 0.25 MHz between the
+window's halves). Below that the RF already pulls the LO down as its level rises: LO 2443.29, 2443.20,
+2443.00 and 2442.91 MHz, IF 10.02, 10.09, 10.29 and 10.38 MHz at -60, -50, -45 and -43.75 dBm. So the RF
+pulls the LO between -43.75 and -42.5 dBm, with the gain within 0.07 dB of its -60 dBm value: there is no
+1 dB level below the pulling level, and no compression point or IIP3 is given. (The design of commit
+0bcb45e held the LO up to -28.75 dBm: Design failures, the model's linearity is not the transistors'.)
+
+### Supply current with en low
+
+make idle (results/idle_CORNER.txt: en held low, each of the four codes at vtune 0 and at vdd, the mean
+bench supply current over 100 to 200 ns of each run, the largest of the eight; extracted core, the other
+blocks as schematics): 2.3 nA at tt (4.2 nW), 0.38 nA at ss_cold, 26 nA at ss_hot, 0.74 nA at ff_cold
+and 0.75 uA at ff_hot (1.22 uW); the tank does not swing in any run. With en low both bias loops are
+off and the varactor divider is open (design description, Signal path: bias block).
+
+### Curves of the design of commit 246444c
+
+The curves below come from `make band` (gain and S11 at seven RF points, LO 10 MHz below, tt) and `make
+plots` (tuning, start-up and spectrum from their own runs) on the extracted core of the design of commit
+246444c: the four-corner design before the 24-finger transconductor, the drain bleed, the PTAT loop beside
+the V/R loop, the three varactor sections and vtune's RC. They show the circuit's kind of behaviour, not
+this design's figures, which sections 4 to 6 give above. TODO: rerun make band, then make plots, on this
+design and redraw them.
+
+Conversion gain across the band, transistors and model (tt; 22.97 to 23.30 dB, model 23.10 to 23.47 dB;
+results/band_tt.txt):
 
 ![conversion gain across the band](plot_gain.png)
 
-S11 across the band (tt; -21.4 to -13.5 dB):
+S11 across the band (tt; -21.4 to -13.5 dB; results/band_tt.txt):
 
 ![S11 across the band](plot_s11.png)
 
-Tuning curves of every code at tt, ss_hot and ff_cold (code 0 spans 2294.6 to 2566.1 MHz at tt, 2264.5 to
-2530.1 MHz at ss_hot, 2329.1 to 2591.5 MHz at ff_cold):
+Tuning curves of every code at tt, ss_hot and ff_cold (one varactor pair; code 0 spans 2294.6 to 2566.1
+MHz at tt; results/plots_curves.txt):
 
 ![tuning curves](plot_tuning.png)
 
-Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.31 and 0.21 us after enable):
+Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.31 and 0.21 us after enable;
+results/plots_curves.txt):
 
 ![start-up](plot_startup.png)
 
-Output spectrum at the band centre, tt (IF 10.28 MHz at -44.6 dBV; the cancelled LO at -142 dBV):
+Output spectrum at the band centre, tt (IF 10.28 MHz at -44.6 dBV; the cancelled LO at -142 dBV;
+results/plots_curves.txt):
 
 ![output spectrum](plot_spectrum.png)
 
 ## 7. Layout
 
-The drawn core, nova_core, measures 213.6 x 294.8 um (62,976 um2). The tank axis runs down the middle
-(tp's devices on the left, tn's mirrored on the right); the transconductors interdigitated ABBAABBA with end
-dummies, the four switches in one common-centroid row, the four Ccpl a 2 x 2 common-centroid MIM array,
-Cdc a 2 x 2 array a side. The inductors, the combiner, the bias and the buffer are not drawn.
+The drawn core, nova_core, measures 250.0 x 361.8 um (90,460 um2; `signoff run signoff/core.toml` on
+commit 5adf886, SIGNOFF PASS: DRC, LVS, extraction, core_cover and the fault F3). The tank axis runs down
+the middle (tp's devices on the left, tn's mirrored on the right); the transconductors (24 fingers a side)
+interdigitated ABBAABBA with end dummies, the four switches in one common-centroid row, the four Ccpl a 2 x
+2 common-centroid MIM array, the varactor sections mirrored in one row (3p 2p 1p 1n 2n 3n), the gate
+levels' decoupling in one row, Cdc a 2 x 2 array a side, and vtune's Cvt a 2 x 2 array outside the left
+channel; every net on its own met4 line. The inductors, the combiner with the bleeds, the bias and the
+buffer are not drawn. The plot is make layout-png of layout/core.py as committed.
 
 ![nova_core layout](layout.png)
 
@@ -236,29 +283,36 @@ The verification that the release rests on is listed below, with the run that ma
 
 | check | what was run | result |
 |---|---|---|
-| sign-off, whole circuit | `signoff run signoff/nova.toml` (in `bash .ci/run`, clean clone of 246444c) | SIGNOFF PASS: every row met at every corner, model_agree included; the stretch row pn_1m missed at three corners |
-| sign-off, drawn core | `signoff run signoff/core.toml` (same CI run) | SIGNOFF PASS: DRC 0 errors (Magic, KLayout), LVS match, core_cover met |
-| mismatch | lo_ft: 10 fixed-seed samples at each corner (same run) | met: 0.0135 mV at most |
-| faults | F1 (combiner slip), F2 twice (buffer Rg / 100: function_tt, and the model alone at tt), F3 (a switch gate drawn on the wrong tank node) | each caught (same run) |
-| model | pytest tests/test_model.py (28 cases: every term on a hand-worked case, the refusals) | pass |
-| measurement code and model | pytest tests/ (168 cases in all) | pass |
-| crossings | make crossings, six further PVT points (results/crossings_*.txt) | tune cover met at all six; gain missed at three, one point with no figure (section 9) |
-| across the band | make band (results/band_tt.txt) | gain 22.97 to 23.30 dB, model within 0.20 dB |
-| linearity | make linearity (results/linearity_tt.txt) | the model not confirmed (section 5) |
+| sign-off, whole circuit | `signoff run signoff/nova.toml` (in `bash .ci/run`, clean clone of XXXXXXX), every row at the five corners on the extracted core | verdict and figures: section 4's table, generated from this run; in the whole sign-off that signoff/pending cites, every row is met at the five corners but the stretch row pn_1m at ss_cold (section 9) |
+| sign-off, drawn core | `signoff run signoff/core.toml` (same CI run; before it, on commit 5adf886) | SIGNOFF PASS on 5adf886: DRC, LVS, extraction, core_cover at the five corners, F3 caught; the CI run's verdict heads section 4's table |
+| mismatch | lo_ft: 10 fixed-seed samples at each of the five corners (same run) | section 4's table |
+| faults | F1 (combiner slip: function_tt), F2 twice (buffer Rg / 100: function_tt, and the model alone at tt), F3 (a switch gate drawn on the wrong tank node: lvs) | a run whose verdict is SIGNOFF PASS has caught each fault of its configuration |
+| model | pytest tests/test_model.py (46 cases: every term on a hand-worked case, the refusals) | pass (a run on this branch) |
+| measurement code, model and tools | pytest tests/ (259 cases in all) | pass (a run on this branch) |
+| crossings | make crossings, seven crossings (results/crossings_*.txt, commit 5adf886) | all 21 runs exit 0; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 36.7 MHz least, power 3.10 to 4.87 mW |
+| temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.57 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
+| linearity | make linearity (results/linearity_tt.txt) | the RF pulls the LO between -43.75 and -42.5 dBm, the gain within 0.07 dB of its -60 dBm value up to there: no 1 dB level (section 6) |
+| supply current with en low | make idle, five corners (results/idle_*.txt) | at most 0.75 uA (ff_hot), 2.3 nA at tt (section 6) |
+| across the band | make band (results/band_tt.txt) | the design of commit 246444c; TODO: rerun on this design |
 
 ## 9. Open items
 
-These stand on signoff/pending with their figures; none is a row of the specification at its four
-corners.
+These are the rows of signoff/pending, with their reasons in short; the figures are in section 4's table
+and on signoff/pending.
 
-- Crossings: the gain misses 22 dB at ff_hot_lv (19.54 dB), ff_hot_rchigh (19.78 dB) and ss_hot_rclow
-  (21.77 dB); at ff_cold_rchigh two band points give no figure (the LO moves 0.74 and 0.84 MHz in the
-  window). Three recorded attempts reached 20.33 dB at ff_hot_lv; the model puts the loss in the
-  transconductor's gm at hot, and a reference whose current rises toward hot is the remedy.
-- Switch headroom (DR3): the switch gates rise 0.51 V above their drains at ff_cold and 0.65 V at ss_cold,
-  at the budget's edge.
-- Drain-load drop at tt: 0.62 V against a fixed 0.5 V that the budget once set; the budget now bounds the
-  drop by the switch and tail headroom at every corner instead (design description, Budgets: drain load).
-- Gain margin: 0.2 dB over 22 dB at ss_hot against the design review's 2 dB.
-- Phase noise (stretch): the estimate misses -105 dBc/Hz at tt, ss_cold and ss_hot (-101.8 to -104.1
-  dBc/Hz), its FM terms from the tank bias network at -108 to -113 dBc/Hz each.
+- c2_gain_margin: the design review's target of 23 dB at the worst band point of each corner on the
+  extracted core, so that the extraction and the inductors' spread keep margin over the specification's
+  22 dB. Met at tt, ss_cold, ss_hot and ff_cold; missed at ff_hot, where the gain row's 22 dB is met.
+  Reason: at ff_hot the gain follows the core current while the switch headroom falls with it (the
+  sw_headroom row is nearly spent there), and the drain's IF load saturates above RL ~2.7 kohm; five
+  recorded attempts (Design failures: the gain per mA: transconductor density, the drain bleed, and the
+  limit at ff_hot; a current that rises toward hot spends ff_hot's headroom).
+- pn_1m_stretch: the specification's stretch row pn_1m (a model estimate; it gates nothing) is met at tt,
+  ss_hot, ff_cold and ff_hot and missed at ss_cold. Reason: each FM term lies under -118 dBc/Hz there, but
+  the terms of the gate levels' divider and the gates' Rb are correlated and add to -106.1 dBc/Hz beside
+  Leeson's -109.9 (section 5). Attempts: three stepped sections, vtune's on-chip RC, the levels' divider
+  filtered (Design failures: one varactor pair on one gate level; vtune's filter held the LO moving).
+
+Of the stretch rows, pn_1m is missed at ss_cold and nf_dsb is met at every corner. No other row of the
+sign-off is open. Between the corners, make tempsweep also reads pn_1m over -105 dBc/Hz at tt and -40 C
+(section 6); signoff/pending does not list it, as the sign-off's rows bind at the five corners.
