@@ -83,9 +83,10 @@ the switches and the Ccpl branches. nova_tune holds:
   gate level). Each level is decoupled by accumulation pfets (about 1 pF). The divider is closed by the
   nfet MNen only while the tank is biased: its gate ven is the tank's common mode picked off tp and tn by
   two 100 kohm, so en low leaves it without current.
-- **vtune's on-chip filter.** vtune reaches vtf through Rvt (res_high_po, 2.8 kohm) with Cvt (4 x (30 um)^2
-  MIM, 7.2 pF) to vss: a pole at 1 / (2 pi 2.8 kohm 7.2 pF) = 7.9 MHz from an ideal source, 1.73 MHz with the
-  benches' 10 kohm source. Its time constant is bounded by the wells' DC current once the LO runs (Design
+- **vtune's on-chip filter.** vtune reaches vtf through Rvt (res_high_po 0.35 x 2 um, 2.95 kohm under the
+  kit's tt models) with Cvt (4 x (30 um)^2 MIM, 7.27 pF) to vss: a pole at 1 / (2 pi 2.95 kohm 7.27 pF) =
+  7.4 MHz from an ideal source, 1.7 MHz with the benches' 10 kohm source (an operating-point deck of the
+  two devices at tt, 27 C). Its time constant is bounded by the wells' DC current once the LO runs (Design
   failures: vtune's filter held the LO moving).
 - **Fixed capacitance.** One accumulation pfet_01v8 finger (10 um by 0.5 um) on each tank node, its source,
   drain and well at vss: a device capacitance, not a MIM, so that the cap corner moves the LO little. It is
