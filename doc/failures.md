@@ -593,6 +593,29 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   `cells/nova_bias.spice`): vbl 0.63 to 1.04 V over the corners, the bleed saturated with 0.09 to 0.26 V
   to spare, 18 fingers a drain for about half its DC (power bench probes, scratch runs).
 
+## The RF moves the LO through the bleeds' drain capacitance (design review R6)
+- Seen: make linearity on this design (results/linearity_tt.txt, extracted core, tt, band centre at code 1)
+  reads the LO 0.09 / 0.29 / 0.38 / 0.51 / 0.88 MHz low at -50 / -45 / -43.75 / -42.5 / -40 dBm, nearly in
+  proportion to the RF power, so the IF leaves 10 +/- 0.5 MHz from -42.5 dBm ("pulled"); the gain moves
+  0.06 dB at most before that. The design before the gain changes (40 transconductor fingers, RL with no
+  bleed, 23.2 dB) held the LO to -28.75 dBm: ~15 dB less robust now.
+- Runs (a scratch clone, the bench's -60 and -45 dBm decks rerun with more nodes saved, ten 550 ns
+  transients): no bias or tank node moves at DC enough to explain it (vb1..3 under 1 uV, vtf 7 nV, vct
+  2.3 uV, vbl 9 uV; times the model bench's K's, under 0.002 MHz), and it is no injection pulling (the two
+  IF-rate sidebands of the tank are equal, -31.6 and -32.3 dBc at -45 dBm: FM at the IF, 0.52 MHz peak).
+  A 10 MHz trap on each drain (the IF gone from the drains, the bleeds kept) took the shift at -45 dBm
+  from -0.29 to +0.06 MHz; the bleeds as ideal current sources (the IF at the drains kept) to -0.04 MHz.
+- Cause: each drain's pfet bleed (18 lvt fingers of 5 / 2 um, gate on vbl) nears triode at the top of the
+  drain's LO swing (~0.23 V across it at 1.57 V), where its drain capacitance climbs steeply (31 fF at
+  0.5 V, 175 fF at 0.2 V, 520 fF at 0.1 V across it: an AC run of one bleed alone at 2.44 GHz); the IF
+  swing at the drains (29 mV at -45 dBm, larger with the higher gain) moves that capacitance, which
+  reaches the tank through Ccpl, at the IF rate and, through its curvature, on average.
+- Fix: none in this design; the specification sets no limit on it, and the level is recorded in the
+  datasheet. Candidates for the next design: a bleed that stays saturated over the whole drain swing
+  (a lower Vdsat, or a smaller share of the drain's DC), or the LO kept off the bleed's drain (a series
+  element), or less IF swing at the drains with the gain taken in the buffer; each costs drain
+  capacitance, gain or ff_hot's switch headroom.
+
 ## Records moved from the cells: nova_bias
 The comments of `cells/nova_bias.spice` kept what earlier sizes did; they stand here now, each with the
 run the comment named, and the cell gives the reason for each size only.
