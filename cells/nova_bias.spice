@@ -121,14 +121,15 @@ Xptat en enb bo2 bi2 a2 c2 vdd vss nova_bias_ptat
 * From room temperature up the V/R part is the smaller (Iu falls ~10% to 105 C, so that ff_hot keeps its
 * switch headroom: Design failures: a current that rises toward hot spends ff_hot's headroom); toward cold
 * the PTAT part (-16% from 27 to -40 C) takes over from the V/R part (+8%), so that the cold current, and
-* with it the drains' drop at ss_cold, falls to what the settled swing needs. Knob: kX (MNpx fingers) sets
-* the temperature where the PTAT part takes over
+* with it the drains' drop at ss_cold, falls to what the settled swing needs. Knob: kX (MNpx's width) sets
+* the cold current: ss_cold's settled swing at code 3, vtune 0 (>= 0.45 V) against ff_cold's switch
+* headroom, both set by it (Design failures: the settled swing at ss_cold against ff_cold's headroom)
 * the V/R part's excess over the PTAT part, compared at half scale at x: MPvx sources V / 2 (one finger
-* from c), MNpx sinks kX P / 4 (kX = 11 fingers of M1a's finger, gate a2: ~20% over V / 2 at tt 27 C, so
-* that the PTAT part takes over below ~0 C; Iu 10.8 / 11.4 / 10.5 uA at -40 / 27 / 105 C at tt), and the
-* diode MNx takes the excess E (x falls to ~0.1 V and MNx is off while the PTAT part is the larger)
+* from c), MNpx sinks kX P / 4 (kX = 11 fingers of 2.05 um against M1a's 2 um finger, 11.3, gate a2: ~20%
+* over V / 2 at tt 27 C, so that the PTAT part takes over below ~0 C), and the diode MNx takes the excess
+* E (x falls to ~0.1 V and MNx is off while the PTAT part is the larger)
 XMPvx  x   c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5  l=1    nf=1              ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=1    nf=1 m=11 mult=11 ad=0.3164 as=0.3164 pd=2.497 ps=2.497
+XMNpx  x   a2  vss vss sky130_fd_pr__nfet_01v8_lvt    w=2.05 l=1  nf=1 m=11 mult=11 ad=0.3243 as=0.3243 pd=2.553 ps=2.553
 XMNx   x   x   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2  l=2    nf=1              ad=0.58   as=0.58   pd=4.58  ps=4.58
 * the unit at z: MPvz sources V (two fingers from c, as the loop's own diode), MNxo takes 2 E (twice MNx)
 * away, and the diode MNz carries the rest, Iu = V - 2 E; the V/R part is copied from c only, since a copy

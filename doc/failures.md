@@ -593,6 +593,19 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   `cells/nova_bias.spice`): vbl 0.63 to 1.04 V over the corners, the bleed saturated with 0.09 to 0.26 V
   to spare, 18 fingers a drain for about half its DC (power bench probes, scratch runs).
 
+## The settled swing at ss_cold against ff_cold's headroom (design review G-e)
+- Seen: the whole sign-off in `bash .ci/run` on a clean clone of commit e0c8f96 (extracted core): the
+  start-up bench's settled swing at code 3, vtune 0 read 0.445 V at ss_cold, under the review's 0.45 V
+  (0.459 V at ss_hot); ff_cold's switch margin 0.052 V (make review).
+- Cause: below ~0 C the PTAT part sets the unit current (Iu = min(V/R part, kX P / 2)), so kX sets the
+  cold current at both cold corners: ss_cold's swing wants more of it and ff_cold's switch headroom less
+  (the drains' drop and the swing both grow with it).
+- Attempts (scratch clone, extracted core, the start-up bench at ss_cold and the power bench at ff_cold):
+  1. MNpx 2.06 um fingers (kX +3%): swing 0.460 V, ff_cold's margin 0.016 V, core 2.13 mA there.
+  2. MNpx 2.05 um fingers (kX +2.5%): swing 0.457 V, ff_cold's margin 0.022 V.
+- Fix: attempt 2, which splits what is left between the two bounds; the corners from 27 C up, where the
+  V/R part sets the current, do not move.
+
 ## The RF moves the LO through the bleeds' drain capacitance (design review R6)
 - Seen: make linearity on this design (results/linearity_tt.txt, extracted core, tt, band centre at code 1)
   reads the LO 0.09 / 0.29 / 0.38 / 0.51 / 0.88 MHz low at -50 / -45 / -43.75 / -42.5 / -40 dBm, nearly in
