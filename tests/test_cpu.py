@@ -149,3 +149,24 @@ def test_command_fault_with_incomplete_table_fails(tmp_path):
     r = _cpu(run)
     assert r.returncode == 1
     assert "incomplete" in r.stderr
+
+
+def test_layout_fault_counts_no_transient(tmp_path):
+    """A fault that reruns LVS alone (F3) has no deck: 0 us, and its line says why."""
+    run = _folder(tmp_path)
+    f = run / "faults" / "f3"
+    f.mkdir(parents=True)
+    (f / "run.log.cmd").write_text("cd /var/tmp/x && signoff run signoff/core.toml --only =lvs --out y\n")
+    r = _cpu(run)
+    assert r.returncode == 0, r.stderr
+    assert "no simulation: signoff run --only lvs" in r.stdout
+
+
+def test_fault_with_spec_only_and_no_deck_fails(tmp_path):
+    run = _folder(tmp_path)
+    f = run / "faults" / "f9"
+    f.mkdir(parents=True)
+    (f / "run.log.cmd").write_text("signoff run signoff/nova.toml --only =spec --out y\n")
+    r = _cpu(run)
+    assert r.returncode == 1
+    assert "no deck" in r.stderr

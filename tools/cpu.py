@@ -20,7 +20,9 @@ side: make model-check) runs in a copy of the project that signoff removes after
 output in faults/NAME/command.log; signoff also runs that command once on a clean copy, its output in
 faults/clean-HASH.log. make model-check ends its output with this tool's table of its own run folder, so
 for such a fault (no deck at any depth) and for each clean-*.log the CPU-minutes and transient are read
-from the last `total` line of the table in its log; a log with no such line is an error. Prints one line a
+from the last `total` line of the table in its log; a log with no such line is an error. A fault whose
+run (run.log.cmd) is `signoff run --only` of layout checks alone (F3: lvs) simulates nothing: 0 us,
+said so in its line. Prints one line a
 bench, then the faults and the folder's total.
 """
 import os
@@ -110,6 +112,24 @@ def nested_total(log):
         raise CpuError(f"{log}: unparsed total line") from None
 
 
+ONLY = re.compile(r"--only\s+=?(\S+)")
+NO_SIM = {"lvs", "drc", "pex", "lef", "lock", "abutment", "original"}
+
+
+def layout_only(fault):
+    """The checks of a fault's `signoff run --only ...` (its run.log.cmd) when every one is a layout or
+    lock check, which simulates nothing (F3: lvs); else None."""
+    try:
+        with open(os.path.join(fault, "run.log.cmd"), errors="replace") as fh:
+            m = ONLY.search(fh.read())
+    except OSError:
+        return None
+    if not m:
+        return None
+    checks = [c for c in m.group(1).split(",") if c]
+    return ",".join(checks) if checks and all(c in NO_SIM for c in checks) else None
+
+
 def report(run, out=sys.stdout):
     """Print the table of one run folder; returns the list of errors (empty: every figure counted)."""
     spec = os.path.join(run, "spec")
@@ -159,8 +179,11 @@ def report(run, out=sys.stdout):
                 continue
             folders = sorted({os.path.dirname(os.path.join(r, x)) for r, _, xs in os.walk(f)
                               for x in xs if x.endswith(".sp")})
+            only = layout_only(f)
             if folders:
                 cpu, us, how = span(f), count(folders), "(wall of its runs)"
+            elif only:
+                cpu, us, how = span(f), 0.0, f"(no simulation: signoff run --only {only})"
             else:
                 log = os.path.join(f, "command.log")
                 try:
