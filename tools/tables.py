@@ -359,7 +359,6 @@ def table_rows(config, values, keys, corners):
     out, warnings = [], []
     for row in config["rows"]:
         mine = [v for v in values if v[0] == row["name"]]
-        netlist = "schematic" if any(v[5] == "schematic" for v in mine) else None
         cells = {}
         missed = []
         for c in corners:
@@ -383,10 +382,10 @@ def table_rows(config, values, keys, corners):
                 warnings.append(f"row {row['name']} is met and signoff/pending still lists it")
         elif missed and not row.get("stretch"):
             warnings.append(f"row {row['name']} is missed and not on signoff/pending: the sign-off failed on it")
-        label = row["netlist"]
-        if netlist == "schematic" and not label.startswith("schematic"):
-            label = f"schematic (signoff ran {row['name']} on the schematic)"
-        out.append((row, cells, status, label))
+        # signoff's values file says "schematic" for every row of a configuration whose library cells are
+        # netlists, though the cells that the configuration gives an extracted netlist run extracted (its
+        # run folders' cells.spice hold the extraction: design review R8); the label is the configuration's
+        out.append((row, cells, status, row["netlist"]))
     return out, warnings
 
 
