@@ -4,26 +4,29 @@ Design review
 One table holds every case that a review of nova-merge raised: DR1 to DR8 (the review of the blocks and
 their budgets before the first circuit), the two cases of the second review of those blocks and budgets,
 C1 to C7 (the review of the first circuit), F-a to F-e (the review of the corners and of how the core
-would be drawn) and M-a to M-e (the review of how the model would be built). The blocks, definitions and
-budgets as they now stand are in the design description. The findings themselves are in the project's
-design review document; each row here gives the severity given to it in this project, the fix or the
+would be drawn), M-a to M-e (the review of how the model would be built), R1 to R8 (the review of the
+signed-off design at four corners) and G-a to G-e (the review of the revision: the gain over the range,
+the tuning, five corners). The blocks, definitions and budgets as they now stand are in the design
+description. Each row gives the case in short, the severity given to it in this project, the fix or the
 reason for none, and the run or test that covers it with its result.
 
 Runs named below:
 
-- **Sign-off**: ``signoff run signoff/nova.toml`` (every row on the extracted core: Magic's extraction with
-  its fingers merged by layout/merge.py; the other blocks as netlists, the wires between blocks as
-  estimates in nova_merge) and ``signoff run signoff/core.toml`` (the drawn core: DRC, LVS, extraction,
-  core_cover and F3), on the working tree of the commit on this machine; ``bash .ci/run`` on a clean clone
-  repeats both. Their figures are in the README's results table.
-- **Scratch**: ``signoff sim`` of one bench at one corner on the working tree, named with the bench; the
-  power-bench figures (current, swing, vct, tail, gate over drain) come from power runs on the extracted
-  core at the four corners (code 2, vtune vdd / 2) after the last change. "Scratch reruns" are the
-  sign-off's own conversion decks rerun with one element changed, to compare variants.
-- **Crossings**: ``make crossings`` (results/crossings_*.txt), on the extracted core as committed.
-- **CPU**: ``make signoff`` alone on this machine (8 cores, nothing else running) in the clean clone of
-  commit 246444c: 22 min 45 s wall, 122.6 CPU-minutes (user); each bench's share from its run folders'
-  spans (tools/cpu.py: one ngspice thread a run).
+- **Sign-off**: ``bash .ci/run`` on a clean clone of commit ab3cfdf: ``signoff run
+  signoff/nova.toml`` (every row on the extracted core: Magic's extraction with its fingers merged by
+  layout/merge.py; the other blocks as netlists, the wires between blocks as estimates in nova_merge; the
+  faults F1 and F2) and ``signoff run signoff/core.toml`` (the drawn core: DRC, LVS, extraction,
+  core_cover and F3), both SIGNOFF PASS. Its figures are in the README's results table (generated from
+  the run's values, results/signoff_nova_values.csv); the model bench's own figures (K_v, FM terms,
+  lo_ft_est_mv) from the same run's logs.
+- **Review**: ``make review`` (results/review_CORNER.txt): the power bench at the five corners, extracted
+  core, code 1, vtune vdd / 2.
+- **Crossings**: ``make crossings`` (results/crossings_*.txt), extracted core.
+- **Records**: ``make tempsweep``, ``make linearity``, ``make idle``, ``make band`` (results/), extracted
+  core; each file names its run.
+- **Scratch**: ``signoff sim`` of one bench at one corner in a scratch clone, named with the bench.
+- **CPU**: the CI run above: ``time make test`` as .ci/run prints it, and each bench's share from its run
+  folders' spans (tools/cpu.py: one ngspice thread a run).
 
 Severity: *high* stops a row or the sign-off, *medium* eats a margin the specification needs, *low* a
 method or document fault.
@@ -42,31 +45,28 @@ method or document fault.
      - high
      - 2-bit bank at ~3.5% steps, a varactor of 14 x 10 um against 4 x 10 um of fixed accumulation
        capacitance; no MIM in the fixed tank
-     - tune bench at every corner (sign-off): tune_cover met at all four corners. Each code's range against
-       the tuning budget: see F-e
+     - tune bench at every corner (sign-off): tune_cover met at all five corners. Each code's range against
+       the tuning budget: see R3
    * - DR2
      - the input match rests on MIM, which moves +/-14%
      - high
      - no MIM in the match: the input is the transconductor's own gate; Cdc (2.1 pF, ~5 x the gate node)
        is in series, resonated by Lg, and moves the input resonance by ~1.4% for its +/-14%
-     - conv at every corner (sign-off, extracted core): s11 -10.5 to -15.4 dB, met
+     - conv at every corner (sign-off, extracted core): s11 -15.5 to -17.4 dB at the worst band points, met
    * - DR3
      - at ss_hot the drains sit below the switch gates
      - high
      - see C3 and F-d
-     - power bench (scratch, extracted core, every corner): gate over drain 0.43 V at tt, 0.45 V at
-       ss_hot, 0.65 V at ss_cold, 0.51 V at ff_cold (0.83 V before the replica's switch pair). The budget
-       Vth - 0.1 V (the switch's own Vth with its body effect, ~0.5 V at tt and ff, ~0.6 to 0.7 V at ss)
-       holds at tt and ss_hot and stands at its edge at ff_cold and ss_cold: open (signoff/pending:
-       dr3_switch_headroom); crossings ss_cold_rclow 0.79 V, ss_hot_rclow 0.63 V
+     - the switch headroom row sw_headroom at every corner (sign-off, power bench: the switch's own
+       threshold less 0.1 V, less its gate over its drain at the swing peak): 0.186 / 0.303 / 0.186 / 0.022 / 0.025 V at tt, ss_cold,
+       ss_hot, ff_cold, ff_hot, met; crossings: least 0.017 V at ss_hot_rclow
    * - DR4
      - the replica diode does not copy the tail; the swing falls short at cold
      - high
      - stacked replica (two tail fingers under a switch pair whose gates are the tank nodes, so that the
        replica's tail sees the running Vds) fed from a threshold-referenced reference (C1)
-     - power bench (scratch, extracted core): swing 0.68 V at tt, 0.63 V at ss_cold, 0.57 V at ss_hot,
-       0.86 V at ff_cold; the least swing of the tune and start-up benches in the sign-off (README): see
-       F-c
+     - make review (five corners): swing 0.80 / 0.62 / 0.64 / 1.04 / 0.79 V at code 1, vtune vdd / 2; the start-up bench's
+       settled swing at code 3, vtune 0 (sign-off): see G-e
    * - DR5
      - a window-and-peak FFT misreads tones between bins
      - medium
@@ -88,8 +88,7 @@ method or document fault.
      - the long runs stay outside CI (crossings, review, corners); the extraction is simulated in the
        schematic's finger form (F-b); C4 needed the conversion window later after three attempts at
        shorter time constants (+20% on conv)
-     - the CPU table below: 122 plus 2.4 CPU-minutes for the two configurations with the faults, within
-       the budget of 150 (design description, Budgets: sign-off CPU and time)
+     - the CPU table below and R4
    * - case 1
      - a creeping swing taken as final (start-up)
      - high
@@ -107,28 +106,23 @@ method or document fault.
      - high
      - threshold-referenced reference, Iu = Vgs(M1) / Rr: follows 1/R of the same poly as RL and rises
        toward cold with Vgs; its loop's phase margin is a row (bias_pm)
-     - power bench (scratch, extracted core): core current 2.16 mA at tt, 2.00 mA at ss_cold, 1.75 mA
-       at ss_hot, 2.80 mA at ff_cold (3.83 mA there with a replica switch at vct: Design failures, the
-       core current runs above the replica's operating point); biasloop at every corner (sign-off):
-       bias_pm in the README;
-       start-up from zero current: the start-up bench enables the block from en low at every corner
+     - make review: core current 1.63 / 1.25 / 1.30 / 2.13 / 1.72 mA (tt, ss_cold, ss_hot, ff_cold, ff_hot); biasloop
+       and ptatloop at every corner (sign-off): bias_pm and ptat_pm in the README; start-up from zero
+       current: the start-up bench enables the block from en low at every corner (startup row)
    * - C2
      - the gain margin is too thin for extraction
      - medium
-     - not closed: the sign-off runs on the extracted core, where the worst band points give 22.97 dB at
-       tt, 22.20 dB at ss_hot, 23.69 dB at ff_cold and 24.32 dB at ss_cold, after four attempts (the
-       match set again, smaller DC blocks with larger gate resistors, Lg and RL stepped, and the
-       replica's switch pair that narrowed the core current's spread: doc/failures.md); the margin over
-       22 dB is 0.2 dB at ss_hot, and four crossings miss or give no figure
-     - conv at every corner (sign-off) and crossings: gain met at the four corners; open
-       (signoff/pending: c2_gain_margin, crossings)
+     - raised by the gain-per-mA changes (R1, G-a): the worst band points give 25.96 / 27.12 / 25.27 / 26.90 / 22.46 dB at tt,
+       ss_cold, ss_hot, ff_cold, ff_hot on the extracted core; the review's 23 dB (R2) is missed at
+       ff_hot
+     - conv at every corner (sign-off): gain met at the five corners; open at ff_hot (signoff/pending:
+       c2_gain_margin, with the attempts in Design failures)
    * - C3
      - DR3 is still open
      - high
      - vct = Vgs(switch replica) + 8 Iu Rct, where Iu Rct = (Rct / Rr) Vgs(M1): a scaled device voltage
        that falls at hot with Vgs, not a current times a poly resistor
-     - power bench (scratch): vct 0.92 V at tt, 0.90 V at ss_hot, 1.00 V at ss_cold; gate over drain as
-       DR3
+     - make review: vct 0.90 / 0.93 / 0.87 / 0.90 / 0.81 V (tt, ss_cold, ss_hot, ff_cold, ff_hot); gate over drain as DR3
    * - C4
      - the IF is not at 10 MHz
      - high
@@ -139,8 +133,8 @@ method or document fault.
        so conv confirms the LO over 250 to 300 ns and converts over 250 to 550 ns. conv gives no figure
        for an IF outside 10 +/- 0.5 MHz or an LO that moves more than 0.5 MHz inside its window
      - pytest tests/test_conv.py (an IF of 8.4 MHz gives no figure; no tone gives no figure); conv at
-       every corner (sign-off, extracted core): every band point gives a figure, IF 9.80 to 10.36 MHz;
-       at the crossing ff_cold_rchigh two points still give none (signoff/pending: crossings)
+       every corner (sign-off, extracted core): every band point gives a figure, IF 9.87 to 10.12 MHz;
+       make crossings: every band point of the seven crossings gives a figure
    * - C5
      - a bench's gate was eased
      - low
@@ -178,15 +172,14 @@ method or document fault.
      - a +/-15% current budget passes a swing under the floor
      - high
      - the swing is the acceptance: >= 0.45 V at every corner, lowest code and vtune
-     - start-up bench (sign-off: final swing at code 3, vtune 0) and tune bench (least swing of every
-       point), README: least 0.52 V (tune) and 0.47 V (start-up) at ss_hot on the extracted core, 0.49 V
-       at the crossing ff_hot_rchigh: met (0.449 V at ss_hot before the replica's switch pair)
+     - start-up bench (sign-off: the settled swing at code 3, vtune 0): see G-e
    * - F-d
      - at ss_hot no vct meets both the switch and the tail budgets
      - high
      - the current follows 1/R (I RL held) and falls toward hot; vct from a device voltage
-     - power bench at ss_hot (scratch, extracted core): tail 0.28 V (mean), gate over drain 0.45 V,
-       swing 0.57 V
+     - the current now set by min(V/R part, PTAT part) (R1); make review at ss_hot: tail margin
+       0.095 V, switch margin 0.186 V, swing 0.64 V; rows tail_headroom and
+       sw_headroom at every corner (sign-off)
    * - F-e
      - the wire loads outside the core vanish with the core's own
      - high
@@ -239,56 +232,167 @@ method or document fault.
        each density from .noise at 1 MHz with the tank held differentially; the total with the nodes'
        correlation from one .noise of K . v
      - pytest test_fm_term_review_figure (-111.3 dBc/Hz) and test_fm_terms_add_to_the_review_total
-       (-104.0 dBc/Hz): pass; pn_1m at every corner (sign-off, README): the FM terms lie at -108 to -113
-       dBc/Hz each and the estimate near the -105 dBc/Hz stretch limit
+       (-104.0 dBc/Hz): pass; pn_1m at every corner (sign-off): see R3
+   * - R1
+     - the gain holds only at cold and room temperature: under 22 dB over most of the hot half of the
+       range, typical silicon included (21.2 dB at tt, 1.62 V, 105 C; 19.5 dB at ff, 1.62 V, 105 C)
+     - high
+     - a fifth corner ff_hot (ff, 1.62 V, 105 C, res and cap low) in both limits files and in every
+       sign-off row; the gain per mA raised (G-a) and the unit current Iu = min(V/R part, PTAT part), so
+       that the core current holds toward hot instead of falling with the V/R part (Design failures: a
+       current that rises toward hot spends ff_hot's headroom); the crossings include tt at 105 C and
+       1.62 V (tt_hot_lv) and at -40 C and 1.98 V (tt_cold_hv)
+     - sign-off gain row at five corners: met, least 22.46 dB at ff_hot (README's results table);
+       make crossings (results/crossings_conv_*.txt): >= 22 dB at all seven, least 22.75 dB at
+       ff_hot_rchigh, 24.21 dB at tt_hot_lv; make tempsweep (results/tempsweep_tt.txt): 27.57 dB at
+       -40 C to 25.21 dB at 105 C at tt, 1.8 V
+   * - R2
+     - no margin at the slow-hot corner (22.20 dB at ss_hot)
+     - medium
+     - target 23 dB at the worst band point of each of the five corners on the extracted core
+     - sign-off gain row: met at tt, ss_cold, ss_hot, ff_cold (ss_hot 25.27 dB); missed at ff_hot
+       (22.46 dB): open (signoff/pending: c2_gain_margin, five recorded attempts in Design
+       failures)
+   * - R3
+     - the band bank is spent on one code and K_v (350 to 420 MHz/V) sets the phase noise
+     - high
+     - three varactor sections a side on stepped gate levels (a flatter C-V), a smaller bank step so that
+       one code covers the band with >= 15 MHz beyond each edge and the band centre lies mid-range in
+       code 1 at tt, the gate levels' divider filtered, an on-chip RC on vtune (2.95 kohm, ~7.3 pF at
+       tt: pole ~7.4 MHz from an ideal source, ~1.7 MHz with the benches' 10 kohm)
+     - tune_cover at five corners (sign-off): 48.4 / 38.3 / 37.5 / 55.0 / 41.1 MHz, each >= 15 MHz; conv's mid point in code 1 at
+       tt (results/crossings and the sign-off's conv log); K_v at the band centre 126 to 176 MHz/V (model
+       bench); pn_1m: -107.31 / -104.42 / -105.09 / -106.81 / -107.13 (tt, ss_cold, ss_hot, ff_cold, ff_hot) dBc/Hz, -107.31 at tt; missed at ss_cold (-104.42 dBc/Hz; each FM term under -115 dBc/Hz but the third section's gates at ss_hot, -114.4): open
+       (signoff/pending: pn_1m_stretch)
+   * - R4
+     - the start-up bench is a third of the sign-off's CPU, and a fifth corner pushes the run past 150
+       CPU-minutes
+     - high
+     - the start-up bench's first run stops once t90 and the creep check are decided (meas.settle's
+       early verdict); conv's confirmations carry the measured LO offset from point to point
+     - on the design before the change, t90 before and after the cut: 0.2076 and 0.2073 us at tt,
+       0.3087 and 0.3089 us at ss_cold (within 0.05 us); the CPU table below and ``time make test`` of
+       the CI run: 2634 s wall and 231.8 CPU-minutes (alone on 8 cores), 63.5 us of transient: the transient within 80 us, the CPU over the 150 budget: open (signoff/pending: cpu_budget)
+   * - R5
+     - the model's LO-feedthrough estimate left devices out (4 to 5 x low)
+     - medium
+     - every device that the mismatch samples draw (the kit's res_high_po and MIM included) and the LO
+       that remains with no mismatch (model.mismatch, benches/model_loft.py)
+     - the model bench's lo_ft_est_mv beside the loft row's mean + 3 sigma at five corners (sign-off):
+       0.0096 / 0.0066 / 0.0050 / 0.0191 / 0.0099 mV against the samples' 0.0085 / 0.0057 / 0.0044 / 0.0160 / 0.0087 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot): 1.13 to 1.19 times, within a factor of 2
+   * - R6
+     - no large-signal figure from the transistors
+     - medium
+     - make linearity: a sweep of the RF level at the band centre at tt
+     - results/linearity_tt.txt (extracted core): the gain moves -0.06 dB at most up to -43.75 dBm; the
+       RF pulls the LO off the IF window from -42.5 dBm (the LO moves -0.51 MHz), before any 1 dB change;
+       about 15 dB lower than on the design before the gain changes (-27.5 dBm): recorded in the
+       datasheet, no limit of the specification
+   * - R7
+     - two project budgets at their edge: switch gate over drain at ff_cold, the drains' 0.62 V drop
+       at tt
+     - medium
+     - the fixed 0.5 V drop at tt replaced by the headroom rows at every corner (G-b)
+     - make review at five corners (results/review_*.txt) and the sign-off's rows sw_headroom and
+       tail_headroom: switch margin 0.186 / 0.303 / 0.186 / 0.022 / 0.025 V and tail margin 0.169 / 0.115 / 0.095 / 0.264 / 0.116 V (tt, ss_cold, ss_hot,
+       ff_cold, ff_hot): met; the drains' drop at tt 0.57 V (make review), no longer a budget of its own
+   * - R8
+     - the sign-off's table names every row "met on the schematic" though nova_core runs extracted
+     - low
+     - none in the design (signoff's wording); the README's table names the netlist of each row
+     - the README's results table (tools/tables.py)
+   * - G-a
+     - at the hot 1.62 V corners the gain cannot be bought with core current inside the headroom
+     - high
+     - gain per mA: the transconductor at 24 fingers of 5 um (~6.4 uA/um) with Lg 15.5 nH and Ls 0.38
+       nH, a pfet bleed on vbl under RL ~2.9 kohm, the replica's mirror at 11 fingers; the current held
+       toward hot by the min() reference (R1)
+     - the power bench's figures at five corners (make review) beside conv's gain (sign-off); crossing
+       ss_hot_rclow 25.05 dB with switch margin 0.017 V (results/crossings_*_ss_hot_rclow.txt)
+   * - G-b
+     - the 23 dB target at tt against the 0.5 V drop and 5.1 mW budgets
+     - medium
+     - the drop bounded by the headroom rows at every corner; power budget 5.5 mW under the 6 mW limit
+     - sign-off at tt: gain 25.96 dB, power_tt 4.28 mW, sw_headroom 0.186 V, tail_headroom 0.169 V
+   * - G-c
+     - K_v at 200 MHz/V is too high for the phase-noise aim, and a smaller varactor cannot cover the band
+     - high
+     - as R3
+     - tune_cover at five corners; the model bench's FM terms and pn_1m at five corners; conv's LO drift
+       inside its window (sign-off, README)
+   * - G-d
+     - the fifth corner breaks the time budgets
+     - high
+     - as R4
+     - the CPU table below: 2634 s wall and 231.8 CPU-minutes (alone on 8 cores), 63.5 us of transient: the transient within 80 us, the CPU over the 150 budget: open (signoff/pending: cpu_budget)
+   * - G-e
+     - the swing that bounds the cold current was read by the tune bench before it settles
+     - high
+     - the swing budget judged on the start-up bench's settled swing at code 3, vtune 0
+     - the start-up bench's final swing (sign-off): 0.588 / 0.457 / 0.459 / 0.758 / 0.587 V (tt, ss_cold, ss_hot, ff_cold, ff_hot): >= 0.45 V at ss_cold and ss_hot after MNpx at 2.05 um (0.445 V at ss_cold before: Design failures: the settled swing at ss_cold against ff_cold's headroom)
 
-CPU of the sign-off, bench by bench (the CPU run above; a bench's runs are its corners and samples):
+CPU of the sign-off, bench by bench (the CPU run above: the CI run of commit ab3cfdf alone on this
+machine; tools/cpu.py on its run folders, a bench's runs being its corners and samples; the whole of
+``make test`` read 231.8 CPU-minutes, user and system, against the budget of 150):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 12 48
+   :widths: 30 8 10 10 42
 
    * - bench or check
      - runs
      - CPU-min
+     - tran us
      - what makes it
-   * - startup (nova.toml)
-     - 4
-     - 44.2
-     - two runs a corner of 3 us or more, the tank's noise on throughout
    * - conv
-     - 4
-     - 32.9
-     - the tuning curve, up to 5 confirmations and 3 conversions of 550 ns a corner
+     - 5
+     - 65.6
+     - 20.65
+     - a tuning curve of 20 points of 40 ns, 5 to 7 confirmations of 300 ns and 3 conversions of 550 ns
+       a corner
    * - model
-     - 4
-     - 16.2
-     - the band centre's search and conversion, the vct run, the driven run; the held states take ~2 s
+     - 5
+     - 59.6
+     - 15.30
+     - the band centre's search, confirmations and conversion, the vct and three level sensitivity runs
+       of 300 ns, the held states, the driven run, the LO-feedthrough estimate's block simulations
+   * - startup
+     - 5
+     - 39.0
+     - 6.50
+     - run 2 (200 ns) and run 1 stopped once decided (0.78 to 1.28 us), 10 ps steps
    * - loft
-     - 40
-     - 11.4
-     - 10 mismatch samples a corner
+     - 50
+     - 24.4
+     - 7.50
+     - 10 mismatch samples a corner, 150 ns each
    * - tune
-     - 4
-     - 2.2
-     - codes and vtune ends, 40 ns a point
-   * - power, margin, biasloop
-     - 6
-     - 0.2
-     - one short transient, one AC and op, AC runs
+     - 5
+     - 5.1
+     - 1.60
+     - codes and vtune points, 40 ns a point
+   * - power, margin, biasloop, ptatloop
+     - 16
+     - 2.1
+     - 0.50
+     - one short transient, AC and op runs
    * - fault f1_combiner_rb1
      - 1
-     - 6.7
+     - 12.0
+     - 3.95
      - conv at tt on the patched copy (function_tt)
    * - fault f2_buffer_rg_tt
      - 1
-     - 6.7
+     - 12.0
+     - 3.95
      - conv at tt on the patched copy (function_tt)
    * - fault f2_buffer_rg_model
-     - 1
-     - 1.3
-     - make model-check on the patched copy: the model alone at tt, no conversion
+     - 2
+     - 5.9
+     - 1.90
+     - make model-check on the patched copy and on signoff's clean copy: the model alone at tt
    * - core.toml: tune (core_cover), DRC, LVS, extraction, f3_switch_gate
-     - 4
-     - 2.4
-     - the tune bench on the extracted core; the layout checks take seconds
+     - 5
+     - 5.3
+     - 1.60
+     - the tune bench on the extracted core; the layout checks take seconds (F3 reruns LVS alone)
