@@ -23,7 +23,8 @@ is measured.
 
 Sources of the figures below, named in each table:
 - **extracted**: the whole sign-off, `signoff run signoff/nova.toml`, in `bash .ci/run` on a clean clone
-  of commit XXXXXXX (the final commit): every row on the extracted core (Magic's extraction, its fingers
+  of commit ab3cfdf (this design; the commits after it change documents, records, tools/cpu.py and
+  tools/tables.py): every row on the extracted core (Magic's extraction, its fingers
   merged by layout/merge.py), the other blocks as their netlists. Its values are
   results/signoff_nova_values.csv, and those of `signoff run signoff/core.toml` in the same run
   results/signoff_core_values.csv.
@@ -144,8 +145,9 @@ Where its figures are:
   model bench at each corner in the CI run's log (not committed).
 - The model's gain beside the transistors' at six temperatures at tt: results/tempsweep_tt.txt (section 6).
 - The model's LO-feedthrough estimate: the model bench prints it as lo_ft_est_mv (mean + 3 sigma) beside
-  the loft row's samples. From the CI run of commit XXXXXXX (its values file): XX (tt), XX (ss_cold), XX
-  (ss_hot), XX (ff_cold) and XX mV (ff_hot), against the loft row in section 4. On the design of commit
+  the loft row's samples. From the CI run of commit ab3cfdf (the model bench's log): 0.0096 (tt), 0.0066 (ss_cold),
+  0.0050 (ss_hot), 0.0191 (ff_cold) and 0.0099 mV (ff_hot), 1.13 to 1.19 times the loft row's figures in
+  section 4, within the factor of 2 that the design review asks. On the design of commit
   0bcb45e it read 1.07 to 1.17 times the samples' mean + 3 sigma (Design failures: the model's LO
   feedthrough left devices out).
 
@@ -297,7 +299,7 @@ The verification that the release rests on is listed below, with the run that ma
 
 | check | what was run | result |
 |---|---|---|
-| sign-off, whole circuit | `signoff run signoff/nova.toml` (in `bash .ci/run`, clean clone of XXXXXXX), every row at the five corners on the extracted core | verdict and figures: section 4's table, generated from this run; in the whole sign-off that signoff/pending cites, every row is met at the five corners but the stretch row pn_1m at ss_cold (section 9) |
+| sign-off, whole circuit | `signoff run signoff/nova.toml` (in `bash .ci/run`, clean clone of ab3cfdf), every row at the five corners on the extracted core | verdict and figures: section 4's table, generated from this run; in the whole sign-off that signoff/pending cites, every row is met at the five corners but the stretch row pn_1m at ss_cold (section 9) |
 | sign-off, drawn core | `signoff run signoff/core.toml` (same CI run; before it, on commit 5adf886) | SIGNOFF PASS on 5adf886: DRC, LVS, extraction, core_cover at the five corners, F3 caught; the CI run's verdict heads section 4's table |
 | mismatch | lo_ft: 10 fixed-seed samples at each of the five corners (same run) | section 4's table |
 | faults | F1 (combiner slip: function_tt), F2 twice (buffer Rg / 100: function_tt, and the model alone at tt), F3 (a switch gate drawn on the wrong tank node: lvs) | a run whose verdict is SIGNOFF PASS has caught each fault of its configuration |

@@ -552,11 +552,11 @@ ends, and the transconductor's remaining gate resistance is estimated in series 
 ### 4.14 Sign-off CPU and time
 
 - CPU: the whole of .ci/run at most 150 CPU-minutes with five corners (at most 80 min on 2 cores; CI stops
-  at 120). The design review's CPU table (make signoff on commit 246444c, four corners) gives 122.6
-  CPU-minutes and each bench's share; the fifth corner is paid for by named cuts: the start-up bench's
-  enable run stopped once t90 and the creep test are decided (2.9), and conv's confirmations carrying the
-  measured offset so that fewer runs are needed (2.5). tools/cpu.py counts a run's CPU-minutes and
-  simulated transient bench by bench.
+  at 120). The named cuts for the fifth corner: the start-up bench's enable run stopped once t90 and the
+  creep test are decided (2.9), and conv's confirmations carrying the measured offset so that fewer runs
+  are needed (2.5). tools/cpu.py counts a run's CPU-minutes and simulated transient bench by bench. The
+  budget is not met: the CI run of commit ab3cfdf read 231.8 CPU-minutes (the review table's CPU table
+  gives each bench's share; signoff/pending: cpu_budget).
 - Time: at most 80 us of simulated 2.4 GHz transient in a whole run, and at most 30 min on 8 cores.
 
 ## 5. Model
