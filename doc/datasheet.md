@@ -196,9 +196,10 @@ from an ideal source, 1.7 MHz with the benches' 10 kohm).
   and vg2n, -117.3 each) and its level's (vb2, -117.6 dBc/Hz); the other sections' gates and levels lie
   under -133 and vct's at -137.7 dBc/Hz. The levels' sensitivities are -17.8, -115.0 and -19.3 MHz/V
   (their sum against -K_v, k_level_balance, +0.05). The terms add with their correlation: one divider
-  feeds all three sections' levels. At ss_cold, by the whole sign-off's model bench as signoff/pending
-  gives it, each term lies under -118 dBc/Hz, but the correlated terms of the divider and the gates' Rb
-  add to -106.1 dBc/Hz beside Leeson's -109.9: pn_1m misses its stretch limit there (section 9).
+  feeds all three sections' levels. At ss_cold, by the model bench of the CI run of ab3cfdf, each term lies
+  under -115 dBc/Hz (the largest vg2p/vg2n, -117.6 each, and vb2, -117.8), but the correlated terms add to
+  -105.9 dBc/Hz beside Leeson's -109.7: pn_1m misses its stretch limit there (section 9). At ss_hot the
+  third section's gates give -114.4 dBc/Hz each, over the design review's -115 a term.
 
 ## 6. Typical performance curves
 
@@ -238,6 +239,12 @@ window's halves). Below that the RF already pulls the LO down as its level rises
 pulls the LO between -43.75 and -42.5 dBm, with the gain within 0.07 dB of its -60 dBm value: there is no
 1 dB level below the pulling level, and no compression point or IIP3 is given. (The design of commit
 0bcb45e held the LO up to -28.75 dBm: Design failures, the model's linearity is not the transistors'.)
+The cause, from diagnosis runs of the bench's decks in a scratch clone: the drains' pfet bleeds near
+triode at the top of the LO swing, where their drain capacitance climbs steeply, and the IF at the drains
+moves it; a 10 MHz trap on the drains or ideal bleeds take the LO's shift at -45 dBm from -0.29 to under
+0.06 MHz (Design failures: the RF moves the LO through the bleeds' drain capacitance). The specification
+sets no limit on it. The run is of the design before commit ab3cfdf, whose bias change moves the current
+only below ~0 C (the power bench at tt read the same figures before and after it).
 
 ### Supply current with en low
 
@@ -282,8 +289,8 @@ results/plots_curves.txt):
 
 ## 7. Layout
 
-The drawn core, nova_core, measures 250.0 x 361.8 um (90,460 um2; `signoff run signoff/core.toml` on
-commit 5adf886, SIGNOFF PASS: DRC, LVS, extraction, core_cover and the fault F3). The tank axis runs down
+The drawn core, nova_core, measures 250.0 x 361.8 um (90,460 um2; `signoff run signoff/core.toml` in the CI
+run of ab3cfdf, SIGNOFF PASS: DRC, LVS, extraction, core_cover and the fault F3). The tank axis runs down
 the middle (tp's devices on the left, tn's mirrored on the right); the transconductors (24 fingers a side)
 interdigitated ABBAABBA with end dummies, the four switches in one common-centroid row, the four Ccpl a 2 x
 2 common-centroid MIM array, the varactor sections mirrored in one row (3p 2p 1p 1n 2n 3n), the gate
@@ -300,12 +307,12 @@ The verification that the release rests on is listed below, with the run that ma
 | check | what was run | result |
 |---|---|---|
 | sign-off, whole circuit | `signoff run signoff/nova.toml` (in `bash .ci/run`, clean clone of ab3cfdf), every row at the five corners on the extracted core | verdict and figures: section 4's table, generated from this run; in the whole sign-off that signoff/pending cites, every row is met at the five corners but the stretch row pn_1m at ss_cold (section 9) |
-| sign-off, drawn core | `signoff run signoff/core.toml` (same CI run; before it, on commit 5adf886) | SIGNOFF PASS on 5adf886: DRC, LVS, extraction, core_cover at the five corners, F3 caught; the CI run's verdict heads section 4's table |
+| sign-off, drawn core | `signoff run signoff/core.toml` (same CI run) | SIGNOFF PASS: DRC, LVS, extraction, core_cover at the five corners, F3 caught |
 | mismatch | lo_ft: 10 fixed-seed samples at each of the five corners (same run) | section 4's table |
 | faults | F1 (combiner slip: function_tt), F2 twice (buffer Rg / 100: function_tt, and the model alone at tt), F3 (a switch gate drawn on the wrong tank node: lvs) | a run whose verdict is SIGNOFF PASS has caught each fault of its configuration |
-| model | pytest tests/test_model.py (46 cases: every term on a hand-worked case, the refusals) | pass (a run on this branch) |
-| measurement code, model and tools | pytest tests/ (259 cases in all) | pass (a run on this branch) |
-| crossings | make crossings, seven crossings (results/crossings_*.txt, commit 5adf886) | all 21 runs exit 0; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 36.7 MHz least, power 3.10 to 4.87 mW |
+| model | pytest tests/test_model.py (46 cases: every term on a hand-worked case, the refusals) | pass (in the CI run) |
+| measurement code, model and tools | pytest tests/ (264 cases in all) | pass (in the CI run) |
+| crossings | make crossings, seven crossings (results/crossings_*.txt: the four cold ones on this design, the three hot ones on commit 5adf886, before the cold-only bias change) | all 21 runs exit 0; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 37.5 MHz least, power 3.10 to 4.93 mW |
 | temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.57 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
 | linearity | make linearity (results/linearity_tt.txt) | the RF pulls the LO between -43.75 and -42.5 dBm, the gain within 0.07 dB of its -60 dBm value up to there: no 1 dB level (section 6) |
 | supply current with en low | make idle, five corners (results/idle_*.txt) | at most 0.75 uA (ff_hot), 2.3 nA at tt (section 6) |
@@ -324,10 +331,15 @@ and on signoff/pending.
   recorded attempts (Design failures: the gain per mA: transconductor density, the drain bleed, and the
   limit at ff_hot; a current that rises toward hot spends ff_hot's headroom).
 - pn_1m_stretch: the specification's stretch row pn_1m (a model estimate; it gates nothing) is met at tt,
-  ss_hot, ff_cold and ff_hot and missed at ss_cold. Reason: each FM term lies under -118 dBc/Hz there, but
-  the terms of the gate levels' divider and the gates' Rb are correlated and add to -106.1 dBc/Hz beside
-  Leeson's -109.9 (section 5). Attempts: three stepped sections, vtune's on-chip RC, the levels' divider
+  ss_hot, ff_cold and ff_hot and missed at ss_cold. Reason: each FM term lies under -115 dBc/Hz there, but
+  the terms of the gate levels' divider and the gates' Rb are correlated and add to -105.9 dBc/Hz beside
+  Leeson's -109.7 (section 5). Attempts: three stepped sections, vtune's on-chip RC, the levels' divider
   filtered (Design failures: one varactor pair on one gate level; vtune's filter held the LO moving).
+
+- cpu_budget: the design review's 150 CPU-minutes for the whole CI run with five corners. The CI run of
+  ab3cfdf, alone on this machine, read 231.8 CPU-minutes (2634 s wall on 8 cores; about 116 minutes on 2
+  cores). The two named cuts are made (the start-up bench's early stop, conv's carried offset); what is
+  left to pay is named on signoff/pending. No row of the circuit depends on it.
 
 Of the stretch rows, pn_1m is missed at ss_cold and nf_dsb is met at every corner. No other row of the
 sign-off is open. Between the corners, make tempsweep also reads pn_1m over -105 dBc/Hz at tt and -40 C
