@@ -425,7 +425,7 @@ they are not all of them.
 `make tempsweep` runs the model bench's band-centre conversion at tt and 1.8 V at -40, 0, 27, 60, 85 and
 105 C (signoff sim --at temp=...), and tools/tempsweep.py collects the transistors' gain and S11, the
 model's gain, the running core current and the swing into results/tempsweep_tt.txt: the gain against
-temperature between the corners. No record of it is committed at this revision.
+temperature between the corners (the datasheet gives the curve).
 
 ## 4. Budgets
 
