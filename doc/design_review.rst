@@ -244,7 +244,7 @@ method or document fault.
        1.62 V (tt_hot_lv) and at -40 C and 1.98 V (tt_cold_hv)
      - sign-off gain row at five corners: met, least 22.46 dB at ff_hot (README's results table);
        make crossings (results/crossings_conv_*.txt): >= 22 dB at all seven, least 22.75 dB at
-       ff_hot_rchigh, 24.21 dB at tt_hot_lv; make tempsweep (results/tempsweep_tt.txt): 27.57 dB at
+       ff_hot_rchigh, 24.21 dB at tt_hot_lv; make tempsweep (results/tempsweep_tt.txt): 27.65 dB at
        -40 C to 25.21 dB at 105 C at tt, 1.8 V
    * - R2
      - no margin at the slow-hot corner (22.20 dB at ss_hot)

@@ -208,23 +208,25 @@ from an ideal source, 1.7 MHz with the benches' 10 kohm).
 The transistors' band-centre conversion and the model's gain at tt and 1.8 V against temperature (make
 tempsweep: the model bench's lean conversion at each temperature, `signoff sim --at temp=...`; extracted
 core, the other blocks as schematics; results/tempsweep_tt.txt, with signoff's output in
-results/tempsweep_tt.log). The table is the record's; no plot is drawn.
+results/tempsweep_tt.log; run on commit ab3cfdf's circuit). The table is the record's; make plots draws it:
+
+![conversion gain against temperature](plot_temp.png)
 
 | temperature (C) | -40 | 0 | 27 | 60 | 85 | 105 |
 |---|---|---|---|---|---|---|
-| transistors' gain, band centre (dB) | 27.57 | 27.21 | 26.65 | 25.98 | 25.54 | 25.21 |
-| model gain (dB) | 27.86 | 27.47 | 26.91 | 26.21 | 25.68 | 25.27 |
-| S11, band centre (dB) | -23.2 | -24.3 | -26.6 | -30.7 | -34.8 | -36.6 |
-| core current, running (mA) | 1.448 | 1.559 | 1.529 | 1.489 | 1.458 | 1.435 |
-| LO swing, peak differential (V) | 0.652 | 0.701 | 0.685 | 0.664 | 0.648 | 0.635 |
+| transistors' gain, band centre (dB) | 27.65 | 27.22 | 26.65 | 25.98 | 25.54 | 25.21 |
+| model gain (dB) | 27.95 | 27.48 | 26.91 | 26.21 | 25.68 | 25.27 |
+| S11, band centre (dB) | -22.5 | -24.2 | -26.6 | -30.7 | -34.8 | -36.6 |
+| core current, running (mA) | 1.480 | 1.561 | 1.529 | 1.489 | 1.458 | 1.435 |
+| LO swing, peak differential (V) | 0.668 | 0.702 | 0.685 | 0.664 | 0.648 | 0.635 |
 
-The gain falls 2.4 dB from -40 to 105 C. The core current rises from -40 to 0 C and falls from there, as
+The gain falls 2.4 dB from -40 to 105 C and stays 3.2 dB over the 22 dB limit at 105 C. The core current rises from -40 to 0 C and falls from there, as
 Iu = min(V/R part, PTAT part) makes it: the PTAT part toward cold, the V/R part from room temperature up
 (design description, Signal path: bias block). Over the sweep the model reads 0.06 to 0.29 dB from the
-transistors and nf_dsb 3.81 to 6.46 dB, and pn_1m misses -105 dBc/Hz at -40 C, -103.68 dBc/Hz
+transistors and nf_dsb 3.78 to 6.46 dB, and pn_1m misses -105 dBc/Hz at -40 C, -103.81 dBc/Hz
 (results/tempsweep_tt.log; -40 C at 1.8 V is a point of the specification's ranges, not one of the
-sign-off's corners). The band centre lies in code 1 at every temperature (vtune 0.938 to 0.975 V), with
-K_v 142 to 170 MHz/V and the FM terms at -104.7 dBc/Hz at -40 C against -110.2 to -110.8 dBc/Hz from 0 to
+sign-off's corners). The band centre lies in code 1 at every temperature (vtune 0.938 to 0.979 V), with
+K_v 142 to 166 MHz/V and the FM terms at -104.9 dBc/Hz at -40 C against -110.4 to -110.8 dBc/Hz from 0 to
 105 C (the model bench's logs of the same runs, not committed).
 
 ### Linearity
@@ -313,7 +315,7 @@ The verification that the release rests on is listed below, with the run that ma
 | model | pytest tests/test_model.py (46 cases: every term on a hand-worked case, the refusals) | pass (in the CI run) |
 | measurement code, model and tools | pytest tests/ (264 cases in all) | pass (in the CI run) |
 | crossings | make crossings, seven crossings (results/crossings_*.txt: the four cold ones on this design, the three hot ones on commit 5adf886, before the cold-only bias change) | all 21 runs exit 0; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 37.5 MHz least, power 3.10 to 4.93 mW |
-| temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.57 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
+| temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.65 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
 | linearity | make linearity (results/linearity_tt.txt) | the RF pulls the LO between -43.75 and -42.5 dBm, the gain within 0.07 dB of its -60 dBm value up to there: no 1 dB level (section 6) |
 | supply current with en low | make idle, five corners (results/idle_*.txt) | at most 0.75 uA (ff_hot), 2.3 nA at tt (section 6) |
 | across the band | make band (results/band_tt.txt) | the design of commit 246444c; TODO: rerun on this design |
