@@ -256,36 +256,35 @@ blocks as schematics): 2.3 nA at tt (4.2 nW), 0.38 nA at ss_cold, 26 nA at ss_ho
 and 0.75 uA at ff_hot (1.22 uW); the tank does not swing in any run. With en low both bias loops are
 off and the varactor divider is open (design description, Signal path: bias block).
 
-### Curves of the design of commit 246444c
+### Curves across the band, tuning, start-up and spectrum
 
-The curves below come from `make band` (gain and S11 at seven RF points, LO 10 MHz below, tt) and `make
-plots` (tuning, start-up and spectrum from their own runs) on the extracted core of the design of commit
-246444c: the four-corner design before the 24-finger transconductor, the drain bleed, the PTAT loop beside
-the V/R loop, the three varactor sections and vtune's RC. They show the circuit's kind of behaviour, not
-this design's figures, which sections 4 to 6 give above. TODO: rerun make band, then make plots, on this
-design and redraw them.
+The curves below come from `make band` (the model bench at seven RF points, LO 10 MHz below, tt; the
+design before commit ab3cfdf, whose bias change moves the current only below ~0 C) and `make plots`
+(tuning, start-up and spectrum from their own runs on this design), on the extracted core with the other
+blocks as schematics; the figures read off them are results/plots_curves.txt.
 
-Conversion gain across the band, transistors and model (tt; 22.97 to 23.30 dB, model 23.10 to 23.47 dB;
+Conversion gain across the band, transistors and model (tt; 25.97 to 27.16 dB, model 26.21 to 27.43 dB;
 results/band_tt.txt):
 
 ![conversion gain across the band](plot_gain.png)
 
-S11 across the band (tt; -21.4 to -13.5 dB; results/band_tt.txt):
+S11 across the band (tt; -30.0 to -17.2 dB; results/band_tt.txt):
 
 ![S11 across the band](plot_s11.png)
 
-Tuning curves of every code at tt, ss_hot and ff_cold (one varactor pair; code 0 spans 2294.6 to 2566.1
-MHz at tt; results/plots_curves.txt):
+Tuning curves of every code at tt, ss_hot and ff_cold (40 ns runs from the enabled operating point; code 1
+spans 2327.6 to 2597.0 MHz at tt and holds the band centre mid-range; the 40 ns reading lies ~12 to 25 MHz
+above the settled LO, which conv confirms; results/plots_curves.txt):
 
 ![tuning curves](plot_tuning.png)
 
-Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.31 and 0.21 us after enable;
-results/plots_curves.txt):
+Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.459 and 0.308 us after enable; settled swing
+0.458 and 0.588 V; results/plots_curves.txt):
 
 ![start-up](plot_startup.png)
 
-Output spectrum at the band centre, tt (IF 10.28 MHz at -44.6 dBV; the cancelled LO at -142 dBV;
-results/plots_curves.txt):
+Output spectrum at the band centre, tt (IF 10.017 MHz at -40.0 dBV; the cancelled LO at the output
+-128.0 dBV, 0.40 uV peak; results/plots_curves.txt):
 
 ![output spectrum](plot_spectrum.png)
 
@@ -318,7 +317,7 @@ The verification that the release rests on is listed below, with the run that ma
 | temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.65 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
 | linearity | make linearity (results/linearity_tt.txt) | the RF pulls the LO between -43.75 and -42.5 dBm, the gain within 0.07 dB of its -60 dBm value up to there: no 1 dB level (section 6) |
 | supply current with en low | make idle, five corners (results/idle_*.txt) | at most 0.75 uA (ff_hot), 2.3 nA at tt (section 6) |
-| across the band | make band (results/band_tt.txt) | the design of commit 246444c; TODO: rerun on this design |
+| across the band | make band (results/band_tt.txt), make plots (results/plots_curves.txt) | gain 25.97 to 27.16 dB, S11 -30.0 to -17.2 dB at tt (section 6) |
 
 ## 9. Open items
 
