@@ -165,6 +165,9 @@ nova_bias (nova_bias_open with its two loops closed) makes, from en:
 - **vbl**, the bleeds' gate: one diode pfet_01v8_lvt finger of 5 um by 2 um carrying Iu.
 - **Enable.** en low: both loops off, cu and vbl at vdd, vgt, vct and the cascode's nodes at vss; nothing
   but leakage flows (with the varactor divider opened by MNen in nova_tune).
+- **A second core.** Every output is a mirror from the unit's diode cu, so the quadrature pair of cells
+  that image rejection will add takes a second copy of the replica, vct, vbl and vbp outputs from cu and
+  leaves both loops and their phase margins as they are (the outputs' own current, ~0.3 mA, doubles).
 
 ### 1.9 Top cell, package and wires
 
