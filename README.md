@@ -19,7 +19,8 @@ sign-off (the results table below names its run) every row is met at all five co
 agreement with the transistors included, except what stands on signoff/pending with its figures and
 reason: the specification's stretch row pn_1m (a model estimate; it gates nothing) is missed at ss_cold,
 and the design review's gain-margin target c2_gain_margin (23 dB at each corner's worst band point) is
-missed at ff_hot, where the gain row itself is met. The stretch row nf_dsb is met at every corner. A
+missed at ff_hot, where the gain row itself is met; and the whole CI run costs 231.8 CPU-minutes, over
+the design review's budget of 150 (cpu_budget). The stretch row nf_dsb is met at every corner. A
 Python model (model/) gives gain, noise figure, phase noise and LO feedthrough from block simulations of
 the same run. At the seven crossings of supply, temperature and passives the gain, tuning and power are
 within their limits (Results, below). The datasheet gives the electrical characteristics, the model's
