@@ -115,13 +115,18 @@ def _nested(tmp_path, name="inner"):
     return _cpu(_folder(tmp_path / name)).stdout
 
 
+def _fault(run, name, log, text):
+    """A fault folder faults/NAME with no deck and one log file in it."""
+    f = run / "faults" / name
+    f.mkdir(parents=True)
+    (f / log).write_text(text)
+
+
 def test_command_fault_read_from_its_log(tmp_path):
     """A command fault (no deck: its copy is removed) and signoff's clean run of the command: both read
     from the table of tools/cpu.py in their logs (1.58 us each)."""
     run = _folder(tmp_path)
-    f = run / "faults" / "f2_model"
-    f.mkdir(parents=True)
-    (f / "command.log").write_text("model gain 7.7 dB\n# its cost (tools/cpu.py):\n" + _nested(tmp_path))
+    _fault(run, "f2_model", "command.log", "model gain 7.7 dB\n# its cost (tools/cpu.py):\n" + _nested(tmp_path))
     (run / "faults" / "clean-0123abcd.log").write_text(_nested(tmp_path, "inner2"))
     r = _cpu(run)
     assert r.returncode == 0, r.stderr
@@ -132,9 +137,7 @@ def test_command_fault_read_from_its_log(tmp_path):
 
 def test_command_fault_without_table_fails(tmp_path):
     run = _folder(tmp_path)
-    f = run / "faults" / "f2_model"
-    f.mkdir(parents=True)
-    (f / "command.log").write_text("model gain 7.7 dB\n")
+    _fault(run, "f2_model", "command.log", "model gain 7.7 dB\n")
     r = _cpu(run)
     assert r.returncode == 1
     assert "no table of tools/cpu.py" in r.stderr
@@ -154,9 +157,7 @@ def test_command_fault_with_incomplete_table_fails(tmp_path):
 def test_layout_fault_counts_no_transient(tmp_path):
     """A fault that reruns LVS alone (F3) has no deck: 0 us, and its line says why."""
     run = _folder(tmp_path)
-    f = run / "faults" / "f3"
-    f.mkdir(parents=True)
-    (f / "run.log.cmd").write_text("cd /var/tmp/x && signoff run signoff/core.toml --only =lvs --out y\n")
+    _fault(run, "f3", "run.log.cmd", "cd /var/tmp/x && signoff run signoff/core.toml --only =lvs --out y\n")
     r = _cpu(run)
     assert r.returncode == 0, r.stderr
     assert "no simulation: signoff run --only lvs" in r.stdout
@@ -164,9 +165,7 @@ def test_layout_fault_counts_no_transient(tmp_path):
 
 def test_fault_with_spec_only_and_no_deck_fails(tmp_path):
     run = _folder(tmp_path)
-    f = run / "faults" / "f9"
-    f.mkdir(parents=True)
-    (f / "run.log.cmd").write_text("signoff run signoff/nova.toml --only =spec --out y\n")
+    _fault(run, "f9", "run.log.cmd", "signoff run signoff/nova.toml --only =spec --out y\n")
     r = _cpu(run)
     assert r.returncode == 1
     assert "no deck" in r.stderr

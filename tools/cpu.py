@@ -22,8 +22,7 @@ faults/clean-HASH.log. make model-check ends its output with this tool's table o
 for such a fault (no deck at any depth) and for each clean-*.log the CPU-minutes and transient are read
 from the last `total` line of the table in its log; a log with no such line is an error. A fault whose
 run (run.log.cmd) is `signoff run --only` of layout checks alone (F3: lvs) simulates nothing: 0 us,
-said so in its line. Prints one line a
-bench, then the faults and the folder's total.
+said so in its line. Prints one line a bench, then the faults and the folder's total.
 """
 import os
 import re
@@ -179,10 +178,9 @@ def report(run, out=sys.stdout):
                 continue
             folders = sorted({os.path.dirname(os.path.join(r, x)) for r, _, xs in os.walk(f)
                               for x in xs if x.endswith(".sp")})
-            only = layout_only(f)
             if folders:
                 cpu, us, how = span(f), count(folders), "(wall of its runs)"
-            elif only:
+            elif only := layout_only(f):
                 cpu, us, how = span(f), 0.0, f"(no simulation: signoff run --only {only})"
             else:
                 log = os.path.join(f, "command.log")
