@@ -307,11 +307,15 @@ def plot_spectrum(runs, out, record):
 
 # ---- gain and S11 across the band -------------------------------------------------------------------
 
-def read_band(path):
-    """The band file's points, an array [point][f_rf_mhz, gain_db, s11_db, model_gain_db] (nan: no figure)."""
+def read_columns(path, names, writer):
+    """A record of '#' lines, then one line a point of the columns `names` (numbers, nan for no figure, the
+    first finite, none infinite): (array [point][column], its '#' lines). Fail on a missing file, a line of
+    another form, no point, or no '#' line saying that the figures come from the extracted core. `writer`
+    names the run that writes the file, for the message of a missing one."""
+    form = " ".join(names)
     if not os.path.exists(path):
-        raise Fail(f"{path} is missing: the gain and S11 curves need the band file that the project's band "
-                   "run writes ('#' lines, then `f_rf_mhz gain_db s11_db model_gain_db` a line)")
+        raise Fail(f"{path} is missing: the curve needs the file that {writer} writes ('#' lines, then "
+                   f"`{form}` a line)")
     rows, says_netlist, comments = [], False, []
     with open(path) as fh:
         for k, line in enumerate(fh, 1):
@@ -321,20 +325,25 @@ def read_band(path):
                 continue
             if not line.strip():
                 continue
-            tok = line.split()
             try:
-                vals = [float(x) for x in tok]
+                vals = [float(x) for x in line.split()]
             except ValueError:
                 vals = []
-            if len(vals) != 4 or not np.isfinite(vals[0]) or any(np.isinf(vals)):
-                raise Fail(f"{path}, line {k}: expected `f_rf_mhz gain_db s11_db model_gain_db` (numbers or "
-                           f"nan, f finite), got {line.strip()!r}")
+            if len(vals) != len(names) or not np.isfinite(vals[0]) or any(np.isinf(vals)):
+                raise Fail(f"{path}, line {k}: expected `{form}` (numbers or nan, the first finite), got "
+                           f"{line.strip()!r}")
             rows.append(vals)
     if not says_netlist:
         raise Fail(f"{path}: no '#' line says that its figures come from the {NETLIST}")
-    a = np.array(rows)
-    if len(a) == 0:
+    if not rows:
         raise Fail(f"{path}: no point")
+    return np.array(rows), comments
+
+
+def read_band(path):
+    """The band file's points, an array [point][f_rf_mhz, gain_db, s11_db, model_gain_db] (nan: no figure)."""
+    a, comments = read_columns(path, ["f_rf_mhz", "gain_db", "s11_db", "model_gain_db"],
+                               "the project's band run (make band)")
     if np.any(np.diff(a[:, 0]) <= 0):
         raise Fail(f"{path}: f_rf_mhz is not strictly increasing")
     for col, what in ((1, "gain_db"), (2, "s11_db")):
@@ -400,24 +409,10 @@ def plot_band(path, out, record):
 
 def read_temp(path):
     """The temperature file: (array of rows temp_c gain_db s11_db model_gain_db i_core_ma swing_v, its '#'
-    lines). Fail on a missing file, a line of another width, an unparsed number, no point, or no
-    "extracted core" in its '#' lines."""
-    with open(path) as fh:
-        lines = fh.read().splitlines()
-    comments = [ln[1:].strip() for ln in lines if ln.startswith("#")]
-    rows = []
-    for ln in lines:
-        if ln.startswith("#") or not ln.strip():
-            continue
-        f = ln.split()
-        if len(f) != 6:
-            raise Fail(f"{path}: a line of {len(f)} fields, not 6: {ln!r}")
-        rows.append([float(x) for x in f])
-    if not rows:
-        raise Fail(f"{path}: no temperature point")
-    if not any("extracted core" in c for c in comments):
-        raise Fail(f"{path}: its '#' lines do not say that the figures come from the extracted core")
-    return np.array(rows), comments
+    lines without the '#'), by read_columns."""
+    a, comments = read_columns(path, ["temp_c", "gain_db", "s11_db", "model_gain_db", "i_core_ma", "swing_v"],
+                               "make tempsweep")
+    return a, [c[1:].strip() for c in comments]
 
 
 def plot_temp(path, out, record):
