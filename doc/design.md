@@ -423,8 +423,9 @@ run without mismatch.
 
 ### 3.3 Crossings
 
-Beside the five corners, `make crossings` runs the conv, tune and power benches once, outside CI, at the
-corners of benches/crossings.toml that the specification's supply and temperature ranges allow:
+Beside the five corners, `make crossings` runs the conv, tune and power benches and the bias block's loop
+benches (biasloop, ptatloop: rows bias_pm and ptat_pm, 2.15) once, outside CI, at the corners of
+benches/crossings.toml that the specification's supply and temperature ranges allow:
 
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|

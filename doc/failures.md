@@ -432,6 +432,22 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
 - Fix: MNsd 8 um / 0.5 um: s at 0.01 to 0.04 V at the corners and temperatures run, except at 1.98 V
   and -40 C (0.14 V at ff, 0.29 V at tt), where MNs, a standard nfet, passes 0.02 and 1.6 pA.
 
+## The PTAT loop's start-up stayed on at ff, res high, 1.98 V, -40 C
+- Seen: ptatloop at the crossing ff_cold_rchigh (ff, res and cap high, 1.98 V, -40 C; make crossings,
+  results/crossings_ptatloop_ff_cold_rchigh.txt, schematic of nova_bias): ptat_pm 6.8 deg against 60, DC
+  loop gain 40.0 dB against 26 to 28 at the five corners, the start-up node s at 0.67 V and MNs sinking
+  95 nA from c2 (4% of MPb's 2.3 uA). Scratch runs of the same bench over tt, ss, ff, sf and fs, res and
+  cap typical, high and low, 1.62 and 1.98 V, -40, 27 and 105 C: s stayed up at -40 C and 1.98 V only,
+  50.5 deg at tt res high and -0.2 deg at fs res high there. make crossings had run conv, tune and power
+  only, and ptatloop ran at the five corners alone, where s released.
+- Cause: the release is a contest between MPs and MNsd at the running a. MPs, 0.42 um / 8 um with vdd
+  across it, sources 2.0 to 2.4 uA at -40 C and 1.98 V (a probe copy with its drain at 0.2 V), while
+  MNsd, 8 um / 0.5 um at a = 0.50 V (ff, res high) to 0.56 V (fs, res high), sinks 1.6 to 1.8 uA there
+  with its drain at 0.2 V: MPs's current rises toward cold and with vdd, MNsd's falls toward cold with
+  P. s then stays high, and the path a -> MNsd -> s -> MNs -> c adds ~12 dB of loop gain with a slow
+  pole at s. The earlier fix (The PTAT loop's start-up kept pulling at -40 C, above) was checked at
+  1.98 V and -40 C with typical passives only.
+
 ## The unit current followed the supply
 - Seen: Iu rose 6.5% from 1.62 to 1.8 V at tt 27 C (the PTAT mirror at L = 1 um, the unit's sinks on
   cu), and 5% with the mirror and the sinks at L = 2 um, against 0.8% for the V/R loop's own current
