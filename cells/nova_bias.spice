@@ -34,9 +34,10 @@ XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=1    nf=1 m=2 mul
 XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
 * Cc: the mirror gate held to vdd (supply rejection), 12 x 12 um MIM (0.3 pF), top plate on c
 XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
-* start-up: weak MPs (0.42 / 8 um, < 1 uA) pulls s high while a is low
+* start-up: weak MPs (0.42 / 8 um, vdd across it: 0.8 uA at 105 C and 1.62 V to 2.4 uA at -40 C and 1.98 V)
+* pulls s high while a is low
 XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MNsd (lvt, gate a) pulls s down once a is up
+* MNsd (lvt, gate a) pulls s down once a is up: a sits at 0.52 to 0.68 V running, and s at 0.043 V or less
 XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=0.5  nf=1            ad=0.58   as=0.58   pd=4.58 ps=4.58
 * MNs pulls the mirror gate c down, and so turns the loop on, only while s is high
 XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,13 +83,21 @@ XMPb    bo c   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=5    l=2    nf=1 m=2  mu
 * Cb, Cc as in nova_bias_ref: the dominant pole on bo, and the mirror gate held to vdd
 XCb     bo vss         sky130_fd_pr__cap_mim_m3_1     w=16   l=16
 XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
-* start-up as in nova_bias_ref: weak MPs pulls s high while a is low, MNs pulls c down while s is high;
-* MNsd senses a, which sits lower here (0.44 V at ff 105 C to 0.54 V at ss -40 C): 8 um / 0.5 um, so that
-* it pulls s down against MPs at every corner and releases the loop (Design failures: the PTAT loop's
-* start-up kept pulling at -40 C)
-XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=8    l=0.5  nf=1            ad=2.32   as=2.32   pd=16.58 ps=16.58
-XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up: MPs pulls s high while a is low, MNs pulls c down while s is high, and MNsd (gate a) pulls s
+* down once a is up, which releases the loop. a sits lower here than in nova_bias_ref (0.41 to 0.57 V
+* running), and P falls toward cold while a pull-up's current rises toward cold and with vdd, so the
+* release is sized at -40 C and 1.98 V (Design failures: the PTAT loop's start-up stayed on at ff, res
+* high, 1.98 V, -40 C). Figures: probe copies in scratch operating points over tt, ss, ff, sf and fs, res
+* and cap low to high, 1.62 and 1.98 V, -40 to 105 C
+* MPs: 0.42 um / 16 um, vdd across it: 0.37 uA at 105 C and 1.62 V to 1.20 uA at -40 C and 1.98 V
+XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=16   nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MNsd: lvt, 14 um / 0.5 um: 2.7 to 8.5 uA at the running a with its drain at 0.2 V, at least 2.4 x MPs, so
+* that s sits at 0.016 V or less running; no wider, since its gate loads a, whose pole sets the loop's
+* phase margin
+XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=14   l=0.5  nf=1            ad=4.06   as=4.06   pd=28.58 ps=28.58
+* MNs: 0.42 um / 2 um: s's capacitance is mostly MNs's gate, so the shorter gate lets s rise on MPs's small
+* current, and MNs pulls c down harder while s is high
+XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=2    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * disable: c to vdd, s and bo to vss, as in nova_bias_ref
 XMPoff  c  en  vdd vdd sky130_fd_pr__pfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNoffs s  enb vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 nf=1            ad=0.29   as=0.29   pd=2.58 ps=2.58

@@ -5,9 +5,9 @@ One table holds every case that a review of nova-merge raised: DR1 to DR8 (the r
 their budgets before the first circuit), the two cases of the second review of those blocks and budgets,
 C1 to C7 (the review of the first circuit), F-a to F-e (the review of the corners and of how the core
 would be drawn), M-a to M-e (the review of how the model would be built), R1 to R8 (the review of the
-signed-off design at four corners) and G-a to G-e (the review of the revision: the gain over the range,
-the tuning, five corners). The blocks, definitions and budgets as they now stand are in the design
-description. Each row gives the case in short, the severity given to it in this project, the fix or the
+signed-off design at four corners), G-a to G-e (the review of the revision: the gain over the range, the
+tuning, five corners) and X1 (a fault found at a crossing). The blocks, definitions and budgets as they
+now stand are in the design description. Each row gives the case in short, the severity given to it in this project, the fix or the
 reason for none, and the run or test that covers it with its result.
 
 Runs named below:
@@ -344,6 +344,11 @@ method or document fault.
        ss_cold, ss_hot, ff_cold, ff_hot): >= 0.45 V at ss_cold and ss_hot after MNpx at 2.05 um (0.445 V
        at ss_cold before, with the noise on through the settled run: Design failures: the settled swing
        at ss_cold against ff_cold's headroom)
+   * - X1
+     - PTAT loop's start-up stays on at ff_cold_rchigh: ptat_pm 6.8 deg
+     - high
+     - MPs 0.42/16 um, MNsd 14/0.5 um (2.4 x MPs), MNs 0.42/2 um
+     - make crossings: ptat_pm 83.7 deg least, bias_pm 85.1; sign-off: five corners
 
 CPU of the sign-off, bench by bench (the CPU run above: the CI run of commit 7e02ddf alone on this
 machine; tools/cpu.py on its run folders, a bench's runs being its corners and samples; the whole of

@@ -126,20 +126,24 @@ hundred times too small) function_tt and, in its second entry, make model-check 
 "model gain under 22 dB"); F3 (a switch gate drawn on the wrong tank node) core.toml's lvs. A run whose
 verdict is SIGNOFF PASS has caught every fault of its configuration.
 
-Crossings (`make crossings`, results/crossings_*.txt, extracted core with the other blocks as schematics,
-one run of each bench at each crossing): all 21 runs (conv, tune and power at the seven crossings of the
-design description, Corners: crossings) exit 0. The four cold crossings (tt_cold_hv, ss_cold_hv,
-ss_cold_rclow, ff_cold_rchigh) ran on this design; the three hot ones (tt_hot_lv, ss_hot_rclow,
-ff_hot_rchigh) on commit 5adf886, before the bias block's cold-only change of commit ab3cfdf (MNpx's
-width, which moves the current only where the PTAT part sets it, below ~0 C: the power bench at tt and
-ss_hot read the same figures before and after it, scratch runs). The gain is at least 22 dB at every
-crossing: least 22.75 dB, ff_hot_rchigh's high band point (crossings_conv_ff_hot_rchigh.txt), 24.21 dB at
-tt_hot_lv, 26.83 dB least at the cold ones. The tuning cover is at least 37.5 MHz (crossings_tune_*.txt),
-the supply power 3.10 to 4.93 mW and the switch headroom 0.017 V least (ss_hot_rclow;
-crossings_power_*.txt). These records, and those of make tempsweep, linearity, band and idle, were made
-before commit 7e02ddf, with the benches at a 5 ps step and their LOs as the record read them (~1.2 MHz
-under the circuit's at 2.44 GHz; at tt's middle point the conversion moved 0.006 dB from 5 to 10 ps:
-design description, Definitions: band points); the datasheet names the commit of each.
+Crossings (`make crossings`, results/crossings_*.txt, one run of each bench at each of the seven crossings
+of the design description, Corners: crossings; conv, tune and power on the extracted core with the other
+blocks as schematics, biasloop and ptatloop on nova_bias's schematic): all 35 runs exit 0. On this design,
+bias_pm is 85.1 deg least (tt_cold_hv) and ptat_pm 83.7 deg least (ss_hot_rclow), and conv, tune and power
+ran at ff_cold_rchigh. At the other three cold crossings (tt_cold_hv, ss_cold_hv, ss_cold_rclow) conv, tune
+and power ran on the design of commit b2af02c, whose PTAT loop's start-up was sized otherwise but whose
+bias operating point there is the same (the PTAT loop's gate node within 0.1 mV: ptatloop's records at
+commit f37d467 and now); at the three hot ones (tt_hot_lv, ss_hot_rclow, ff_hot_rchigh) on commit 5adf886,
+before the bias block's cold-only change of commit ab3cfdf (MNpx's width, which moves the current only
+where the PTAT part sets it, below ~0 C: the power bench at tt and ss_hot read the same figures before and
+after it, scratch runs). The gain is at least 22 dB at every crossing: least 22.75 dB, ff_hot_rchigh's high
+band point (crossings_conv_ff_hot_rchigh.txt), 24.21 dB at tt_hot_lv, 26.83 dB least at the cold ones. The
+tuning cover is at least 37.5 MHz (crossings_tune_*.txt), the supply power 3.10 to 4.93 mW and the switch
+headroom 0.017 V least (ss_hot_rclow; crossings_power_*.txt). The conv, tune and power records but
+ff_cold_rchigh's, and those of make tempsweep, linearity, band and idle, were made before commit 7e02ddf,
+with the benches at a 5 ps step and their LOs as the record read them (~1.2 MHz under the circuit's at 2.44
+GHz; at tt's middle point the conversion moved 0.006 dB from 5 to 10 ps: design description, Definitions:
+band points); the datasheet names the commit of each.
 
 ## Use
 
@@ -164,8 +168,8 @@ CPU time. Other targets:
 - `make review`: the power bench's headroom figures (drains, gates, tails, vct, the switch and tail
   margins) at each of the five corners, results/review_CORNER.txt.
 - `make corners`: tune and conv at every corner.
-- `make crossings`: power, tune and conv at the crossings of benches/crossings.toml, outside CI,
-  results/crossings_*.txt.
+- `make crossings`: power, tune, conv, biasloop and ptatloop at the crossings of benches/crossings.toml,
+  outside CI, results/crossings_*.txt.
 - `make tempsweep`: the model bench's band-centre conversion at tt and 1.8 V at -40, 0, 27, 60, 85 and
   105 C; tools/tempsweep.py writes results/tempsweep_tt.txt, signoff's output goes to
   results/tempsweep_tt.log.

@@ -265,8 +265,9 @@ off and the varactor divider is open (design description, Signal path: bias bloc
 
 The curves below come from `make band` (the model bench at seven RF points, LO 10 MHz below, tt; the
 design before commit ab3cfdf, whose bias change moves the current only below ~0 C) and `make plots`
-(tuning, start-up and spectrum from their own runs on this design), on the extracted core with the other
-blocks as schematics; the figures read off them are results/plots_curves.txt.
+(tuning, start-up and spectrum from their own runs on commit 487cc69; this design has the same operating
+points, but its PTAT loop's start-up was resized since, which moves the start-up curve), on the extracted
+core with the other blocks as schematics; the figures read off them are results/plots_curves.txt.
 
 Conversion gain across the band, transistors and model (tt; 25.97 to 27.16 dB, model 26.21 to 27.43 dB;
 results/band_tt.txt):
@@ -284,7 +285,8 @@ above the settled LO, which conv confirms; results/plots_curves.txt):
 ![tuning curves](plot_tuning.png)
 
 Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.457 and 0.308 us after enable; settled swing
-0.461 and 0.593 V; results/plots_curves.txt):
+0.461 and 0.593 V; results/plots_curves.txt; make plots on commit 487cc69, before the PTAT loop's start-up
+was resized: the startup row in section 4 gives t90 on this design):
 
 ![start-up](plot_startup.png)
 
@@ -318,7 +320,7 @@ The verification that the release rests on is listed below, with the run that ma
 | faults | F1 (combiner slip: function_tt), F2 twice (buffer Rg / 100: function_tt, and the model alone at tt), F3 (a switch gate drawn on the wrong tank node: lvs) | a run whose verdict is SIGNOFF PASS has caught each fault of its configuration |
 | model | pytest tests/test_model.py (46 cases: every term on a hand-worked case, the refusals) | pass (in the CI run) |
 | measurement code, model and tools | pytest tests/ (269 cases in all) | pass (in the CI run) |
-| crossings | make crossings, seven crossings (results/crossings_*.txt: the four cold ones on this design, the three hot ones on commit 5adf886, before the cold-only bias change) | all 21 runs exit 0; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 37.5 MHz least, power 3.10 to 4.93 mW |
+| crossings | make crossings, seven crossings (results/crossings_*.txt: biasloop and ptatloop at all seven and conv, tune and power at ff_cold_rchigh on this design; conv, tune and power at the other cold ones on commit b2af02c, the same bias operating point there, and at the hot ones on commit 5adf886, before the cold-only bias change) | all 35 runs exit 0; bias_pm 85.1 and ptat_pm 83.7 deg least; gain at least 22 dB at each (least 22.75 dB, ff_hot_rchigh), tuning cover 37.5 MHz least, power 3.10 to 4.93 mW |
 | temperature | make tempsweep, tt at six temperatures (results/tempsweep_tt.txt) | band-centre gain 27.65 dB at -40 C to 25.21 dB at 105 C, the model within 0.29 dB; pn_1m over -105 dBc/Hz at -40 C (section 6) |
 | linearity | make linearity (results/linearity_tt.txt) | the RF pulls the LO between -43.75 and -42.5 dBm, the gain within 0.07 dB of its -60 dBm value up to there: no 1 dB level (section 6) |
 | supply current with en low | make idle, five corners (results/idle_*.txt) | at most 0.75 uA (ff_hot), 2.3 nA at tt (section 6) |

@@ -447,6 +447,28 @@ the schematic at tt unless a corner is named; the benches that now stand in for 
   P. s then stays high, and the path a -> MNsd -> s -> MNs -> c adds ~12 dB of loop gain with a slow
   pole at s. The earlier fix (The PTAT loop's start-up kept pulling at -40 C, above) was checked at
   1.98 V and -40 C with typical passives only.
+- Attempts (scratch runs over the same 90 points: ptatloop, and nova_bias alone enabled from en low, its
+  t90 the time a takes to 90% of its final value; before the change: 0.29 us at most):
+  1. MNsd 24 um / 0.5 um, MPs as it was: s released at every point, but the phase margin fell to 64.7
+     deg least (68.5 before, ss, res low, 27 C, 1.62 V): MNsd's gate loads a, the loop's second pole.
+  2. MPs weakened, MNsd as it was (three 0.42 um / 8 um in series, or one 0.42 um / 20 um): released,
+     margin kept, but the block's t90 rose to 0.46 and 0.39 us: s, mostly MNs's 0.42 um / 8 um gate,
+     charged on a smaller current.
+  3. MNsd's gate on the loop's drain node b2 (~1 V running) in place of a: released, margin 70.6 deg
+     least, but t90 0.54 us: s let go at b2 ~0.4 V, far below b2's running value, and P crept up after.
+  4. MPs 0.42 um / 20 um, MNsd 12 um / 0.5 um, MNs 0.42 um / 2 um: released, 67.7 deg least, t90 0.20
+     us; but the start-up bench stopped with "Timestep too small" 40 and 60 ps into its enable run at
+     tt_cold_hv and ff_cold_rchigh, before en rose (a trimmed copy of that run: it ran with the tank's
+     noise off, and with MPs at 8, 12 or 16 um long; two or three 0.42 um / 8 um in series stopped at
+     tt_cold_hv), the symptom of A short start-up transient stopped at 30 ps at ss_hot (above), cause
+     not found.
+- Fix: MPs 0.42 um / 16 um (0.37 to 1.20 uA), MNsd 14 um / 0.5 um (2.7 to 8.5 uA at the running a, drain
+  at 0.2 V: at least 2.4 x MPs, least at fs, res high, 1.98 V, -40 C), MNs 0.42 um / 2 um
+  (`cells/nova_bias.spice`). Over the 90 points: s at 0.016 V or less, phase margin 67.2 deg least, every
+  point started to its operating point, t90 0.18 us at most. ptatloop (make crossings and scratch runs
+  at the five corners): 69.7 deg least at tt (70.6 before), 87.1 deg and a DC loop gain of 27.3 dB at
+  ff_cold_rchigh. The start-up bench on the extracted core at the five corners and the seven crossings
+  (scratch runs): t90 0.15 to 0.40 us (0.19 to 0.49 us at the five corners before).
 
 ## The unit current followed the supply
 - Seen: Iu rose 6.5% from 1.62 to 1.8 V at tt 27 C (the PTAT mirror at L = 1 um, the unit's sinks on
