@@ -6,8 +6,8 @@ their budgets before the first circuit), the two cases of the second review of t
 C1 to C7 (the review of the first circuit), F-a to F-e (the review of the corners and of how the core
 would be drawn), M-a to M-e (the review of how the model would be built), R1 to R8 (the review of the
 signed-off design at four corners), G-a to G-e (the review of the revision: the gain over the range, the
-tuning, five corners) and X1 (a fault found at a crossing). The blocks, definitions and budgets as they
-now stand are in the design description. Each row gives the case in short, the severity given to it in this project, the fix or the
+tuning, five corners), X1 and X2 (faults found after its sign-off: at a crossing, in the documents). The
+blocks, definitions and budgets as they now stand are in the design description. Each row gives the case in short, the severity given to it in this project, the fix or the
 reason for none, and the run or test that covers it with its result.
 
 Runs named below:
@@ -349,6 +349,11 @@ method or document fault.
      - high
      - MPs 0.42/16 um, MNsd 14/0.5 um (2.4 x MPs), MNs 0.42/2 um
      - make crossings: ptat_pm 83.7 deg least, bias_pm 85.1; sign-off: five corners
+   * - X2
+     - tune_cover, core_cover and the band placement, 40 ns readings, were given as the settled tuning
+     - low
+     - the README, datasheet and design description say they lie ~12 to 25 MHz above the settled LO
+     - words only; no run
 
 CPU of the sign-off, bench by bench (the CPU run above: the CI run of commit 7e02ddf alone on this
 machine; tools/cpu.py on its run folders, a bench's runs being its corners and samples; the whole of

@@ -112,6 +112,10 @@ Each figure is the worst over the row's points at that corner (every band point,
 bold: outside the limit; 'not run': the configuration runs the row at fewer corners, with its reason.
 <!-- tables:results end -->
 
+tune_cover and core_cover are read 20 to 40 ns after start, before the LO settles; the settled LO lies
+about 12 to 25 MHz lower (the datasheet's section 6), so a code's upper end, and a cover set by it, is
+overstated by up to that much.
+
 The gain row takes the worst of three band points at each corner (RF 2376, 2452 and 2508 MHz, the LO 10
 MHz below); conv prints each point's gain, S11, LO, IF and drift in the run's log, signoff/pending quotes
 ff_hot's three for c2_gain_margin, and the crossings' records below hold them at the crossings. The model

@@ -110,6 +110,10 @@ Each figure is the worst over the row's points at that corner (every band point,
 bold: outside the limit; 'not run': the configuration runs the row at fewer corners, with its reason.
 <!-- tables:ec end -->
 
+tune_cover and core_cover are read 20 to 40 ns after start, before the LO settles; the settled LO lies
+about 12 to 25 MHz lower (section 6), so a code's upper end, and a cover set by it, is overstated by up
+to that much.
+
 Figures that are no row of the sign-off, and so are not in the table: conv prints each band point's gain,
 S11, LO, IF and drift, and the model bench the band-centre core current and LO swing, at each corner in
 the CI run's log (not committed). At tt, make tempsweep's 27 C point (results/tempsweep_tt.txt, the same
@@ -181,9 +185,10 @@ mid-range in code 1 at tt. vtune's on-chip RC is that of section 3 (Rvt 2.95 koh
 from an ideal source, 1.7 MHz with the benches' 10 kohm).
 
 - Band placement at tt (make tempsweep's 27 C point: the model bench's five-point curves, 40 ns runs,
-  extracted core): code 1 runs from 2327.6 MHz at vtune 0 to 2597.0 MHz at vdd, code 2 from 2273.2 to
-  2524.4 MHz; the band centre's LO, 2443.3 MHz, was confirmed in code 1 at vtune 0.944 V. The tuning cover
-  at each corner is the row tune_cover (and core_cover) in section 4.
+  extracted core): code 1 runs from 2327.6 MHz at vtune 0 to 2597.0 MHz at vdd (40 ns readings, about 12
+  to 25 MHz above the settled LO), code 2 from 2273.2 to 2524.4 MHz; the band centre's LO, 2443.3 MHz, was
+  confirmed in code 1 at vtune 0.944 V. The tuning cover at each corner is the row tune_cover (and
+  core_cover) in section 4.
 - K_v at the band centre (the model bench, extracted core): on this design 160.6 MHz/V at tt, and 142 to
   170 MHz/V over -40 to 105 C at tt (make tempsweep's points); 147 to 172 MHz/V at tt, ss_hot and ff_hot
   in scratch runs while the sections were drawn (the design of commit 3fdad7d, before the drain bleed's

@@ -286,7 +286,8 @@ from the enabled operating point each, and takes f_min (vtune 0) and f_max (vtun
 The figure cover_mhz is the largest, over codes, of min(2376 - f_min, f_max - 2508) in MHz; at least 0
 means that one code covers the band. Every one of the eight points must swing 0.4 V (2.3), or the bench
 fails. Row tune_cover; row core_cover of signoff/core.toml is the same bench and post script, with the
-extracted core the one listed cell and the other blocks included as schematics.
+extracted core the one listed cell and the other blocks included as schematics. The 20 to 40 ns window
+reads the LO before it settles, so the figure is not the settled cover (see the datasheet's section 6).
 
 ### 2.8 LO feedthrough
 
