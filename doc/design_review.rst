@@ -12,7 +12,7 @@ reason for none, and the run or test that covers it with its result.
 
 Runs named below:
 
-- **Sign-off**: ``bash .ci/run`` on a clean clone of commit 7e02ddf: ``signoff run
+- **Sign-off**: ``bash .ci/run`` on a clean clone of commit bc2ed96: ``signoff run
   signoff/nova.toml`` (every row on the extracted core: Magic's extraction with its fingers merged by
   layout/merge.py; the other blocks as netlists, the wires between blocks as estimates in nova_merge; the
   faults F1 and F2) and ``signoff run signoff/core.toml`` (the drawn core: DRC, LVS, extraction,
@@ -275,12 +275,13 @@ method or document fault.
        started by the noise burst; the conv, model, tune and loft benches at a 10 ps step, their LOs
        read as the circuit's frequencies (design description, Definitions: band points)
      - on the design before the change, t90 before and after the early stop: 0.2076 and 0.2073 us at tt,
-       0.3087 and 0.3089 us at ss_cold (within 0.05 us); the noise cut (scratch, this design): t90 0.3075
-       to 0.3080 us at tt, 0.4590 to 0.4570 at ss_cold, 0.4925 to 0.4926 at ss_hot, the settled swing
+       0.3087 and 0.3089 us at ss_cold (within 0.05 us); the noise cut (scratch, before the PTAT
+       start-up was resized): t90 0.3075 to 0.3080 us at tt, 0.4590 to 0.4570 at ss_cold, 0.4925 to
+       0.4926 at ss_hot, the settled swing
        0.8% higher; the 10 ps step (scratch): tt's middle conversion within 0.006 dB of 5 ps, three tt
        loft samples within 0.13%; pytest tests/test_tune.py (an ideal LC tank in ngspice read back to 1
-       kHz): pass; the CPU table below and ``time make test`` of the CI run: 1414 s wall and 123.7
-       CPU-minutes (alone on 8 cores), 63.5 us of transient: both within budget
+       kHz): pass; the CPU table below and ``time make test`` of the CI run: 1189 s wall and 105.1
+       CPU-minutes (alone on 8 cores), 63.2 us of transient: both within budget
    * - R5
      - the model's LO-feedthrough estimate left devices out (4 to 5 x low)
      - medium
@@ -334,7 +335,7 @@ method or document fault.
      - the fifth corner breaks the time budgets
      - high
      - as R4
-     - the CPU table below: 1414 s wall and 123.7 CPU-minutes (alone on 8 cores), 63.5 us of transient:
+     - the CPU table below: 1189 s wall and 105.1 CPU-minutes (alone on 8 cores), 63.2 us of transient:
        both within budget
    * - G-e
      - the swing that bounds the cold current was read by the tune bench before it settles
@@ -348,16 +349,16 @@ method or document fault.
      - PTAT loop's start-up stays on at ff_cold_rchigh: ptat_pm 6.8 deg
      - high
      - MPs 0.42/16 um, MNsd 14/0.5 um (2.4 x MPs), MNs 0.42/2 um
-     - make crossings: ptat_pm 83.7 deg least, bias_pm 85.1; sign-off: five corners
+     - make crossings: ptat_pm 83.7 deg least, bias_pm 85.1; sign-off: ptat_pm 69.7 least (tt)
    * - X2
      - tune_cover, core_cover and the band placement, 40 ns readings, were given as the settled tuning
      - low
      - the README, datasheet and design description say they lie ~12 to 25 MHz above the settled LO
      - words only; no run
 
-CPU of the sign-off, bench by bench (the CPU run above: the CI run of commit 7e02ddf alone on this
+CPU of the sign-off, bench by bench (the CPU run above: the CI run of commit bc2ed96 alone on this
 machine; tools/cpu.py on its run folders, a bench's runs being its corners and samples; the whole of
-``make test`` read 123.7 CPU-minutes, user and system, against the budget of 150):
+``make test`` read 105.1 CPU-minutes, user and system, against the budget of 150):
 
 .. list-table::
    :header-rows: 1
@@ -370,55 +371,55 @@ machine; tools/cpu.py on its run folders, a bench's runs being its corners and s
      - what makes it
    * - conv
      - 5
-     - 34.0
+     - 29.3
      - 20.65
      - a tuning curve of 20 points of 40 ns, 5 to 7 confirmations of 300 ns and 3 conversions of 550 ns
        a corner, at a 10 ps step
    * - model
      - 5
-     - 34.2
+     - 29.1
      - 15.30
      - the band centre's search, confirmations and conversion, the vct and three level sensitivity runs
        of 300 ns, the held states, the driven run, the LO-feedthrough estimate's block simulations, at a
        10 ps step
    * - startup
      - 5
-     - 17.1
-     - 6.50
-     - run 2 (200 ns, started by the noise burst) and run 1 stopped once decided (0.78 to 1.38 us), the
+     - 13.1
+     - 6.20
+     - run 2 (200 ns, started by the noise burst) and run 1 stopped once decided (0.78 to 1.28 us), the
        tank's noise on only through the build-up, 10 ps steps
    * - loft
      - 50
-     - 12.4
+     - 10.8
      - 7.50
      - 10 mismatch samples a corner, 150 ns each at a 10 ps step
    * - tune
      - 5
-     - 3.5
+     - 2.4
      - 1.60
      - codes and vtune points, 40 ns a point at a 10 ps step
    * - power, margin, biasloop, ptatloop
      - 16
-     - 2.1
+     - 1.8
      - 0.50
      - one short transient (5 ps step), AC and op runs
    * - fault f1_combiner_rb1
      - 1
-     - 6.6
+     - 5.8
      - 3.95
      - conv at tt on the patched copy (function_tt)
    * - fault f2_buffer_rg_tt
      - 1
-     - 6.6
+     - 5.8
      - 3.95
      - conv at tt on the patched copy (function_tt)
    * - fault f2_buffer_rg_model
      - 2
-     - 3.6
+     - 3.4
      - 1.90
      - make model-check on the patched copy and on signoff's clean copy: the model alone at tt
    * - core.toml: tune (core_cover), DRC, LVS, extraction, f3_switch_gate
      - 5
-     - 2.8
+     - 2.6
      - 1.60
      - the tune bench on the extracted core; the layout checks take seconds (F3 reruns LVS alone)

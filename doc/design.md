@@ -580,8 +580,9 @@ ends, and the transconductor's remaining gate resistance is estimated in series 
   noise burst (2.3, 2.9); conv's confirmations carrying the measured offset so that fewer runs are needed
   (2.5); the conv, model, tune and loft benches at a 10 ps step, their LOs read as the circuit's
   frequencies (2.5). tools/cpu.py counts a run's CPU-minutes and simulated transient bench by bench. The
-  CI run of commit 7e02ddf read 123.7 CPU-minutes (1414 s wall alone on 8 cores; the review table's CPU
-  table gives each bench's share); before these last two cuts, the CI run of commit ab3cfdf read 231.8.
+  CI run of commit bc2ed96 read 105.1 CPU-minutes (1189 s wall alone on 8 cores; the review table's CPU
+  table gives each bench's share; 123.7 for commit 7e02ddf, on much the same transient: mostly the
+  machine's speed); before these last two cuts, the CI run of commit ab3cfdf read 231.8.
 - Time: at most 80 us of simulated 2.4 GHz transient in a whole run, and at most 30 min on 8 cores.
 
 ## 5. Model
