@@ -37,7 +37,7 @@ XCc     c  vdd         sky130_fd_pr__cap_mim_m3_1     w=12   l=12
 * start-up: weak MPs (0.42 / 8 um, vdd across it: 0.8 uA at 105 C and 1.62 V to 2.4 uA at -40 C and 1.98 V)
 * pulls s high while a is low
 XMPs    s  enb vdd vdd sky130_fd_pr__pfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MNsd (lvt, gate a) pulls s down once a is up: a sits at 0.52 to 0.68 V running, and s at 0.043 V or less
+* MNsd (lvt, gate a) pulls s down once a is up: a sits at 0.52 to 0.69 V running, and s at 0.043 V or less
 XMNsd   s  a   vss vss sky130_fd_pr__nfet_01v8_lvt    w=2    l=0.5  nf=1            ad=0.58   as=0.58   pd=4.58 ps=4.58
 * MNs pulls the mirror gate c down, and so turns the loop on, only while s is high
 XMNs    c  s   vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    nf=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,8 +7,9 @@ C1 to C7 (the review of the first circuit), F-a to F-e (the review of the corner
 would be drawn), M-a to M-e (the review of how the model would be built), R1 to R8 (the review of the
 signed-off design at four corners), G-a to G-e (the review of the revision: the gain over the range, the
 tuning, five corners), X1 and X2 (faults found after its sign-off: at a crossing, in the documents). The
-blocks, definitions and budgets as they now stand are in the design description. Each row gives the case in short, the severity given to it in this project, the fix or the
-reason for none, and the run or test that covers it with its result.
+blocks, definitions and budgets as they now stand are in the design description. Each row gives the case
+in short, the severity given to it in this project, the fix or the reason for none, and the run or test
+that covers it with its result.
 
 Runs named below:
 

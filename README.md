@@ -65,12 +65,8 @@ From `bash .ci/run` on a clean clone of commit bc2ed96 (this design and these be
 changes only the documents and the tables' copies of the run's values), alone on this machine (8 cores):
 SIGNOFF PASS for both configurations, and make test took 1189 s wall and 105.1 CPU-minutes (6195 s user and
 110 s system, as .ci/run prints them), 63.2 us of simulated transient: within the design review's budget of
-150 CPU-minutes (about 53 minutes on a 2-core machine; CI stops at 120). The run of commit 7e02ddf before
-it read 123.7 CPU-minutes for 63.5 us: each bench took 12 to 31% less CPU this time (the start-up bench
-23%, its shorter transient, 6.20 against 6.50 us, a part of it), so the machine's speed, not the circuit,
-made most of the difference.
-Each bench's share is in doc/design_review.rst (the CPU
-table).
+150 CPU-minutes (about 53 minutes on a 2-core machine; CI stops at 120). Each bench's share is in
+doc/design_review.rst (the CPU table).
 make test runs `signoff run signoff/nova.toml` (every row on the extracted core, the other blocks as
 netlists, the wires between blocks as estimates in nova_merge, and the faults F1 and F2) and `signoff run
 signoff/core.toml` (the drawn core: DRC, LVS, extraction, core_cover and the fault F3). The extracted core

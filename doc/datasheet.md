@@ -290,8 +290,7 @@ above the settled LO, which conv confirms; results/plots_curves.txt):
 ![tuning curves](plot_tuning.png)
 
 Start-up envelope at ss_cold and tt, code 3, vtune 0 (t90 0.457 and 0.308 us after enable; settled swing
-0.461 and 0.593 V; results/plots_curves.txt; make plots on commit 487cc69, before the PTAT loop's start-up
-was resized: the startup row in section 4 gives t90 on this design):
+0.461 and 0.593 V; results/plots_curves.txt; the startup row in section 4 gives t90 on this design):
 
 ![start-up](plot_startup.png)
 
